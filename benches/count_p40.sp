@@ -1,0 +1,4 @@
+count at 40 mV over 128 clocks
+.param vin=0.040
+.include $ROOT/benches/count.inc
+.end

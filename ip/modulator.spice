@@ -1,0 +1,76 @@
+* khulomb modulator, the level above the leaf cells
+
+* integrator passives
+* rin: four 50k rppd units in series; rref: eight units less the ss_cold dac ron, so full scale stays at or above 150 mV
+.subckt frontend VSS INP INN TP TN XP XN OUTP OUTN
+xrinp1 INP rinp1 VSS rppd w=1u l=194.3u b=0
+xrinp2 rinp1 rinp2 VSS rppd w=1u l=194.3u b=0
+xrinp3 rinp2 rinp3 VSS rppd w=1u l=194.3u b=0
+xrinp4 rinp3 XP VSS rppd w=1u l=194.3u b=0
+xrinn1 INN rinn1 VSS rppd w=1u l=194.3u b=0
+xrinn2 rinn1 rinn2 VSS rppd w=1u l=194.3u b=0
+xrinn3 rinn2 rinn3 VSS rppd w=1u l=194.3u b=0
+xrinn4 rinn3 XN VSS rppd w=1u l=194.3u b=0
+
+xrrefp1 TP rrefp1 VSS rppd w=1u l=194.3u b=0
+xrrefp2 rrefp1 rrefp2 VSS rppd w=1u l=194.3u b=0
+xrrefp3 rrefp2 rrefp3 VSS rppd w=1u l=194.3u b=0
+xrrefp4 rrefp3 rrefp4 VSS rppd w=1u l=194.3u b=0
+xrrefp5 rrefp4 rrefp5 VSS rppd w=1u l=194.3u b=0
+xrrefp6 rrefp5 rrefp6 VSS rppd w=1u l=194.3u b=0
+xrrefp7 rrefp6 rrefp7 VSS rppd w=1u l=194.3u b=0
+xrrefp8 rrefp7 XP VSS rppd w=1u l=190.4u b=0
+xrrefn1 TN rrefn1 VSS rppd w=1u l=194.3u b=0
+xrrefn2 rrefn1 rrefn2 VSS rppd w=1u l=194.3u b=0
+xrrefn3 rrefn2 rrefn3 VSS rppd w=1u l=194.3u b=0
+xrrefn4 rrefn3 rrefn4 VSS rppd w=1u l=194.3u b=0
+xrrefn5 rrefn4 rrefn5 VSS rppd w=1u l=194.3u b=0
+xrrefn6 rrefn5 rrefn6 VSS rppd w=1u l=194.3u b=0
+xrrefn7 rrefn6 rrefn7 VSS rppd w=1u l=194.3u b=0
+xrrefn8 rrefn7 XN VSS rppd w=1u l=190.4u b=0
+
+* cint: 16 pF a side as four 4 pF cmim units; top plate on the summing node, bottom plate on the driven output
+xcintp1 XP OUTP cap_cmim w=51.6u l=51.6u
+xcintp2 XP OUTP cap_cmim w=51.6u l=51.6u
+xcintp3 XP OUTP cap_cmim w=51.6u l=51.6u
+xcintp4 XP OUTP cap_cmim w=51.6u l=51.6u
+xcintn1 XN OUTN cap_cmim w=51.6u l=51.6u
+xcintn2 XN OUTN cap_cmim w=51.6u l=51.6u
+xcintn3 XN OUTN cap_cmim w=51.6u l=51.6u
+xcintn4 XN OUTN cap_cmim w=51.6u l=51.6u
+
+* estimated wire loads: bottom plates and routing
+cwop OUTP VSS 150f
+cwon OUTN VSS 150f
+cwxp XP VSS 30f
+cwxn XN VSS 30f
+.ends frontend
+
+.subckt modulator VDD VSS INP INN REFP REFN CLK BIT
+xfrontend VSS INP INN TP TN XP XN OUTP OUTN frontend
+
+* xp drives the ota's inverting input, so current into xp pulls outp down
+xota VDD VSS XN XP OUTP OUTN IB CM CM ota
+xbias VDD VSS IB bias
+
+* comparator sees outn on its inp: a positive input gives q = 1
+xcomparator VDD VSS CK OUTN OUTP Q QB comparator
+xretime VDD VSS CKB Q QB Y YB retime
+xdac VDD VSS Y YB REFP REFN TP TN dac
+xclkbuf VDD VSS CLK CK CKB clkbuf
+
+* bit is y; yb carries an equal dummy so both dac gates see one load
+cbitb YB VSS 5f
+
+* estimated wire loads between cells
+cwck CK VSS 10f
+cwckb CKB VSS 10f
+cwq Q VSS 5f
+cwqb QB VSS 5f
+cwy Y VSS 15f
+cwyb YB VSS 15f
+cwtp TP VSS 10f
+cwtn TN VSS 10f
+cwib IB VSS 5f
+cwcm CM VSS 3f
+.ends modulator
