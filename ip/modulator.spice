@@ -55,11 +55,11 @@ xbias VDD VSS IB bias
 
 * comparator sees outn on its inp: a positive input gives q = 1
 xcomparator VDD VSS CK OUTN OUTP Q QB comparator
-xretime VDD VSS CKB Q QB Y YB retime
-xdac VDD VSS Y YB REFP REFN TP TN dac
+xretime VDD VSS CKB Q QB BIT YB retime
+xdac VDD VSS BIT YB REFP REFN TP TN dac
 xclkbuf VDD VSS CLK CK CKB clkbuf
 
-* bit is y; yb carries an equal dummy so both dac gates see one load
+* bit is the retimed y; yb carries a dummy equal to the controller's input
 cbitb YB VSS 5f
 
 * estimated wire loads between cells
@@ -67,7 +67,7 @@ cwck CK VSS 10f
 cwckb CKB VSS 10f
 cwq Q VSS 5f
 cwqb QB VSS 5f
-cwy Y VSS 15f
+cwy BIT VSS 15f
 cwyb YB VSS 15f
 cwtp TP VSS 10f
 cwtn TN VSS 10f

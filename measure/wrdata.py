@@ -17,22 +17,31 @@ def read(path):
     lines = path.read_text().splitlines()
     if not lines:
         raise BadData(f"{path}: empty")
-    names = lines[0].split()
+    # ngspice names are case-insensitive; the table keeps them in lower case
+    names = [name.lower() for name in lines[0].split()]
     if not names or names[0] not in ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep"):
         raise BadData(f"{path}: no wr_vecnames header with a single scale")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(field) for field in line.split()])
-        except ValueError:
-            raise BadData(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(rows[-1]) != len(names):
-            raise BadData(f"{path}:{number}: {len(rows[-1])} columns, header has {len(names)}")
-    if not rows:
+    body = [line for line in lines[1:] if line.strip()]
+    if not body:
         raise BadData(f"{path}: no data rows")
-    data = np.array(rows)
+    try:
+        data = np.array(" ".join(body).split(), dtype=float)
+    except ValueError:
+        data = None
+    if data is None or data.size != len(body) * len(names):
+        # slow path, only to name the bad line
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise BadData(f"{path}:{number}: not a number in '{line.strip()}'") from None
+            if len(fields) != len(names):
+                raise BadData(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        raise BadData(f"{path}: unreadable table")
+    data = data.reshape(len(body), len(names))
     if not np.all(np.isfinite(data)):
         raise BadData(f"{path}: nan or inf in the data")
 
@@ -51,7 +60,7 @@ def read(path):
 
 
 def need(table, *names):
-    missing = [name for name in names if name not in table]
+    missing = [name for name in names if name.lower() not in table]
     if missing:
         raise BadData(f"missing vectors: {', '.join(missing)}")
-    return [table[name] for name in names]
+    return [table[name.lower()] for name in names]

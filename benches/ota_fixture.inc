@@ -1,0 +1,52 @@
+* ota in its integrator: front end, bias, held dac and the comparator as load
+* the bench joins OTAP/OTAN to OUTP/OUTN and CMO to CMI, directly or through its injection sources
+.include $ROOT/ip/modulator.spice
+
+vvdd VDD 0 {vdd}
+
+* references, through their source impedances
+vrefp refp_src 0 0.30
+rrefp refp_src REFP 10
+vrefn refn_src 0 0
+rrefn refn_src REFN 10
+
+* dac held: ysel = 1 gives y = 1; a run can alter ysel
+vysel ysel 0 {ylevel}
+by y_src 0 v = v(ysel) * v(VDD)
+byb yb_src 0 v = (1 - v(ysel)) * v(VDD)
+ry y_src Y 1k
+ryb yb_src YB 1k
+xdac VDD 0 Y YB REFP REFN TPD TND dac
+
+* ammeters for the conducting gates' current
+vmtp TPD TP 0
+vmtn TND TN 0
+
+* servo: pole at 1e-6 Hz around a preset of the expected null (+/-150 mV with y), gain 100 on the rest
+* the low gain keeps newton steps of the operating point off the rails, and leaves under 0.1 mV for a few mV of offset
+bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 100 * (v(OUTP) - v(OUTN))
+rservo servo_in servo 1g
+cservo servo 0 160u
+
+* shunt input: vcm +/- half the servo's output, through 100 Ohm a pin
+bsigp sigp_set 0 v = {vcm} + v(servo) / 2
+bsign sign_set 0 v = {vcm} - v(servo) / 2
+vacp sigp sigp_set dc 0 ac 0
+vacn sign sign_set dc 0 ac 0
+rsigp sigp INP 100
+rsign sign INN 100
+
+xfrontend 0 INP INN TP TN XP XN OUTP OUTN frontend
+xbias VDD 0 IB bias
+xota VDD 0 XN XP OTAP OTAN IB CMO CMI ota
+
+* comparator in reset as the outputs' load, inputs crossed as in the modulator
+vck ck_src 0 0
+rck ck_src CK 1k
+xcomparator VDD 0 CK OUTN OUTP Q QB comparator
+
+* wire loads of the modulator's nets
+cwtp TP 0 10f
+cwtn TN 0 10f
+cwib IB 0 5f
+cwcm CMI 0 3f

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit, by reading the specification, the
+plan and the locked rows, with no simulation. Each finding below was a failing case worked through the
+plan's own equations. The table keeps the case, its severity, the fix (or the reason for none) and the
+test or run that covers it. The latest result of each test is kept in the review table of
+``docs/review.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator's inputs were wired so that the loop closed with positive feedback. At +135 mV the
+       integrator rails and M reads 0.
+     - fatal
+     - The comparator's INP takes OUTN and its INN takes OUTP. The signs around the loop are written out
+       in the architecture.
+     - count_m135, count_p40, count_p135 at tt
+   * - R2
+     - The OTA benches had no DC operating point, since Cint is open at DC and a fraction of a millivolt
+       of offset rails the outputs. The gain read at 1 Hz was the loop gain, not the OTA's.
+     - major
+     - A bench servo with its pole below 0.01 Hz nulls OUTP - OUTN. The bench fails if the residue
+       exceeds 10 mV or ngspice fell back to a transient operating point. Gain is Vod/Vid at the pins.
+     - ota_ac, cmfb_ac, offset; tests of the loop-gain measurement
+   * - R3
+     - The CMFB loop could not be broken at the OTA's pins, so its phase margin had no crossover.
+     - major
+     - The OTA brings out CMO and CMI, joined in the modulator, and cmfb_ac injects between them.
+     - cmfb_ac
+   * - R4
+     - With the summing node at 50 mV and a hot fast corner, the input pair had about 100 mV of Vsd and
+       the gain fell below 60 dB.
+     - major
+     - The PMOS pair folds into NMOS cascodes so its drains sit near 0.2 V. Budget 200 mV of pair Vsd.
+     - ota_ac (vsd_pair_mv) at ff_hot; the sf 85 C crossing outside CI
+   * - R5
+     - The finite-gain dead zones exceeded the INL limit at the hot fast corner, and a millivolt grid
+       never lands in a zone about 20 uV wide.
+     - major
+     - Cint 16 pF, gain designed for 72 dB at every corner, and dense model points around 0, +/-FS/2 and
+       +/-FS/3.
+     - model bench (inl_ppm); a model test with a leak of known eps
+   * - R6
+     - Switch resistance in series with Rref pulled full scale below 150 mV at ss_cold.
+     - major
+     - Ron at most 1 kOhm at ss_cold, and Rref drawn as 2 Rin less that Ron.
+     - dac_ron at every corner; ota_ac (ron_kohm)
+   * - R7
+     - After power-up the clipped integrator recovers slowly, so an early window reads M = 128.
+     - major
+     - The count benches hold the input at zero until the bias is good plus 32 clocks. The controller
+       arms only after BIT has shown both values. Each count bench prints v0_steps.
+     - count benches (v0_steps); the power-up run with +135 mV from t = 0
+   * - R8
+     - A design at 7.25 mV of offset against 9 mV had little margin for a 30-sample estimate.
+     - minor
+     - sigma(Vos,ota) at most 1.2 mV, from a pair area set by the kit's measured mismatch.
+     - offset (30 samples)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Full scale equals the required range. A part with +9 mV of offset, which the offset row allows,
+       clips every input above about 141 mV, so linearity over +/-150 mV fails while every row passes.
+     - major
+     - Open. The product needs headroom above the range, for example REFP 0.32 V (full scale 160 mV)
+       while the count rows keep 0.30 V, and an INL sweep at offsets of +9 and -9 mV.
+     - listed in ``signoff/pending`` until the model's INL sweep runs at both offsets
+   * - S2
+     - With reset released before the bias is up and an input present, the clipped integrator makes BIT
+       show both values while still clipped, and the first window reads M = 128 with valid asserted.
+     - major
+     - After reset the controller ignores BIT for 64 clocks (32 us, longer than bias settling), then arms
+       once BIT has shown both values. Reset may be released only with VDD valid and CLK running.
+     - ``tests/test_ctrl_arming.py``
+   * - S3
+     - Once the model includes the offset, the dead zones move away from 0, +/-FS/2 and +/-FS/3, and the
+       dense INL points no longer hit them.
+     - major
+     - The dense points are centred on the inputs at which the model's effective x, after offset, edge
+       error and fitted full scale, is 0, +/-1/2 and +/-1/3, and span at least +/-eps around each.
+     - model bench (not built yet; listed in ``signoff/pending``)

@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import bias_start, wrdata
+
+
+def grid():
+    # uneven steps, as a simulator takes them
+    return np.unique(np.concatenate((np.linspace(0, 60e-6, 1201), np.linspace(10e-6, 12e-6, 400))))
+
+
+def table_for(current, time=None):
+    time = grid() if time is None else time
+    return {
+        "time": time,
+        "ibias": current(time),
+        "istart": np.where(time < 12e-6, 1e-6, 2e-16),
+        "v(outp)": 0.55 + 1e3 * (time - 20e-6),
+        "v(outn)": np.full_like(time, 0.65),
+    }
+
+
+def first_order(tau, final=5e-6):
+    return lambda t: np.where(t < 10e-6, 0.0, final * (1 - np.exp(-(t - 10e-6) / tau)))
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_first_order_settle(tau):
+    figures = bias_start.measure(table_for(first_order(tau)))
+    assert figures["settle_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.02)
+    assert figures["ibias_ua"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_last_exit_counts_not_first_entry():
+    # enters the band at 11 us, overshoots to +3% at 13 us and comes back through +1% at 15 us
+    points = ([0, 10e-6, 11e-6, 13e-6, 16e-6, 60e-6], [0, 0, 5e-6, 5.15e-6, 5e-6, 5e-6])
+    figures = bias_start.measure(table_for(lambda t: np.interp(t, *points)))
+    assert figures["settle_us"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_undershoot_from_above():
+    # comes down from 8 uA and dips to -4%, back through -1% at 20 us
+    points = ([0, 10e-6, 12e-6, 16e-6, 22e-6, 60e-6], [0, 8e-6, 4.8e-6, 4.8e-6, 5e-6, 5e-6])
+    figures = bias_start.measure(table_for(lambda t: np.interp(t, *points)))
+    assert figures["settle_us"] == pytest.approx(10.5, abs=0.02)
+
+
+def test_inside_at_the_ramp_end_gives_zero():
+    points = ([0, 8e-6, 60e-6], [0, 5e-6, 5.01e-6])
+    assert bias_start.measure(table_for(lambda t: np.interp(t, *points)))["settle_us"] == 0.0
+
+
+def test_other_figures():
+    figures = bias_start.measure(table_for(first_order(1e-6)))
+    assert figures["vocm_v"] == pytest.approx(0.60, abs=1e-6)
+    assert figures["istart_ua"] == pytest.approx(2e-10, rel=1e-6)
+
+
+def test_ringing_never_settles():
+    ringing = lambda t: 5e-6 * (1 + 0.05 * np.sin(2 * np.pi * t / 3e-6))
+    with pytest.raises(bias_start.BadRun):
+        bias_start.measure(table_for(ringing))
+
+
+def test_slow_drift_never_settles():
+    with pytest.raises(bias_start.BadRun):
+        bias_start.measure(table_for(first_order(30e-6)))
+
+
+def test_bias_that_never_started_fails():
+    with pytest.raises(bias_start.BadRun):
+        bias_start.measure(table_for(lambda t: np.full_like(t, 2e-9)))
+
+
+def test_reversed_current_fails():
+    with pytest.raises(bias_start.BadRun):
+        bias_start.measure(table_for(lambda t: -first_order(1e-6)(t)))
+
+
+def test_short_run_fails():
+    time = np.linspace(0, 40e-6, 801)
+    with pytest.raises(bias_start.BadRun):
+        bias_start.measure(table_for(first_order(1e-6), time))
+
+
+def test_missing_vector_fails():
+    table = table_for(first_order(1e-6))
+    del table["ibias"]
+    with pytest.raises(wrdata.BadData):
+        bias_start.measure(table)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "bias_start.txt"
+    path.write_text("time ibias istart v(outp) v(outn)\n0 0 0 0 0\n1e-6 2e-7 nope 0.1 0.1\n")
+    with pytest.raises(wrdata.BadData):
+        wrdata.read(path)
+
+
+def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    table = table_for(first_order(1e-6))
+    names = ["time", "ibias", "istart", "v(outp)", "v(outn)"]
+    rows = np.column_stack([table[name] for name in names])
+    (tmp_path / "bias_start.txt").write_text(
+        " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bias_start.main() == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["settle_us"]) == pytest.approx(math.log(100), rel=0.02)
+
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    assert bias_start.main() != 0
+    (tmp_path / "run.log").unlink()
+    assert bias_start.main() != 0
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    (tmp_path / "bias_start.txt").unlink()
+    assert bias_start.main() != 0
