@@ -1,8 +1,7 @@
-* 128-clock count: modulator and controller from power-up
 .include $ROOT/ip/modulator.spice
 .include $ROOT/benches/ctrl_n128.inc
 
-* sequence: supply ramp, bias good, input step, reset release; the run ends 196 clocks after reset (64 blank, arming, 128 counted)
+* sequence: supply ramp, bias good, input step, reset release; at +/-135 mV arming can take 20 clocks after the 64-clock blank, so the run ends 224 clocks after reset
 .param tramp=10u
 .param tgood=20u
 .param tstep={tgood + 32 * 500n}
@@ -38,6 +37,6 @@ set wr_singlescale
 set wr_vecnames
 save v(VALID) v(M18) v(M17) v(M16) v(M15) v(M14) v(M13) v(M12) v(M11) v(M10) v(M9) v(M8) v(M7) v(M6) v(M5) v(M4) v(M3) v(M2) v(M1) v(M0)
 save v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK)
-tran 1n 136u
+tran 5n 150u
 wrdata count.txt v(VALID) v(M18) v(M17) v(M16) v(M15) v(M14) v(M13) v(M12) v(M11) v(M10) v(M9) v(M8) v(M7) v(M6) v(M5) v(M4) v(M3) v(M2) v(M1) v(M0) v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK)
 .endc

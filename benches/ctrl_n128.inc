@@ -1,4 +1,3 @@
-* controller under d_cosim (icarus), window n = 128
 .subckt ctrl_n128 VDD VSS CLK RSTN BIT VALID M18 M17 M16 M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0
 
 * inputs: threshold at mid supply

@@ -1,4 +1,3 @@
-* khulomb bias: constant-gm beta multiplier with an rppd resistor
 .subckt bias VDD VSS IB
 
 * nmos pair, 1:4

@@ -1,5 +1,3 @@
-* khulomb modulator, the level above the leaf cells
-
 * integrator passives
 * rin: four 50k rppd units in series; rref: eight units less the ss_cold dac ron, so full scale stays at or above 150 mV
 .subckt frontend VSS INP INN TP TN XP XN OUTP OUTN

@@ -1,4 +1,3 @@
-* khulomb integrator amplifier: folded-cascode first stage with a pmos pair, miller second stage, continuous-time cmfb
 .subckt ota VDD VSS INP INN OUTP OUTN IB CMO CMI
 
 * bias input

@@ -1,5 +1,3 @@
-* khulomb retiming flip-flop: loads d on ckb rising, y and yb through matched buffers
-* y and yb come from two equal flip-flops, one on d and one on db, so their paths match edge for edge
 .subckt retime VDD VSS CKB D DB Y YB
 
 * local clock phases
@@ -8,12 +6,12 @@ xckp ckn CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcpn ckp ckn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcpp ckp ckn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* y and yb come from two equal flip-flops, one on d and one on db, so their paths match edge for edge
 xffy VDD VSS ckp ckn D Y retimestage
 xffyb VDD VSS ckp ckn DB YB retimestage
 
 .ends retime
 
-* one static master-slave stage with its output buffer
 .subckt retimestage VDD VSS ckp ckn d y
 
 * master, open while ckp is low
@@ -21,6 +19,7 @@ xmtn d ckn m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtp d ckp m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmin mb m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmip mb m VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* small feedback: it only holds m while the input gate is off
 xmfn mf mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmfp mf mb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmkn mf ckp m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -37,7 +36,7 @@ xskn sf ckn s VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xskp sf ckp s VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output buffer
-* sized for the dac's four 4u gates plus wire, about 50 fF
+* taper of 4 into the dac's four 4u gates plus wire, about 50 fF; fo4 54 ps at tt, delay_tt.csv wn=2
 xban yi sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbap yi sb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbbn y yi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
