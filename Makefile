@@ -2,6 +2,7 @@ SHELL := /bin/bash
 
 CONFIG := signoff/khulomb.toml
 VVP := build/khulomb_ctrl.vvp
+JOBS ?= $(shell nproc)
 
 .PHONY: all rtl test pytest signoff clean
 
@@ -25,7 +26,7 @@ pytest:
 
 signoff: rtl
 	@mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	last=$$(tail -n 1 build/signoff.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff ended: $$last"; exit 1 ;; esac
 

@@ -37,3 +37,10 @@ state on both sides during reset.
 count_p135 and count_m135 gave no valid strobe. At +/-135 mV the bit changes once in 20 clocks, so
 arming after the 64-clock blank can take 20 clocks, and the window then ended after the run's 136 us.
 The runs now end at 150 us.
+
+## count_p40 stalled at ss_cold during the supply ramp
+At ss_cold the count run stopped at 6.7 us with "timestep too small". During the ramp, before the
+clock starts, the comparator's SR latch powers up with both NAND inputs high, and the symmetric latch
+sat at mid-rail (Q = QB = 0.355 V) until the simulator could not resolve it. A 6 fF cmim on QB now
+makes Q win at power-up. The retime samples the latch half a clock after it switches, so the slower QB
+edge costs nothing.
