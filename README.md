@@ -1,0 +1,99 @@
+# khulomb
+
+khulomb is the current-sense front end of a battery fuel-gauge channel, for IHP SG13G2 (sg13_lv MOS,
+1.08 to 1.32 V, -40 to 85 C). It turns a low-side shunt voltage of +/-150 mV, at a common mode of 0 to
+50 mV, into a bit stream and an up/down count. The circuit is a clock-synchronized charge-balance
+modulator, a first-order continuous-time delta-sigma loop. Each feedback packet is the bench
+reference current held for exactly one clock period: a flip-flop retimes the comparator's decision on
+the falling clock edge, so the packet neither depends on an RC one-shot nor moves with the
+comparator's delay. After N clocks with M ones, (2M - N)/N = Vin / 150 mV.
+
+## Block diagram
+
+```
+           Rin 200k        XP                  Cint 16p
+ INP  ----/\/\----+--------+-----------------||--------+
+ TP   ----/\/\----+        |   +------------+          |
+           Rref 399k       +---| INN   OUTP |----------+---- OUTP --> comparator INN
+                               |    ota     |
+           Rref 399k       +---| INP   OUTN |----------+---- OUTN --> comparator INP
+ TN   ----/\/\----+        |   +--+---+---+-+          |     StrongARM + SR latch, on CK
+ INN  ----/\/\----+--------+------|---|---|--||--------+           | Q, QB
+           Rin 200k        XN     IB CMO-CMI  Cint 16p             v
+                                  ^                      retime: flip-flop on CKB rising
+                        bias -----'                      (CLK falling), Y = BIT and YB
+ REFP 0.30 V --+
+ REFN 0 V    --+--> dac: Y = 1 ties TP to REFN and TN to REFP; Y = 0 the reverse  <-- Y, YB
+ CLK --> clkbuf --> CK (comparator), CKB (retime)         BIT --> khulomb_ctrl
+```
+
+A positive input puts more current into XP, which drives OUTP down. The comparator sees OUTN on its
+INP and decides Q = 1, the retime makes Y = 1 on the next falling clock edge, and Y = 1 takes the
+full-scale current Vref/Rref out of I(XP) - I(XN) for exactly one period. Both sides switch at the same
+instant, so the summing-node common mode and the reference load do not move with the bit.
+
+| cell | file | what it holds |
+|---|---|---|
+| bias | `ip/bias.spice` | beta multiplier with an rppd resistor and a start-up device; sinks 5 uA from the OTA's PMOS diode |
+| ota | `ip/ota.spice` | PMOS pair folded into NMOS cascodes, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
+| comparator | `ip/comparator.spice` | StrongARM, buffers and a NAND SR latch |
+| retime | `ip/retime.spice` | two static master-slave flip-flops on CKB rising, for Y and YB |
+| dac | `ip/dac.spice` | four transmission gates steering TP and TN between REFP and REFN |
+| clkbuf | `ip/clkbuf.spice` | clock receiver and phase splitter |
+| modulator | `ip/modulator.spice` | Rin and Rref (rppd), Cint (cap_cmim), the six cells, CMO joined to CMI, wire loads |
+
+Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` (see
+`sizing/README.md`; `make tables` regenerates them). Each device's comment gives its table point.
+
+## Controller
+
+`rtl/khulomb_ctrl.sv` counts the bit stream. In the whole-circuit benches it runs as RTL in ngspice's
+d_cosim (Icarus).
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk | in | 1 | modulator clock; BIT is sampled on the rising edge, 250 ns from any DAC edge |
+| rst_n | in | 1 | asynchronous reset, low active |
+| bit_i | in | 1 | BIT from the modulator |
+| n_i | in | 19 | window length N, 1 to 2^18, taken at each window's start |
+| m_o | out | 19 | ones counted in the last window |
+| q_o | out | 20 | up/down count 2M - N, two's complement |
+| valid_o | out | 1 | one-clock strobe with each new m_o and q_o |
+| err_o | out | 1 | N was 0 or above 2^18 at a window's start; outputs held |
+| ovr_o | out | 1 | bit_i has not changed for 1024 clocks (over range) |
+
+After reset the controller ignores bit_i for 64 clocks, longer than the bias takes to settle, then
+arms once bit_i has shown both values. Windows then follow back to back with no clock lost between
+them, so counts add up to charge. Reset must be released only with VDD valid and CLK running.
+
+## Results
+
+All figures come from the schematic (no block is drawn yet) at the tt corner (1.2 V, 27 C, vcm 25 mV)
+unless the corner column says otherwise. The model rows are not built yet and stand in
+`signoff/pending`.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`).
+It runs every bench at the specification's corners, compares the project's copy of the locked limits,
+and judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, the list of rows not met and parts
+not built yet, which CI prints.
+
+## Use
+
+```
+make        # builds the controller and runs count_p40 at tt, printing the count
+make test   # runs the tests and signoff run signoff/khulomb.toml, failing unless it ends PASS or OPEN
+```
+
+`.ci/run` installs the pinned Python packages into `build/venv` and calls `make test`. It needs
+ngspice with d_cosim, Icarus Verilog, signoff and the ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, its failing cases and fixes.
+- `docs/review.md`: each review finding with the test that shows its fix and the latest result.
+- `docs/failures.md`: design failures met, with cause and fix.
