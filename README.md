@@ -68,11 +68,38 @@ them, so counts add up to charge. Reset must be released only with VDD valid and
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) at the tt corner (1.2 V, 27 C, vcm 25 mV)
-unless the corner column says otherwise. The model rows are not built yet and stand in
-`signoff/pending`.
+All figures come from the schematic, since no block is drawn yet. They were made by `signoff run
+signoff/khulomb.toml` inside `.ci/run`, on a clean clone of commit d377238 (2026-12-23), at the corners tt
+(1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V,
+85 C, bcs passives, vcm 0). Rows marked as project rows hold the plan's block budgets. Full scale,
+from the offset bench's front end, is 150.14 to 150.44 mV over the 30 samples at tt. The model and the
+controller's own checks are not built yet and stand in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | schematic |
+| count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | +0.93 at ss_cold | schematic |
+| count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | schematic |
+| integrator start state, v0_steps (design aim +/-2.5) | none | -1.72 / +0.03 / +1.72 | +/-2.08 at ff_hot | schematic |
+| supply current while converting (idd) | <= 300 uA | 121.2 uA | tt only | schematic |
+| OTA DC gain (ota_gain) | >= 60 dB | 77.4 dB | 73.2 dB at ff_hot | schematic |
+| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 26.0 MHz | 20.9 MHz at ss_cold | schematic |
+| OTA phase margin in the integrator (ota_pm) | >= 60 deg | 70.3 deg | 67.0 deg at ff_hot | schematic |
+| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 68.0 deg | 65.0 deg at ff_hot | schematic |
+| untrimmed input offset, abs(mean) + 3 sigma (offset) | <= 9 mV | 3.76 mV (mean 0.36, sigma 1.13, 30 samples) | tt only | schematic |
+| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us (settled by the ramp's end) | 0 us, every corner | schematic |
+| bias current after start-up (bias_start) | >= 1 uA | 5.01 uA | 3.04 uA at ss_cold | schematic |
+| DAC gate on-resistance (dac_ron, project row) | <= 1 kOhm | 0.32 kOhm | 0.68 kOhm at ss_cold | schematic |
+| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 396 mV | 291 mV at ff_hot | schematic |
+| comparator decision, 1 mV (comparator_resolve, project row) | <= 50 ns | 1.02 ns | 2.04 ns at ss_cold | schematic |
+| comparator supply current (comparator_idd, project row) | <= 5 uA | 0.13 uA | 0.19 uA at ff_hot | schematic |
+| retime rise/fall half difference (retime_edges, project row) | <= 20 ps | 2.7 ps | 5.2 ps at ss_cold | schematic |
+| retime Y/YB overlap (retime_overlap, project row) | <= 30 ps | 5.3 ps | 10.3 ps at ss_cold | schematic |
+| clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 10.0 ps | 10.0 ps at tt | schematic |
+| clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.17 uA | 0.23 uA at ff_hot | schematic |
+| model against transistors, three runs (model_*) | +/-1 count | not built | listed in signoff/pending | model (not built) |
+| INL, 2^18 clocks (inl) | <= 100 ppm | not built | listed in signoff/pending | model (not built) |
+| controller bench, reset test, flow (logic_*, flow_*) | see the limits | not built | listed in signoff/pending | RTL (not built) |
 
 ## Sign-off
 
