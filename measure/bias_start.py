@@ -1,12 +1,11 @@
 """Settling time, output current and start-up current of the bias after a supply ramp."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import wrdata
+from measure.post import check_log, report
 
 RAMP_END = 10e-6       # the bench's supply ramp ends here
 FINAL = 60e-6          # the settled value is read here, at the run's end
@@ -62,25 +61,13 @@ def measure(table):
     }
 
 
-def check_log(path):
-    """A failed operating point that fell back to a transient one voids the run."""
-    if not path.is_file():
-        raise BadRun(f"{path}: no simulator log")
-    if "transient op" in path.read_text(errors="replace").lower():
-        raise BadRun(f"{path}: the operating point fell back to a transient one")
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "bias_start.txt"))
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        check_log(folder / "run.log")
-        figures = measure(wrdata.read(folder / "bias_start.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"bias_start: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("bias_start", from_folder)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 import sys
 
 from measure import wrdata
-from measure.edges import BadRun, check_log, crossings, first_after, mean_over, run_folder, supply
+from measure.edges import BadRun, crossings, first_after, mean_over, supply
+from measure.post import check_log, report
 
 
 def measure(table):
@@ -28,17 +29,13 @@ def measure(table):
     return {"skew_ps": max(skews) * 1e12, "idd_ua": idd * 1e6}
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "clkbuf.txt"))
+
+
 def main():
-    folder = run_folder()
-    try:
-        check_log(folder)
-        figures = measure(wrdata.read(folder / "clkbuf.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"clkbuf: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("clkbuf", from_folder)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Common-mode feedback loop gain of the OTA in its integrator (bench cmfb_ac)."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import loop, wrdata
+from measure.post import check_log, report
 
 
 def operating_point(table):
@@ -29,7 +28,7 @@ def loop_gain(tv_table, ti_table):
 
 
 def measure(folder):
-    loop.check_log(folder / "run.log")
+    check_log(folder / "run.log")
     ugf, pm = loop_gain(wrdata.read(folder / "cmfb_tv.txt"), wrdata.read(folder / "cmfb_ti.txt"))
     figures = {"pm_deg": pm, "ugf_mhz": ugf / 1e6}
     figures.update(operating_point(wrdata.read(folder / "cmfb_op.txt")))
@@ -37,15 +36,7 @@ def measure(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except wrdata.BadData as error:
-        print(f"cmfb_ac: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cmfb_ac", measure)
 
 
 if __name__ == "__main__":

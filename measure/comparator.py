@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.edges import BadRun, check_log, crossings, mean_over, run_folder, supply
+from measure.edges import BadRun, crossings, mean_over, supply
+from measure.post import check_log, report
 
 SETTLED = 0.1        # Q and QB within 10% of the supply of their final levels
 SMALLEST_INPUT = 0.5e-3
@@ -76,17 +77,13 @@ def measure(table):
     }
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "comparator.txt"))
+
+
 def main():
-    folder = run_folder()
-    try:
-        check_log(folder)
-        figures = measure(wrdata.read(folder / "comparator.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("comparator", from_folder)
 
 
 if __name__ == "__main__":

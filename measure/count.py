@@ -1,12 +1,12 @@
 """Count, count error, integrator start state and supply current of a 128-clock count run."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import wrdata
+from measure.edges import BadRun, mean_over
+from measure.post import check_log, report
 
 WINDOW = 128                 # clocks a window (the bench's controller has n = 128)
 PERIOD = 500e-9              # clock period
@@ -15,10 +15,6 @@ RIN = 200e3
 CINT = 16e-12
 STEP = FULL_SCALE / RIN * PERIOD / CINT   # differential integrator step a clock at full scale
 BITS = [f"v(m{k})" for k in range(18, -1, -1)]
-
-
-class BadRun(ValueError):
-    pass
 
 
 def first_rise(time, signal, level=0.5):
@@ -40,16 +36,6 @@ def read_count(time, valid, bits, settle=20e-9):
             raise BadRun(f"{name} is {level:.2f} at the valid strobe, neither 0 nor 1")
         m = 2 * m + int(level >= 0.9)
     return t_valid, m
-
-
-def mean_over(time, signal, start, stop):
-    """Time-weighted mean, since the simulator's steps are not uniform."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise BadRun(f"window {start:.3e}..{stop:.3e} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    y = np.interp(t, time, signal)
-    return np.trapezoid(y, t) / (stop - start)
 
 
 def measure(table, window=WINDOW):
@@ -74,16 +60,13 @@ def measure(table, window=WINDOW):
     }
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "count.txt"))
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(wrdata.read(folder / "count.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"count: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("count", from_folder)
 
 
 if __name__ == "__main__":

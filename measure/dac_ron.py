@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.edges import BadRun, check_log, run_folder
+from measure.edges import BadRun
+from measure.post import check_log, report
 
 # (reference node, switched node, ammeter) of each conducting gate
 GATES = {
@@ -31,17 +32,13 @@ def measure(table):
     return {"ron_kohm": max(worst.values()) / 1e3}
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "dac_ron.txt"))
+
+
 def main():
-    folder = run_folder()
-    try:
-        check_log(folder)
-        figures = measure(wrdata.read(folder / "dac_ron.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"dac_ron: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("dac_ron", from_folder)
 
 
 if __name__ == "__main__":

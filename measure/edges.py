@@ -1,7 +1,4 @@
-"""Edge times, averages and run checks shared by the block benches' measurements."""
-
-import os
-from pathlib import Path
+"""Edge times and averages shared by the block benches' measurements."""
 
 import numpy as np
 
@@ -53,14 +50,3 @@ def supply(table, name):
     return vdd
 
 
-def check_log(folder):
-    """Fail on a run whose operating point came from ngspice's transient fallback."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise BadRun(f"{log}: no such file")
-    if "Transient op" in log.read_text(errors="replace"):
-        raise BadRun(f"{log}: the operating point came from the transient fallback")
-
-
-def run_folder():
-    return Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -88,12 +88,3 @@ def check_servo(vod):
     return worst
 
 
-def check_log(path):
-    """A failed operating point falls back to a transient one, which the bench refuses."""
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise BadData(f"{path}: {error}") from None
-    if "transient op" in text.lower():
-        raise BadData(f"{path}: the operating point fell back to 'Transient op'")
-    return text

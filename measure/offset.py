@@ -1,12 +1,11 @@
 """Input offset of the front end from the servo's nulls with the dac held at y = 0 and y = 1 (bench offset)."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import loop, wrdata
+from measure.post import check_log, report
 
 
 def null_at(table, level):
@@ -33,17 +32,13 @@ def measure(table):
     }
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "offset_op.txt"))
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        loop.check_log(folder / "run.log")
-        figures = measure(wrdata.read(folder / "offset_op.txt"))
-    except wrdata.BadData as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("offset", from_folder)
 
 
 if __name__ == "__main__":

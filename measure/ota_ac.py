@@ -1,12 +1,11 @@
 """Gain, integrator loop gain and operating point of the OTA in its integrator (bench ota_ac)."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import loop, wrdata
+from measure.post import check_log, report
 
 GAIN_FREQUENCY = 1.0         # Hz
 
@@ -78,7 +77,7 @@ def loop_gain(tv_table, ti_table):
 
 
 def measure(folder):
-    loop.check_log(folder / "run.log")
+    check_log(folder / "run.log")
     figures = {"gain_db": dc_gain(wrdata.read(folder / "ota_gain.txt"))}
     ugf, pm = loop_gain(wrdata.read(folder / "ota_tv.txt"), wrdata.read(folder / "ota_ti.txt"))
     figures["ugf_mhz"] = ugf / 1e6
@@ -88,15 +87,7 @@ def measure(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(folder)
-    except wrdata.BadData as error:
-        print(f"ota_ac: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ota_ac", measure)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.edges import BadRun, check_log, crossings, first_after, run_folder, supply
+from measure.edges import BadRun, crossings, first_after, supply
+from measure.post import check_log, report
 
 
 def measure(table):
@@ -52,17 +53,13 @@ def measure(table):
     }
 
 
+def from_folder(folder):
+    check_log(folder / "run.log")
+    return measure(wrdata.read(folder / "retime.txt"))
+
+
 def main():
-    folder = run_folder()
-    try:
-        check_log(folder)
-        figures = measure(wrdata.read(folder / "retime.txt"))
-    except (wrdata.BadData, BadRun) as error:
-        print(f"retime: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("retime", from_folder)
 
 
 if __name__ == "__main__":

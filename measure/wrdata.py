@@ -21,27 +21,21 @@ def read(path):
     names = [name.lower() for name in lines[0].split()]
     if not names or names[0] not in ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep"):
         raise BadData(f"{path}: no wr_vecnames header with a single scale")
-    body = [line for line in lines[1:] if line.strip()]
-    if not body:
+    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    if not rows:
         raise BadData(f"{path}: no data rows")
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise BadData(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
     try:
-        data = np.array(" ".join(body).split(), dtype=float)
+        data = np.array([fields for _, fields in rows], dtype=float)
     except ValueError:
-        data = None
-    if data is None or data.size != len(body) * len(names):
-        # slow path, only to name the bad line
-        for number, line in enumerate(lines[1:], start=2):
-            fields = line.split()
-            if not fields:
-                continue
+        for number, fields in rows:
             try:
                 [float(field) for field in fields]
             except ValueError:
-                raise BadData(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if len(fields) != len(names):
-                raise BadData(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
-        raise BadData(f"{path}: unreadable table")
-    data = data.reshape(len(body), len(names))
+                raise BadData(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+        raise
     if not np.all(np.isfinite(data)):
         raise BadData(f"{path}: nan or inf in the data")
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import clkbuf, comparator, dac_ron, edges, retime, wrdata
+from measure import clkbuf, comparator, dac_ron, edges, post, retime, wrdata
 
 VDD = 1.2
 PERIOD = 500e-9
@@ -57,13 +57,13 @@ def test_first_after_wants_exactly_one():
 
 
 def test_log_must_exist_and_be_clean(tmp_path):
-    with pytest.raises(edges.BadRun):
-        edges.check_log(tmp_path)
+    with pytest.raises(wrdata.BadData):
+        post.check_log(tmp_path / "run.log")
     (tmp_path / "run.log").write_text("Note: Transient op started\nTransient op finished successfully\n")
-    with pytest.raises(edges.BadRun):
-        edges.check_log(tmp_path)
+    with pytest.raises(wrdata.BadData):
+        post.check_log(tmp_path / "run.log")
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
-    edges.check_log(tmp_path)
+    post.check_log(tmp_path / "run.log")
 
 
 # comparator

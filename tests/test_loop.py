@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import loop
+from measure import loop, post
 from measure.wrdata import BadData
 
 A0 = 1e4
@@ -117,9 +117,9 @@ def test_servo_residual():
 def test_transient_op_in_log_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    loop.check_log(log)
+    post.check_log(log)
     log.write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(BadData):
-        loop.check_log(log)
+        post.check_log(log)
     with pytest.raises(BadData):
-        loop.check_log(tmp_path / "missing.log")
+        post.check_log(tmp_path / "missing.log")
