@@ -1,6 +1,6 @@
-* integrator passives
-* rin: four 50k rppd units in series; rref: eight units less the ss_cold dac ron, so full scale stays at or above 150 mV
 .subckt frontend VSS INP INN TP TN XP XN OUTP OUTN
+
+* rin, 200 kOhm: four 50k rppd units (257 Ohm/um at w=1u plus the heads)
 xrinp1 INP rinp1 VSS rppd w=1u l=194.3u b=0
 xrinp2 rinp1 rinp2 VSS rppd w=1u l=194.3u b=0
 xrinp3 rinp2 rinp3 VSS rppd w=1u l=194.3u b=0
@@ -10,6 +10,7 @@ xrinn2 rinn1 rinn2 VSS rppd w=1u l=194.3u b=0
 xrinn3 rinn2 rinn3 VSS rppd w=1u l=194.3u b=0
 xrinn4 rinn3 XN VSS rppd w=1u l=194.3u b=0
 
+* rref, 2 rin less 1 kOhm, the gate resistance the dac is allowed at ss_cold, so full scale stays at 150 mV or above
 xrrefp1 TP rrefp1 VSS rppd w=1u l=194.3u b=0
 xrrefp2 rrefp1 rrefp2 VSS rppd w=1u l=194.3u b=0
 xrrefp3 rrefp2 rrefp3 VSS rppd w=1u l=194.3u b=0

@@ -42,6 +42,10 @@ instant, so the summing-node common mode and the reference load do not move with
 | clkbuf | `ip/clkbuf.spice` | clock receiver and phase splitter |
 | modulator | `ip/modulator.spice` | Rin and Rref (rppd), Cint (cap_cmim), the six cells, CMO joined to CMI, wire loads |
 
+The bias cell's start-up device carries no current once the core runs (0.2 fA at tt in bias_start),
+but the weak pull-up that drives its gate draws a steady 0.1 uA at tt and 0.18 uA at ff_hot, read in a
+scratch run outside CI.
+
 Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` (see
 `sizing/README.md`; `make tables` regenerates them). Each device's comment gives its table point.
 
