@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import wrdata
-from measure.post import check_log, report
+from measure.post import report
 
 RAMP_END = 10e-6       # the bench's supply ramp ends here
 FINAL = 60e-6          # the settled value is read here, at the run's end
@@ -61,13 +61,8 @@ def measure(table):
     }
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "bias_start.txt"))
-
-
 def main():
-    return report("bias_start", from_folder)
+    return report("bias_start", measure, "bias_start.txt")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 from measure import wrdata
 from measure.edges import BadRun, crossings, first_after, mean_over, supply
-from measure.post import check_log, report
+from measure.post import report
 
 
 def measure(table):
@@ -29,13 +29,8 @@ def measure(table):
     return {"skew_ps": max(skews) * 1e12, "idd_ua": idd * 1e6}
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "clkbuf.txt"))
-
-
 def main():
-    return report("clkbuf", from_folder)
+    return report("clkbuf", measure, "clkbuf.txt")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import BadRun, crossings, mean_over, supply
-from measure.post import check_log, report
+from measure.post import report
 
 SETTLED = 0.1        # Q and QB within 10% of the supply of their final levels
 SMALLEST_INPUT = 0.5e-3
@@ -77,13 +77,8 @@ def measure(table):
     }
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "comparator.txt"))
-
-
 def main():
-    return report("comparator", from_folder)
+    return report("comparator", measure, "comparator.txt")
 
 
 if __name__ == "__main__":

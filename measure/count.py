@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import BadRun, mean_over
-from measure.post import check_log, report
+from measure.post import report
 
 WINDOW = 128                 # clocks a window (the bench's controller has n = 128)
 PERIOD = 500e-9              # clock period
@@ -60,13 +60,8 @@ def measure(table, window=WINDOW):
     }
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "count.txt"))
-
-
 def main():
-    return report("count", from_folder)
+    return report("count", measure, "count.txt")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import BadRun
-from measure.post import check_log, report
+from measure.post import report
 
 # (reference node, switched node, ammeter) of each conducting gate
 GATES = {
@@ -32,13 +32,8 @@ def measure(table):
     return {"ron_kohm": max(worst.values()) / 1e3}
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "dac_ron.txt"))
-
-
 def main():
-    return report("dac_ron", from_folder)
+    return report("dac_ron", measure, "dac_ron.txt")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import loop, wrdata
-from measure.post import check_log, report
+from measure.post import report
 
 
 def null_at(table, level):
@@ -32,13 +32,8 @@ def measure(table):
     }
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "offset_op.txt"))
-
-
 def main():
-    return report("offset", from_folder)
+    return report("offset", measure, "offset_op.txt")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.wrdata import BadData
+from measure.wrdata import BadData, read
 
 
 def run_folder():
@@ -22,10 +22,19 @@ def check_log(path):
     return text
 
 
-def report(label, measure):
-    """Print measure(run folder) as 'name = number' lines; a run that can't be measured exits 1."""
+def report(label, measure, table=None):
+    """Print the figures as 'name = number' lines; a run that can't be measured exits 1.
+
+    With a table name, measure gets that wrdata table from a run whose log is clean; without one, it
+    gets the run folder.
+    """
+    folder = run_folder()
     try:
-        figures = measure(run_folder())
+        if table is None:
+            figures = measure(folder)
+        else:
+            check_log(folder / "run.log")
+            figures = measure(read(folder / table))
     except ValueError as error:
         # BadData and each script's BadRun are ValueErrors
         print(f"{label}: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import BadRun, crossings, first_after, supply
-from measure.post import check_log, report
+from measure.post import report
 
 
 def measure(table):
@@ -53,13 +53,8 @@ def measure(table):
     }
 
 
-def from_folder(folder):
-    check_log(folder / "run.log")
-    return measure(wrdata.read(folder / "retime.txt"))
-
-
 def main():
-    return report("retime", from_folder)
+    return report("retime", measure, "retime.txt")
 
 
 if __name__ == "__main__":
