@@ -5,7 +5,7 @@ The plan was reviewed twice before and during the first circuit, by reading the 
 plan and the locked rows, with no simulation. Each finding below was a failing case worked through the
 plan's own equations. The table keeps the case, its severity, the fix (or the reason for none) and the
 test or run that covers it. The latest result of each test is kept in the review table of
-``docs/review.md``.
+``doc/review.md``.
 
 First review
 ------------

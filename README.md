@@ -126,5 +126,5 @@ ngspice with d_cosim, Icarus Verilog, signoff and the ihp-sg13g2 kit under `$PDK
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, its failing cases and fixes.
-- `docs/review.md`: each review finding with the test that shows its fix and the latest result.
-- `docs/failures.md`: design failures met, with cause and fix.
+- `doc/review.md`: each review finding with the test that shows its fix and the latest result.
+- `doc/failures.md`: design failures met, with cause and fix.
