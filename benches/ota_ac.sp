@@ -19,6 +19,11 @@ set wr_singlescale
 set wr_vecnames
 save all
 op
+
+* every device's operating point, one block a device, for the margin out of triode
+set altshow
+show n : vds vdss vgs vth ids gm
+
 dc vysel 1 1 1
 wrdata ota_op.txt v(outp) v(outn) v(xota.tail) v(xota.foldp) v(xota.foldn) v(tpd) v(tnd) v(refp) v(refn) i(vmtp) i(vmtn) v(ysel)
 

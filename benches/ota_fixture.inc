@@ -27,6 +27,8 @@ vmtn TND TN 0
 bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 100 * (v(OUTP) - v(OUTN))
 rservo servo_in servo 1g
 cservo servo 0 160u
+* newton starts the servo at its preset: from 0 V, the dc sweep's first point failed at one mismatch draw
+.nodeset v(servo)={0.15 * (2 * ylevel - 1)}
 
 * shunt input: vcm +/- half the servo's output, through 100 Ohm a pin
 bsigp sigp_set 0 v = {vcm} + v(servo) / 2

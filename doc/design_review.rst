@@ -101,3 +101,56 @@ Second review
      - The dense points are centred on the inputs at which the model's effective x, after offset, edge
        error and fitted full scale, is 0, +/-1/2 and +/-1/3, and span at least +/-eps around each.
      - model bench (not built yet; listed in ``signoff/pending``)
+
+Review of the first circuit
+---------------------------
+
+Held on the first landed schematic, with all six cells at tt, ss_cold and ff_hot. The netlists,
+benches, post scripts and the sign-off run's waveforms were read, and three single-thread ngspice runs
+were made: an operating point at ss_cold listing every OTA and bias device, and two .noise runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The OTA's input-referred noise is 10.95 uV/rtHz at 1 Hz, pure 1/f below 1 kHz. Over a
+       2^18-clock window that is about 12.9 uV rms, 86 ppm of full scale against the 10 ppm stretch
+       row. The pair gives 66% of it, the fold sinks and top sources the rest.
+     - minor (stretch row)
+     - Area alone would need about 75 times the area, so the fix is the chopped integrator. Within the
+       present structure the sinks' and top sources' gm stay below the pair's where the headroom of R10
+       allows. The model's noise figure comes from .noise with 1/f and says so.
+     - the model bench's noise_ppm (not built yet; noise_stretch is printed unmet)
+   * - R10
+     - At ss_cold the CMFB tails, the fold sinks and the CMO diode's copies sat at or in triode, and
+       the fold drains at 134 mV.
+     - major
+     - Every current source and cascode of the OTA at least 50 mV out of triode at every corner and
+       crossing, and the fold drains at 200 mV or more at ss_cold.
+     - ota_ac (margin_mv, row ota_margin) at every corner, on the drawn OTA; the crossings
+   * - R11
+     - The bias current spread from 3.04 to 7.57 uA over the corners, partly because the output copy
+       took its ratio from channel-length modulation.
+     - major
+     - The output copy no longer depends on its drain voltage, and the OTA is sized for the bias
+       cell's whole spread.
+     - bias_start (ibias_ua, settle_from_start_us) at every corner and crossing; row ota_margin
+   * - R12
+     - Full scale leaves no room for the offset. A part with +3.8 mV of offset overloads at +147 mV, so
+       INL over +/-150 mV fails on it.
+     - major
+     - A lower offset, which the chopped integrator gives. Until then the datasheet gives the linear
+       range as +/-(FS - abs(Vos)), and the model reports its INL at +9 and -9 mV of offset.
+     - listed in ``signoff/pending`` (full_scale_headroom)
+   * - R13
+     - No row held full scale, so a gain error of 3% passed every count row.
+     - major
+     - A front-end null without mismatch at every corner prints fs_mv, held between 150.0 and
+       150.5 mV by a row of the project's own.
+     - row full_scale at every corner; the crossings

@@ -3,7 +3,7 @@
 * y = 1: tp to refn
 * nmos 4u: 615 ohm at 0.30 V with a 8u pmos, tgate_ss_cold.csv wn=4; 0.68 kOhm here with the 4u pmos
 xnpn TP Y REFN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* pmos as wide as the nmos, so its gate charge cancels the nmos's at the edge
+* the pmos halves never conduct at 0 to 0.3 V; each stays for its overlap charge, opposite to the nmos's at an edge
 xppn TP YB REFN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * y = 1: tn to refp

@@ -5,7 +5,7 @@
 xdiode IB IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1
 
 * pmos mirrors from ib
-* 20 uA tail: 0.29 uA/um at l=4u, pmos_tt.csv; the long channel keeps the output-cm path through cint and the input cm below unity gain
+* 20 uA tail: 0.27 uA/um at l=4u, pmos_tt.csv; the long channel keeps the output-cm path through cint and the input cm below unity gain
 xtail tail IB VDD VDD sg13_lv_pmos w=74u l=4u ng=10
 * 5 uA copies of the diode into the nmos bias diodes
 xmirn nbias IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1
@@ -13,70 +13,72 @@ xmirc ncas IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1
 xmirr vref IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1
 
 * nmos bias diodes
-* same density as the fold sinks, 1.25 uA/um at l=4u
-xnbias nbias nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-* cascode gate: 0.2 V above the cascodes' vgs, so the pair's drains sit near 0.2 V
-xncas ncas ncas VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1
-* output common mode: vgs 0.51 V at 6 uA/um, l=2u, nmos_tt.csv; it follows the comparator pair's vth
-* the cmfb settles the outputs about 40 mV above it, 0.55 V at tt
-xvref vref vref VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1
+* 1 uA/um at l=4u, gm/id 11.5, nmos_tt.csv: the density of the fold sinks and cmfb tails
+xnbias nbias nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
+* cascode gate: 25 uA/um at l=0.5u, vgs 0.55 V, nmos_tt.csv
+* the short channel's higher vth, over the cascodes' vgs at l=1u, puts the fold drains 0.26 V up at tt and 0.24 V at ss_cold
+xncas ncas ncas VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
+* output common mode: the same device, so the outputs sit near 0.56 V and the cmfb tails keep 0.23 V or more
+xvref vref vref VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
 
 * pmos cascode gate
-* vsg 0.67 V at 5 uA, l=2u, pmos_tt.csv: leaves about 0.25 V across the top sources
-xpcassink pcas nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-xpcas pcas pcas VDD VDD sg13_lv_pmos w=2.6u l=2u ng=1
+* vsg 0.70 V at 2.7 uA/um, l=2u, pmos_tt.csv: leaves 0.27 V across the top sources
+xpcassink pcas nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
+xpcas pcas pcas VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * input pair
-* 10 uA each, 32 um2 each for 0.64 mV sigma (mismatch.csv, 3.6 mV um); gm/id 18 at l=1u, pmos_tt.csv
+* 10 uA each, 32 um2 each for 0.64 mV sigma (mismatch.csv, 3.6 mV um); gm/id 17 at l=1u, pmos_tt.csv
 * the well sits at vdd: body effect raises vsg, which keeps vsd above 0.2 V at ff_hot with the gates at 50 mV
 xinp foldp INP tail VDD sg13_lv_pmos w=32u l=1u ng=4
 xinn foldn INN tail VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * fold sinks
-* 15 uA each, 48 um2 for 0.78 mV at the input (mismatch.csv, 6 mV um); gm/id 12 at l=4u keeps gm below the pair's
-xsinkp foldp nbias VSS VSS sg13_lv_nmos w=12u l=4u ng=2
-xsinkn foldn nbias VSS VSS sg13_lv_nmos w=12u l=4u ng=2
+* 15 uA each, 60 um2 for 0.69 mV at the input (mismatch.csv, 6 mV um); 1 uA/um, gm/id 11.5 at l=4u, nmos_tt.csv
+* their gm equals the pair's (170 uS at tt): a lower gm/id needs more vds than ff_hot leaves, where they have the least margin
+xsinkp foldp nbias VSS VSS sg13_lv_nmos w=15u l=4u ng=3
+xsinkn foldn nbias VSS VSS sg13_lv_nmos w=15u l=4u ng=3
 
 * nmos cascodes
-* 5 uA, gm/id 25 at l=1u, nmos_tt.csv
-xcasnp stagep ncas foldp VSS sg13_lv_nmos w=5u l=1u ng=1
-xcasnn stagen ncas foldn VSS sg13_lv_nmos w=5u l=1u ng=1
+* 5 uA at 0.62 uA/um, gm/id 21 at l=1u, nmos_tt.csv
+xcasnp stagep ncas foldp VSS sg13_lv_nmos w=8u l=1u ng=2
+xcasnn stagen ncas foldn VSS sg13_lv_nmos w=8u l=1u ng=2
 
 * pmos cascodes
-* 5 uA at 0.5 uA/um, vsg 0.42 V at l=0.5u, pmos_tt.csv; short, so the stage nodes stay small
-xcaspp stagep pcas topp VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xcaspn stagen pcas topn VDD sg13_lv_pmos w=10u l=0.5u ng=2
+* 5 uA at 0.25 uA/um, gm/id 22 at l=0.5u, pmos_tt.csv; wide for a low vdsat, since ff at 1.08 V leaves them the least room
+xcaspp stagep pcas topp VDD sg13_lv_pmos w=20u l=0.5u ng=4
+xcaspn stagen pcas topn VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
 * top sources, driven by the cmfb
-* 5 uA, 30 um2 each; gm/id 20 at l=2u, pmos_tt.csv
-xtopp topp CMI VDD VDD sg13_lv_pmos w=15u l=2u ng=2
-xtopn topn CMI VDD VDD sg13_lv_pmos w=15u l=2u ng=2
+* 5 uA, 30 um2 each; 0.16 uA/um, gm/id 21 at l=1u, pmos_tt.csv: gm 100 uS, below the pair's
+xtopp topp CMI VDD VDD sg13_lv_pmos w=30u l=1u ng=4
+xtopn topn CMI VDD VDD sg13_lv_pmos w=30u l=1u ng=4
 
 * second stage
-* 25 uA, gm/id 10 at l=0.5u, nmos_tt.csv
-xcsp OUTP stagep VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
-xcsn OUTN stagen VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+* 25 uA at 17 uA/um, gm/id 8 at l=0.5u, nmos_tt.csv: vgs 0.51 V holds the stage nodes high enough for the nmos cascodes at ff_hot
+xcsp OUTP stagep VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
+xcsn OUTN stagen VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
 xsrcp OUTP IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 xsrcn OUTN IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 
 * miller compensation
-* 0.8 pF: about 25 MHz in the integrator with the pair's 165 uS; 5 kOhm is about (1 + cl/cc)/gm2
+* 0.8 pF: about 28 MHz in the integrator with the pair's 170 uS; 8 kOhm, above 1/gm2 (5 kOhm), puts the zero in the left half plane
 xccp stagep millerp cap_cmim w=23.1u l=23.1u
 xccn stagen millern cap_cmim w=23.1u l=23.1u
-xrzp millerp OUTP VSS rppd w=1u l=19.4u b=0
-xrzn millern OUTN VSS rppd w=1u l=19.4u b=0
+xrzp millerp OUTP VSS rppd w=1u l=31u b=0
+xrzn millern OUTN VSS rppd w=1u l=31u b=0
 
 * cmfb amplifier
 * two nmos pairs against vref; the pair on the outputs feeds the diode at cmo, which mirrors 1:1 into the top sources
 * 5 uA a pair, same density as xnbias
-xcmtaila cmtaila nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-xcmtailb cmtailb nbias VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-* 2.5 uA each: vgs 0.34 V, gm/id 13 at l=1u, nmos_tt.csv; the low gm keeps the cm loop near 6 MHz
-xcmsensep CMO OUTP cmtaila VSS sg13_lv_nmos w=1u l=1u ng=1
-xcmrefa cmref vref cmtaila VSS sg13_lv_nmos w=1u l=1u ng=1
-xcmsensen CMO OUTN cmtailb VSS sg13_lv_nmos w=1u l=1u ng=1
-xcmrefb cmref vref cmtailb VSS sg13_lv_nmos w=1u l=1u ng=1
+xcmtaila cmtaila nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
+xcmtailb cmtailb nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
+* 2.5 uA each at 0.62 uA/um: gm/id 21 at l=1u, nmos_tt.csv; vgs 0.29 V with the source at 0.27 V, which leaves the tails their vds
+xcmsensep CMO OUTP cmtaila VSS sg13_lv_nmos w=4u l=1u ng=1
+xcmrefa cmref vref cmtaila VSS sg13_lv_nmos w=4u l=1u ng=1
+xcmsensen CMO OUTN cmtailb VSS sg13_lv_nmos w=4u l=1u ng=1
+xcmrefb cmref vref cmtailb VSS sg13_lv_nmos w=4u l=1u ng=1
 * the top sources' size, so cmo copies 1:1; cmref's load matches it, so both pairs see one drain voltage
-xcmdiode CMO CMO VDD VDD sg13_lv_pmos w=15u l=2u ng=2
-xcmload cmref cmref VDD VDD sg13_lv_pmos w=15u l=2u ng=2
+* l=1u keeps the gate load on cmo small: at l=2u the cmo pole cost the cm loop 11 degrees at ff_hot
+xcmdiode CMO CMO VDD VDD sg13_lv_pmos w=30u l=1u ng=4
+xcmload cmref cmref VDD VDD sg13_lv_pmos w=30u l=1u ng=4
 .ends ota

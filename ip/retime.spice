@@ -24,6 +24,10 @@ xmfn mf mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmfp mf mb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmkn mf ckp m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmkp mf ckn m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* power-up state
+* the master holds through the supply ramp, since ckb is high until the clock starts; unwritten and
+* symmetric, it sat at mid-rail and the simulation stalled at ss_cold, so 3 fF on m makes it start low
+xpreset m VSS cap_cmim w=1.4u l=1.4u
 
 * slave, open while ckp is high
 xstn mb ckp s VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -30,6 +30,7 @@ def first_order(tau, final=5e-6):
 def test_first_order_settle(tau):
     figures = bias_start.measure(table_for(first_order(tau)))
     assert figures["settle_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.02)
+    assert figures["settle_from_start_us"] == pytest.approx(10 + tau * math.log(100) * 1e6, rel=0.005)
     assert figures["ibias_ua"] == pytest.approx(5.0, rel=1e-6)
 
 
@@ -49,7 +50,10 @@ def test_undershoot_from_above():
 
 def test_inside_at_the_ramp_end_gives_zero():
     points = ([0, 8e-6, 60e-6], [0, 5e-6, 5.01e-6])
-    assert bias_start.measure(table_for(lambda t: np.interp(t, *points)))["settle_us"] == 0.0
+    figures = bias_start.measure(table_for(lambda t: np.interp(t, *points)))
+    assert figures["settle_us"] == 0.0
+    # from the ramp's start it is counted: 4.95 uA (1% under 5.01) is reached at 7.92 us
+    assert figures["settle_from_start_us"] == pytest.approx(8 * 4.9599 / 5, abs=0.02)
 
 
 def test_other_figures():

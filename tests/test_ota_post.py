@@ -7,6 +7,9 @@ from measure import cmfb_ac, loop, offset, ota_ac, wrdata
 from measure.wrdata import BadData
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+RENUMBERED = CASES / "ota_renumbered.spice"
+SHOWN = CASES / "ota_renumbered_show.log"
 
 
 def write(path, scale_name, scale, vectors, complex_data):
@@ -62,7 +65,9 @@ def ota_folder(tmp_path, gain=5000.0, vod=15e-6, ysel=1.0, foldp=0.18, foldn=0.1
           "v(xota.foldn)": foldn, "v(tpd)": ref_tp - rons[0] * i_tp, "v(tnd)": ref_tn - rons[1] * i_tn,
           "v(refp)": 0.3, "v(refn)": 0.0, "i(vmtp)": i_tp, "i(vmtn)": i_tn, "v(ysel)": ysel}
     write(tmp_path / "ota_op.txt", "v-sweep", [ysel], {name: [value] for name, value in op.items()}, False)
-    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.log").write_text(log + SHOWN.read_text())
+    (tmp_path / "run.sp").write_text("khulomb ota\n.lib /pdk/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.include cells.spice\n.end\n")
+    (tmp_path / "cells.spice").write_text(RENUMBERED.read_text())
     return tmp_path, loop.crossover(frequency, driver / 1.3)
 
 
@@ -108,7 +113,7 @@ def test_ota_ac_refuses_inverted_gain(tmp_path):
         ota_ac.measure(ota_folder(tmp_path, gain=-5000.0)[0])
 
 
-@pytest.mark.parametrize("name", ["ota_op.txt", "ota_gain.txt", "ota_tv.txt", "ota_ti.txt", "run.log"])
+@pytest.mark.parametrize("name", ["ota_op.txt", "ota_gain.txt", "ota_tv.txt", "ota_ti.txt", "run.log", "run.sp", "cells.spice"])
 def test_ota_ac_missing_file(tmp_path, name):
     folder, _ = ota_folder(tmp_path)
     (folder / name).unlink()
@@ -129,6 +134,109 @@ def test_ota_ac_main_exits_nonzero(tmp_path, monkeypatch, capsys):
     folder, _ = ota_folder(tmp_path)
     assert ota_ac.main() == 0
     assert "gain_db = 73.9794" in capsys.readouterr().out
+
+
+def test_margin_of_a_renumbered_ota(tmp_path, capsys):
+    # recorded at tt from that netlist: the swapped sink x14 has vds 260.056 mV against vdsat 173.774 mV
+    figures = ota_ac.measure(ota_folder(tmp_path)[0])
+    assert figures["margin_mv"] == pytest.approx(86.282, abs=0.001)
+    assert "xsinkp (xota.x14)" in capsys.readouterr().err
+
+
+def test_held_list_matches_the_schematic():
+    devices = ota_ac.ota_devices((ROOT / "ip" / "ota.spice").read_text())
+    for role, kind, drain, gate, source in ota_ac.HELD:
+        assert devices[role] == (kind, drain, gate, source)
+
+
+def shown_with(margins):
+    """The recorded show log with the given devices' vds set to vdss + margin."""
+    shown = ota_ac.shown_devices(SHOWN.read_text())
+    for name, margin in margins.items():
+        values = shown[f"n.xota.{name}.nsg13_lv_{'pmos' if name in ('x2', 'x3', 'x20', 'x21') else 'nmos'}"]
+        values["vds"] = values["vdss"] + margin
+    return shown
+
+
+@pytest.mark.parametrize("low, high", [("x14", "x15"), ("x15", "x14")])
+def test_margin_least_role_either_order(low, high):
+    devices = ota_ac.ota_devices(RENUMBERED.read_text())
+    margins = ota_ac.saturation_margins(devices, shown_with({low: 0.031, high: 0.062}))
+    role = {"x14": "xsinkp", "x15": "xsinkn"}
+    assert margins[role[low]] == pytest.approx((0.031, low))
+    assert margins[role[high]] == pytest.approx((0.062, high))
+    assert min(margins.values()) == pytest.approx((0.031, low))
+
+
+@pytest.mark.parametrize("low, high", [("x2", "x3"), ("x3", "x2")])
+def test_margin_worst_of_split_device_either_order(low, high):
+    devices = ota_ac.ota_devices(RENUMBERED.read_text())
+    margins = ota_ac.saturation_margins(devices, shown_with({low: 0.040, high: 0.080}))
+    assert margins["xtail"] == pytest.approx((0.040, low))
+
+
+def test_margin_sign_of_a_device_in_triode():
+    devices = ota_ac.ota_devices(RENUMBERED.read_text())
+    margins = ota_ac.saturation_margins(devices, shown_with({"x20": -0.025}))
+    assert margins["xtopp"] == pytest.approx((-0.025, "x20"))
+
+
+def test_margin_refuses_a_missing_device(tmp_path):
+    folder, _ = ota_folder(tmp_path)
+    netlist = "\n".join(line for line in RENUMBERED.read_text().splitlines() if not line.startswith("x14 "))
+    (folder / "cells.spice").write_text(netlist + "\n")
+    with pytest.raises(BadData, match="xsinkp"):
+        ota_ac.measure(folder)
+
+
+def test_margin_refuses_a_device_of_the_wrong_type():
+    netlist = RENUMBERED.read_text().replace("x20 VDD CMI topp VDD sg13_lv_pmos", "x20 VDD CMI topp VDD sg13_lv_nmos")
+    with pytest.raises(BadData, match="xtopp"):
+        ota_ac.saturation_margins(ota_ac.ota_devices(netlist), ota_ac.shown_devices(SHOWN.read_text()))
+
+
+@pytest.mark.parametrize("garble", ["no block", "unknown value", "not a number"])
+def test_margin_refuses_a_missing_or_garbled_operating_point(garble):
+    text = SHOWN.read_text()
+    block = "n.xota.x14.nsg13_lv_nmos:"
+    if garble == "no block":
+        text = text.replace(block, "n.xota.y14.nsg13_lv_nmos:")
+    elif garble == "unknown value":
+        start = text.index(block)
+        end = text.index("vdss", start)
+        text = text[:end] + "vdss ?????????\n" + text[text.index("\n", end) + 1:]
+    else:
+        start = text.index(block)
+        end = text.index("vds ", start)
+        text = text[:end] + "vds 0.26o\n" + text[text.index("\n", end) + 1:]
+    with pytest.raises(BadData, match="xsinkp"):
+        ota_ac.saturation_margins(ota_ac.ota_devices(RENUMBERED.read_text()), ota_ac.shown_devices(text))
+
+
+@pytest.mark.parametrize("garble", ["no subcircuit", "twice", "no ends", "three nodes"])
+def test_netlist_refuses_a_garbled_ota(garble):
+    text = RENUMBERED.read_text()
+    if garble == "no subcircuit":
+        text = text.replace(".subckt ota", ".subckt ota2")
+    elif garble == "twice":
+        text = text + text
+    elif garble == "no ends":
+        text = text.replace(".ends ota", "")
+    else:
+        text = text.replace("x14 VSS nbias foldp VSS", "x14 VSS nbias foldp")
+    with pytest.raises(BadData):
+        ota_ac.ota_devices(text)
+
+
+def test_netlist_continuation_lines_and_includes(tmp_path):
+    folded = RENUMBERED.read_text().replace("x14 VSS nbias foldp VSS sg13_lv_nmos", "x14 VSS nbias\n+ foldp VSS sg13_lv_nmos")
+    (tmp_path / "ota.spice").write_text(folded)
+    (tmp_path / "run.sp").write_text(f"title\n.include {tmp_path / 'ota.spice'}\n.end\n")
+    devices = ota_ac.ota_devices(ota_ac.netlist_text(tmp_path))
+    assert devices["x14"] == ("nmos", "vss", "nbias", "foldp")
+    (tmp_path / "run.sp").write_text("title\n.include missing.spice\n.end\n")
+    with pytest.raises(BadData):
+        ota_ac.netlist_text(tmp_path)
 
 
 def cmfb_folder(tmp_path, vod=15e-6):

@@ -44,3 +44,97 @@ clock starts, the comparator's SR latch powers up with both NAND inputs high, an
 sat at mid-rail (Q = QB = 0.355 V) until the simulator could not resolve it. A 6 fF cmim on QB now
 makes Q win at power-up. The retime samples the latch half a clock after it switches, so the slower QB
 edge costs nothing.
+
+## OTA current sources at the edge of triode
+With the first sizes, the OTA's CMFB tails sat 25 to 29 mV inside triode (Vds - Vdsat) at tt, ss_cold
+and ff_hot, and the fold sinks 1 to 3 mV inside, read from ngspice's operating point in ota_ac. The
+fold drains sat at the difference of two near-equal gate voltages (xncas and the NMOS cascodes, both
+at long channels), and the CMFB pairs at 1u/1u took 0.39 to 0.43 V of gate voltage from a 0.55 V output
+common mode. The cascode-gate and common-mode diodes are now short-channel devices (0.2u/0.5u), whose
+higher threshold raises the fold drains to 0.24 V at ss_cold and the outputs to 0.56 V, and the CMFB
+pairs are 4u/1u (0.29 V of gate voltage at tt). The sinks, CMFB tails and the PMOS cascode's sink run
+at 1 uA/um, and the PMOS cascodes and top sources are wider. The least margin is now 67 mV at ff_hot
+(the fold sinks), 86 mV at tt and 101 mV at ss_cold on the schematic (ota_ac), and ota_ac prints it as
+margin_mv.
+
+## Integrator phase margin fell to 50 degrees
+Narrowing the second-stage NMOS (2.5u to 1.5u at l=0.5u) to lift the stage nodes for the NMOS
+cascodes lowered gm2 to 200 uS at tt, and ota_pm fell to 50 to 55 degrees. The 5 kOhm nulling
+resistor was then below 1/gm2, which puts the Miller zero in the right half plane. The resistor is
+now 8 kOhm (rppd l=31u), and the phase margin is 75 to 80 degrees at the three corners on the
+schematic (ota_ac).
+
+## CMFB phase margin fell to 48 degrees at ff_hot
+Widening the top sources and the CMO diode to 30u/2u, for a lower Vdsat, quadrupled the gate
+capacitance on CMO and brought its pole near the CMFB loop's 10 MHz crossover: cmfb_pm read 47.8
+degrees at ff_hot. The top sources and the CMO diode and its load are now 30u/1u, the same 30 um2,
+and cmfb_pm is 67.2 degrees at ff_hot on the schematic.
+
+## Bias output moved with supply
+The bias cell's output mirror took its ratio partly from channel-length modulation: its drain sat at
+the OTA diode's voltage, 0.35 V above xn1's, so IB rose 4% from 1.08 to 1.32 V on top of the core's own
+8%. The output mirror now has a cascode whose gate is xn1's voltage plus one gate voltage at the
+cascode's density, so its drain sits at xn1's and its ratio is 2.50 at every supply. The resistor is
+46 kOhm, which keeps IB at 5.0 uA at tt (bias_start, schematic).
+
+## Operating-point listing cut device names short
+ngspice's 'show' prints devices in columns 21 characters wide, so n.xota.xcmsensep.nsg13_lv_nmos came
+out as n.xota.xcmsensep.nsg1 and two devices could not be told apart. The ota_ac deck sets altshow,
+which prints one device a block under its whole name.
+
+## Magic's extraction of the drawn OTA hung
+In the first drawing the wells' tap beside the tail and pair rows was placed against the PMOS
+active, so the two diffusions merged and Magic recognised a pnpMPA there. Its ext2spice step then
+ran for more than 12 minutes on 65 transistors without finishing, and the LVS of that run never
+reported. A tap in one row had no gap to its group because the row's placement added the group
+spacing only between groups. The taps now keep 1.2 um from the nearest group in every row, and
+extraction takes about a second.
+
+## Dummies of the input pair were not dropped by LVS
+With their gates on VDD and drain and source on the tail, the pair's two dummies came out of the
+layout as one more PMOS than the schematic has (netgen merges the two). A dummy is dropped only when
+gate, drain and source share one net, so their gates now go to the tail, which also holds them off.
+
+## Phase margins fell 4 to 6 degrees on the extracted OTA
+The first routing took every net that crosses rows through metal3 columns at the block's two sides.
+The stage nodes then carried 48 fF of wire and the outputs 45 fF, and on the extracted OTA ota_pm fell
+from 75.2 to 69.3 degrees and cmfb_pm from 67.2 to 63.2 degrees at ff_hot (runs build/runs/layout/
+sch_ac and ext_ac). The stage nodes, outputs, CMO and the tail now have columns inside the block next
+to their devices, the stage nodes land right over their caps' top plates, and the zero resistors are
+turned so that the output end faces the block. The fold, top and output nodes have columns inside
+the block too. The stage nodes carry 20 to 21 fF, the fold nodes 18 fF and the outputs 15 fF, and
+ota_pm is 72.9 and cmfb_pm 65.3 degrees at ff_hot, extracted (run build/runs/layout/ext_final2).
+
+## count_p135 stalled at ss_cold during the supply ramp, in the retime
+After the OTA repairs, count_p135 at ss_cold stopped at 6.69 us with "timestep too small", at 0.72 V of
+supply and before the clock starts. The master latch of the retime's Y flip-flop sat at mid-rail (m at
+0.47 V, mb at 0.24 V): with CKB high during the ramp the master holds, was never written, and its
+power-up state is a race between two nearly equal nodes. The same run with the earlier OTA and bias
+sizes passes, so the new sizes only tipped that race. The run finishes with M = 122 (+0.40 counts) when
+a 3 fF capacitance sits on the master's m node. Each master now has a 3 fF cmim from m to VSS, which
+makes it start low, as the comparator's latch already did; retime_tran's edge and overlap figures
+moved by less than 0.3 ps.
+
+## The count runs' operating point failed at ss_cold on the drawn OTA
+With the retime mended, count_p135 at ss_cold ran to its end but the post script rejected it: the
+operating point at t = 0, where the supply is still 0 V, failed in gmin and source stepping and fell
+back to a transient one. With no supply, the drawn OTA's inner nodes are held by leakage alone, which
+at -40 C leaves the solution nearly singular; the schematic OTA happened to converge. The count benches
+now start the transient from the zero state (uic), which is the true state of a circuit whose supply
+ramps from 0 V, and count_p135 at ss_cold gives M = 122, +0.40 counts, on the drawn OTA.
+
+## One offset sample lost its operating point at ss_cold
+With the drawn OTA, sample 12 of the offset run at ss_cold converged in the first operating point but
+not at the first point of the DC sweep over the DAC state: gmin and source stepping failed, the
+transient operating point stalled, and the run gave no value. Newton started the servo's capacitor
+node from 0 V, 150 mV away from its preset. The fixture now gives that node a .nodeset at the preset,
+and all 30 samples converge at tt, ss_cold and ff_hot (run offset_all2, extracted OTA).
+
+## Input pair Vsd 1.5 mV under its budget at sf 85 C
+At the crossing sf_hot (sf, 1.08 V, 85 C, vcm 0), ota_ac on the drawn OTA gives vsd_pair_mv = 198.5
+against the 200 mV that the pair_vsd row holds, while gain (76.7 dB), phase margin and the OTA's
+triode margin (65.5 mV) are met there. The corner adds a slow PMOS threshold, which sets the pair's
+source, to a fast NMOS fold, which holds its drains, with the summing node at its lowest. The OTA as it
+stood before its repairs gave 280.5 mV at the same crossing (a scratch run), so the new fold and
+cascode sizes took about 80 mV from it. Not mended yet; the crossing is listed in doc/crossings.md
+(run build/runs/corners/final).
