@@ -9,7 +9,7 @@ count at 135 mV present from power-up
 .param tstep={tramp}
 .param treset={tramp + 2 * 500n}
 
-* the run ends by a clock count, not by a result: 600 clocks, over twice the 253 that ff_hot took to its first result
+* the run ends by a clock count, not by a result: 600 clocks, over twice the 246 that ff_hot takes to its first result
 .param clocks=600
 .param tstop={tramp + clocks * 500n}
 

@@ -34,8 +34,8 @@ instant, so the summing-node common mode and the reference load do not move with
 
 | cell | file | what it holds |
 |---|---|---|
-| bias | `ip/bias.spice` | beta multiplier with an rppd resistor and a start-up device; sinks 5 uA from the OTA's PMOS diode |
-| ota | `ip/ota.spice` | PMOS pair folded into NMOS cascodes, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
+| bias | `ip/bias.spice` | beta multiplier with an rppd resistor and a start-up device; a cascoded output copy sinks 5 uA from the OTA's PMOS diode |
+| ota | `ip/ota.spice`, drawn by `layout/ota.py` | PMOS pair folded into NMOS cascodes, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
 | comparator | `ip/comparator.spice` | StrongARM, buffers and a NAND SR latch |
 | retime | `ip/retime.spice` | two static master-slave flip-flops on CKB rising, for Y and YB |
 | dac | `ip/dac.spice` | four transmission gates steering TP and TN between REFP and REFN |
@@ -48,6 +48,22 @@ scratch run outside CI.
 
 Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` (see
 `sizing/README.md`; `make tables` regenerates them). Each device's comment gives its table point.
+
+## Drawn core
+
+The OTA with its CMFB is drawn. `make layout` runs `layout/ota.py`, which has KLayout make the kit's
+PCells one at a time and places and wires them with gdstk into `build/layout/ota.gds` (never
+committed). The input pair is a common centroid with a dummy at each end, the fold sinks and top
+sources are interdigitated, the two CMFB pairs share one diffusion, and the Miller caps and zero
+resistors are mirrored about the pair's axis. Every port and every inner net that a bench probes is
+labelled on metal in the top cell. `doc/ota_layout.md` describes the rows and shows the generated
+picture `doc/ota_layout.png` (`make doc/ota_layout.png`).
+
+`signoff/ota.toml` judges the drawn OTA alone: the kit's DRC deck, LVS against `ip/ota.spice`, and the
+extracted OTA's DC gain in bench ota_alone (biased from a 5 uA bench source, loaded by the
+integrator's passives and the comparator's input). In `signoff/khulomb.toml` the ota cell carries its
+layout with parasitics "c", so every bench that holds the OTA (ota_ac, cmfb_ac, offset, frontend_null
+and the count benches) simulates the extracted netlist, and the other five cells stay schematics.
 
 ## Controller
 

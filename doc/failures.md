@@ -133,8 +133,8 @@ and all 30 samples converge at tt, ss_cold and ff_hot (run offset_all2, extracte
 ## Input pair Vsd 1.5 mV under its budget at sf 85 C
 At the crossing sf_hot (sf, 1.08 V, 85 C, vcm 0), ota_ac on the drawn OTA gives vsd_pair_mv = 198.5
 against the 200 mV that the pair_vsd row holds, while gain (76.7 dB), phase margin and the OTA's
-triode margin (65.5 mV) are met there. The corner adds a slow PMOS threshold, which sets the pair's
-source, to a fast NMOS fold, which holds its drains, with the summing node at its lowest. The OTA as it
+triode margin (65.5 mV) are met there. The corner pairs fast PMOS, whose lower threshold brings the
+pair's common source down, with the summing node at its lowest, over a slow NMOS fold. The OTA as it
 stood before its repairs gave 280.5 mV at the same crossing (a scratch run), so the new fold and
 cascode sizes took about 80 mV from it. Not mended yet; the crossing is listed in doc/crossings.md
 (run build/runs/corners/final).
