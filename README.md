@@ -88,38 +88,51 @@ them, so counts add up to charge. Reset must be released only with VDD valid and
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet. They were made by `signoff run
-signoff/khulomb.toml` inside `.ci/run`, on a clean clone of commit d377238 (2026-12-23), at the corners tt
-(1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V,
-85 C, bcs passives, vcm 0). Rows marked as project rows hold the plan's block budgets. Full scale,
-from the offset bench's front end, is 150.14 to 150.44 mV over the 30 samples at tt. The model and the
+The figures below were made by `.ci/run` on a clean clone of commit 9f78f45 (2026-12-23), which ran
+`signoff run` on signoff/khulomb.toml and signoff/ota.toml at the corners tt (1.2 V, 27 C, vcm 25 mV),
+ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V, 85 C, bcs passives, vcm 0).
+Source "extracted" means the bench held the OTA's extracted layout (capacitance only) with the other
+cells as schematics; "schematic" means no drawn cell took part. signoff's table says "met on the
+schematic" for both, and its notes name the cells that were simulated from their SPICE netlists.
+Rows marked as project rows are the plan's budgets and the design review's repairs. The model and the
 controller's own checks are not built yet and stand in `signoff/pending`.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | schematic |
-| count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | +0.93 at ss_cold | schematic |
-| count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | schematic |
-| integrator start state, v0_steps (design aim +/-2.5) | none | -1.72 / +0.03 / +1.72 | +/-2.08 at ff_hot | schematic |
-| supply current while converting (idd) | <= 300 uA | 121.2 uA | tt only | schematic |
-| OTA DC gain (ota_gain) | >= 60 dB | 77.4 dB | 73.2 dB at ff_hot | schematic |
-| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 26.0 MHz | 20.9 MHz at ss_cold | schematic |
-| OTA phase margin in the integrator (ota_pm) | >= 60 deg | 70.3 deg | 67.0 deg at ff_hot | schematic |
-| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 68.0 deg | 65.0 deg at ff_hot | schematic |
-| untrimmed input offset, abs(mean) + 3 sigma (offset) | <= 9 mV | 3.76 mV (mean 0.36, sigma 1.13, 30 samples) | tt only | schematic |
-| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us (settled by the ramp's end) | 0 us, every corner | schematic |
-| bias current after start-up (bias_start) | >= 1 uA | 5.01 uA | 3.04 uA at ss_cold | schematic |
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | extracted |
+| count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | -0.07, every corner | extracted |
+| count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted |
+| integrator start state, v0_steps (design aim +/-2.5) | none | -1.73 / +0.03 / +1.73 | +/-2.09 at ff_hot | extracted |
+| supply current while converting (idd) | <= 300 uA | 122.3 uA | tt only | extracted |
+| OTA DC gain (ota_gain) | >= 60 dB | 81.7 dB | 77.8 dB at ff_hot | extracted |
+| OTA DC gain, OTA alone (ota.toml ota_gain) | >= 60 dB | 81.7 dB | 78.4 dB at ff_hot | extracted |
+| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 27.7 MHz | 22.2 MHz at ss_cold | extracted |
+| OTA phase margin in the integrator (ota_pm) | >= 60 deg | 77.0 deg | 72.9 deg at ff_hot | extracted |
+| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 68.8 deg | 65.3 deg at ff_hot | extracted |
+| untrimmed input offset, abs(mean) + 3 sigma (offset) | <= 9 mV | 4.92 mV (30 samples) | tt only | extracted |
+| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 4.93 mV at ff_hot, 4.84 mV at ss_cold (30 samples each) | extracted |
+| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | schematic |
+| bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | schematic |
+| least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 86.3 mV (fold sinks) | 66.9 mV at ff_hot (fold sinks) | extracted |
+| full scale from the front-end null (full_scale, project row) | 150.0 to 150.5 mV | 150.26 mV | 150.18 to 150.28 mV | extracted |
+| first window at +135 mV from power-up (powerup_count, project row) | +/-2 counts | +0.40, 118 us latency | +0.40, every corner; latency 110.5 to 133 us | extracted |
 | DAC gate on-resistance (dac_ron, project row) | <= 1 kOhm | 0.32 kOhm | 0.68 kOhm at ss_cold | schematic |
-| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 396 mV | 291 mV at ff_hot | schematic |
-| comparator decision, 1 mV (comparator_resolve, project row) | <= 50 ns | 1.02 ns | 2.04 ns at ss_cold | schematic |
-| comparator supply current (comparator_idd, project row) | <= 5 uA | 0.13 uA | 0.19 uA at ff_hot | schematic |
-| retime rise/fall half difference (retime_edges, project row) | <= 20 ps | 2.7 ps | 5.2 ps at ss_cold | schematic |
-| retime Y/YB overlap (retime_overlap, project row) | <= 30 ps | 5.3 ps | 10.3 ps at ss_cold | schematic |
-| clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 10.0 ps | 10.0 ps at tt | schematic |
+| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 323 mV | 244 mV at ff_hot | extracted |
+| comparator decision, 1 mV (comparator_resolve, project row) | <= 50 ns | 1.09 ns | 2.16 ns at ss_cold | schematic |
+| comparator supply current (comparator_idd, project row) | <= 5 uA | 0.14 uA | 0.20 uA at ff_hot | schematic |
+| retime rise/fall half difference (retime_edges, project row) | <= 20 ps | 2.9 ps | 5.4 ps at ss_cold | schematic |
+| retime Y/YB overlap (retime_overlap, project row) | <= 30 ps | 5.8 ps | 10.8 ps at ss_cold | schematic |
+| clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 10.1 ps | 10.1 ps at tt | schematic |
 | clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.17 uA | 0.23 uA at ff_hot | schematic |
+| OTA layout: DRC, LVS (ota.toml) | zero errors, match | clean, match | | extracted |
 | model against transistors, three runs (model_*) | +/-1 count | not built | listed in signoff/pending | model (not built) |
 | INL, 2^18 clocks (inl) | <= 100 ppm | not built | listed in signoff/pending | model (not built) |
 | controller bench, reset test, flow (logic_*, flow_*) | see the limits | not built | listed in signoff/pending | RTL (not built) |
+
+The crossings between those corners (slow and cold at 1.08 V, fast and hot at 1.08 V, sf and fs,
+passives against transistors) are run outside CI by `make crossings` and recorded in
+`doc/crossings.md`. Every row holds there except the input pair's Vsd at sf, 85 C, 1.08 V, vcm 0,
+198.5 mV against its 200 mV budget, which stays listed.
 
 ## Sign-off
 
@@ -132,15 +145,20 @@ not built yet, which CI prints.
 ## Use
 
 ```
-make        # builds the controller and runs count_p40 at tt, printing the count
-make test   # runs the tests and signoff run signoff/khulomb.toml, failing unless it ends PASS or OPEN
+make            # builds the controller and the OTA layout, and runs count_p40 at tt, printing the count
+make test       # runs the tests and signoff run on every configuration in signoff/, failing unless each ends PASS or OPEN
+make layout     # writes build/layout/ota.gds
+make crossings  # the crossings outside CI, rendered into doc/crossings.md
 ```
 
 `.ci/run` installs the pinned Python packages into `build/venv` and calls `make test`. It needs
-ngspice with d_cosim, Icarus Verilog, signoff and the ihp-sg13g2 kit under `$PDK_ROOT`.
+ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ihp-sg13g2 kit under
+`$PDK_ROOT`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, its failing cases and fixes.
 - `doc/review.md`: each review finding with the test that shows its fix and the latest result.
 - `doc/failures.md`: design failures met, with cause and fix.
+- `doc/crossings.md`: every figure at the crossings, with the commit it ran on.
+- `doc/ota_layout.md`: the drawn OTA's rows, matching and checks.
