@@ -4,7 +4,7 @@ CONFIG := signoff/khulomb.toml
 VVP := build/khulomb_ctrl.vvp
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout test pytest signoff crossings clean
+.PHONY: all rtl layout test pytest signoff crossings clean logic_tb logic_reset flow
 
 all: rtl layout
 	signoff sim $(CONFIG) count_p40 --corner tt | tee build/count_p40.log
@@ -16,6 +16,23 @@ rtl: $(VVP)
 $(VVP): rtl/khulomb_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -s khulomb_ctrl -o $@ $<
+
+# controller bench against its reference model, and the reset test; images go to the run folder
+LOGIC_OUT ?= $(or $(SIGNOFF_DIR),build/logic)
+
+logic_tb:
+	@mkdir -p $(LOGIC_OUT)
+	@iverilog -g2012 -s khulomb_ctrl_tb -o $(LOGIC_OUT)/logic_tb.vvp tests/logic/khulomb_ctrl_tb.sv tests/logic/khulomb_ctrl_model.sv rtl/khulomb_ctrl.sv
+	@vvp -n $(LOGIC_OUT)/logic_tb.vvp
+
+logic_reset:
+	@mkdir -p $(LOGIC_OUT)
+	@iverilog -g2012 -s khulomb_ctrl_reset_tb -o $(LOGIC_OUT)/logic_reset.vvp tests/logic/khulomb_ctrl_reset_tb.sv rtl/khulomb_ctrl.sv
+	@vvp -n $(LOGIC_OUT)/logic_reset.vvp
+
+# the stock openroad flow on the controller, in build/flow
+flow:
+	flow/run.sh
 
 include sizing/tables.mk
 
@@ -64,6 +81,20 @@ crossings: rtl layout
 crossing-%:
 	@signoff sim -j 1 crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --out $(CROSSINGS_OUT)/$* \
 	  > $(CROSSINGS_OUT)/$*.log 2>&1; echo "$*: exit $$?" | tee -a $(CROSSINGS_OUT)/exits
+
+# the loop model at tt: block simulations once, then the model's figures from their parameter file
+MODEL_TT := build/model/tt
+.PHONY: model-tt
+
+model-tt: layout
+	@test -f $(MODEL_TT)/spec/model/tt/parameters.txt || signoff sim -j 2 $(CONFIG) model --corner tt --out $(MODEL_TT)
+	python3 -m model.figures $(MODEL_TT)/spec/model/tt/parameters.txt $(MODEL_TT)/figures
+
+# the datasheet and its curves, from the last signoff run of each configuration (make test leaves them)
+.PHONY: datasheet
+
+datasheet:
+	python3 -m datasheet --run build/signoff/khulomb --ota-run build/signoff/ota --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -92,7 +92,8 @@ def dc_gain(table):
     return 20 * np.log10(abs(gain))
 
 
-def loop_gain(tv_table, ti_table):
+def loop_gain_curve(tv_table, ti_table):
+    """Frequency and the two-injection loop gain at the OTA's outputs."""
     frequency = tv_table["frequency"]
     if ti_table["frequency"].shape != frequency.shape or np.any(ti_table["frequency"] != frequency):
         raise wrdata.BadData("loop gain: the two injections have different frequencies")
@@ -104,7 +105,11 @@ def loop_gain(tv_table, ti_table):
     into_load = (injected_p - injected_n) - into_driver
     tv = loop.voltage_ratio(otap - otan, outp - outn)
     ti = loop.current_ratio(into_driver, into_load)
-    return loop.crossover(frequency, loop.combine(tv, ti))
+    return frequency, loop.combine(tv, ti)
+
+
+def loop_gain(tv_table, ti_table):
+    return loop.crossover(*loop_gain_curve(tv_table, ti_table))
 
 
 def logical_lines(text):

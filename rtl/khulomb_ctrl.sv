@@ -31,7 +31,8 @@ module khulomb_ctrl #(
 
   // over range
   logic        bit_last;
-  logic [10:0] still_count;
+  logic [10:0] run_length;
+  logic [10:0] run_next;
 
   logic        n_bad;
   logic        last_clock;
@@ -95,21 +96,19 @@ module khulomb_ctrl #(
     end
   end
 
+  // run of equal samples, 1 on the first sample after reset, saturating at STILL
+  assign run_next = (run_length == '0 || bit_i != bit_last) ? 11'd1 :
+                    (run_length == 11'(STILL)) ? run_length : run_length + 11'd1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bit_last    <= 1'b0;
-      still_count <= '0;
-      ovr_o       <= 1'b0;
+      bit_last   <= 1'b0;
+      run_length <= '0;
+      ovr_o      <= 1'b0;
     end else begin
-      bit_last <= bit_i;
-      if (bit_i != bit_last) begin
-        still_count <= '0;
-        ovr_o       <= 1'b0;
-      end else if (still_count == 11'(STILL - 1)) begin
-        ovr_o <= 1'b1;
-      end else begin
-        still_count <= still_count + 11'd1;
-      end
+      bit_last   <= bit_i;
+      run_length <= run_next;
+      ovr_o      <= (run_next == 11'(STILL));
     end
   end
 

@@ -1,0 +1,82 @@
+"""Command benches: python3 -m model bench (figures at the corner) and python3 -m model agree
+(the model against the three 128-clock transistor runs)."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure.wrdata import BadData
+from model import blocks, figures, loop, parameters
+
+COUNT_RUNS = ("m135", "p40", "p135")
+
+
+def log_parameters(p, log, groups):
+    log(f"parameters at {p.corner}, from the block simulations of this run:")
+    # not as 'name = value', which signoff would take for a figure
+    for name, (unit, source) in parameters.SOURCES.items():
+        log(f"  {name}: {getattr(p, name):.9g} {unit}; {source}")
+    density = np.exp(np.interp(0.0, np.log(p.noise_frequency), np.log(p.noise_density)))
+    log(f"  input noise at 1 Hz: {density * 1e6:.3f} uV/rtHz (.noise, {parameters.NOISE_SOURCE})")
+    log("  share of the 1 Hz noise power by device group, at the y = 1 null:")
+    for group, share in groups.items():
+        log(f"    {group}: {share * 100:.1f}%")
+
+
+def bench(log):
+    folder, corner, header, netlist = blocks.environment()
+    p, _, groups = blocks.simulate(folder, corner, header, netlist, workers=jobs())
+    p.check()
+    p.write(folder / "parameters.txt")
+    log_parameters(p, log, groups)
+    return figures.figures(p, folder, log)
+
+
+def agree(log):
+    folder, corner, header, netlist = blocks.environment()
+    runs = [(name, f"benches/count_{name}.sp", folder / f"count_{name}", 20) for name in COUNT_RUNS]
+    p, folders, groups = blocks.simulate(folder, corner, header, netlist, extra=runs, workers=jobs())
+    p.check()
+    p.write(folder / "parameters.txt")
+    log_parameters(p, log, groups)
+    results = {}
+    for name in COUNT_RUNS:
+        run = blocks.count_run(folders[name])
+        vin = run["vin_mv"] * 1e-3
+        x = float(figures.effective(p, vin))
+        start = run["v_decide_volts"] / p.step
+        model = loop.Loop(figures.packet(p), v=start, previous=run["bit_before"])
+        ones = model.run(x, 128)
+        results[f"dcount_{name}"] = ones - run["count"]
+        log(f"{name}: vin {vin * 1e3:+.3f} mV, x {x:+.6f}, start {start:+.4f} steps after bit "
+            f"{run['bit_before']:+d} (v0_steps {run['v0_steps']:+.3f} at the window's start), "
+            f"model M = {ones}, transistors M = {run['count']}")
+    return results
+
+
+def jobs():
+    return max(1, int(os.environ.get("MODEL_JOBS", "3")))
+
+
+def main(argv):
+    commands = {"bench": bench, "agree": agree}
+    if len(argv) != 2 or argv[1] not in commands:
+        print("usage: python3 -m model bench|agree", file=sys.stderr)
+        return 2
+
+    def log(text):
+        print(text, file=sys.stderr)
+
+    try:
+        results = commands[argv[1]](log)
+    except (blocks.SimulationFailed, BadData, parameters.BadParameters, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

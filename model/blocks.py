@@ -1,0 +1,369 @@
+"""Block simulations at the corner, through signoff's header and netlist, and the loop parameters
+taken from them."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from measure import count, loop, ota_ac, wrdata
+from measure.post import check_log
+from model.parameters import Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 500e-9
+VREF = 0.30                  # REFP - REFN of every bench
+EDGE_CLOCKS = 56
+EDGE_SETTLE = 8              # clocks left out of the packet fit
+PATTERN_SEED = 7
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def expand(path, depth=0):
+    """A deck's text with every $ROOT include pulled in, so ngspice gets absolute paths only."""
+    if depth > 4:
+        raise SimulationFailed(f"{path}: includes nested too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"^\s*\.include\s+\$ROOT/(\S+)", line, flags=re.IGNORECASE)
+        if found:
+            lines.append(expand(ROOT / found.group(1), depth + 1))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def link_designs(line, folder):
+    """d_cosim images are linked into the run folder and named relative to it, since ngspice lowers
+    the case of the path it is given."""
+    def link(found):
+        source = Path(found.group(1))
+        target = Path(folder) / source.name.lower()
+        if not source.is_file():
+            raise SimulationFailed(f"{source}: d_cosim image not built (make rtl)")
+        if not target.exists():
+            target.symlink_to(source)
+        return f'sim_args=["{target.name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', link, line)
+
+
+def prepare(deck, folder, header, netlist):
+    """Write the deck into the run folder behind the corner's header and cells.
+
+    The deck's own vdd and vcm are dropped, since the header sets the corner's.
+    """
+    text = expand(ROOT / deck).splitlines()
+    text = [link_designs(line, folder) for line in text]
+    body = [line for line in text[1:] if not re.match(r"^\s*\.param\s+(vdd|vcm)\s*=", line, re.IGNORECASE)]
+    lines = [text[0], f".include {header}", f".include {netlist}", *body]
+    target = Path(folder) / Path(deck).name
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def run(deck, folder, header, netlist, minutes=20):
+    """Run one deck in its own folder; a crash, an error line or a time-out fails the model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = prepare(deck, folder, header, netlist)
+    log = folder / "run.log"
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{deck}: no result within {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationFailed(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
+            raise SimulationFailed(f"{deck}: {line.strip()} ({log})")
+    try:
+        check_log(log)
+    except ValueError as error:
+        raise SimulationFailed(str(error)) from None
+    return folder
+
+
+def run_all(jobs, header, netlist, workers):
+    """Run (name, deck, folder, minutes) jobs side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, deck, folder, header, netlist, minutes)
+                   for name, deck, folder, minutes in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def null_point(table, level):
+    ysel = table["v-sweep"]
+    rows = np.flatnonzero(np.abs(ysel - level) < 1e-9)
+    if rows.size != 1:
+        raise wrdata.BadData(f"front end: no single point at y = {level}")
+    return rows[0]
+
+
+def front_end(folder, netlist=None):
+    """Offset, full scale, summing-node leakage, gain, step and noise from benches/model_frontend.sp."""
+    folder = Path(folder)
+    null = wrdata.read(folder / "model_null.txt")
+    sigp, sign, outp, outn, xp, xn, leakp, leakn = wrdata.need(
+        null, "v(sigp)", "v(sign)", "v(outp)", "v(outn)", "v(xp)", "v(xn)", "i(vleakp)", "i(vleakn)")
+    nulls = {}
+    for level in (0.0, 1.0):
+        k = null_point(null, level)
+        loop.check_servo(outp[k] - outn[k])
+        nulls[level] = sigp[k] - sign[k]
+    if not nulls[1.0] > 0 > nulls[0.0]:
+        raise wrdata.BadData("front end: the nulls at y = 1 and y = 0 are not either side of zero")
+    offset = (nulls[1.0] + nulls[0.0]) / 2
+    full_scale = (nulls[1.0] - nulls[0.0]) / 2
+    k = null_point(null, 1.0)
+    vx = (xp[k] + xn[k]) / 2
+    vocm = (outp[k] + outn[k]) / 2
+    # the ammeters read current out of xp and xn into the ota's inputs
+    leak = max(leakp[k], leakn[k], key=abs)
+    leak_difference = leakp[k] - leakn[k]
+
+    gain_table = wrdata.read(folder / "model_gain.txt")
+    outp, outn, xp, xn = wrdata.need(gain_table, "v(outp)", "v(outn)", "v(xp)", "v(xn)")
+    # the ota's INP is xn and its INN is xp
+    gain = (outp[0] - outn[0]) / (xn[0] - xp[0])
+    if gain.real <= 0:
+        raise wrdata.BadData("front end: ota output is inverted against its input")
+    gain = abs(gain)
+
+    step_table = wrdata.read(folder / "model_step.txt")
+    frequency = step_table["frequency"][0]
+    outp, outn, sigp, sign = wrdata.need(step_table, "v(outp)", "v(outn)", "v(sigp)", "v(sign)")
+    # |Vod / Vin| = 1 / (2 pi f R C) well above the ota's pole, and the step is FS T / (R C)
+    integrator = abs((outn[0] - outp[0]) / (sigp[0] - sign[0]))
+    step = full_scale * PERIOD * 2 * np.pi * frequency * integrator
+
+    noise = wrdata.read(folder / "model_noise.txt")
+    (density,) = wrdata.need(noise, "inoise_spectrum")
+    noise_frequency = noise["frequency"]
+    if np.any(density <= 0):
+        raise wrdata.BadData("front end: input noise is not positive")
+    groups = {}
+    if netlist is not None:
+        ota = ota_ac.ota_devices(Path(netlist).read_text(errors="replace"))
+        groups = noise_groups(device_noise(folder / "model_noise_devices.txt"), ota)
+
+    return {
+        "offset": offset,
+        "full_scale": full_scale,
+        "gain": gain,
+        "step": step,
+        "vx": vx,
+        "vocm": vocm,
+        "leak": leak,
+        "leak_difference": leak_difference,
+        "noise_frequency": noise_frequency,
+        "noise_density": density,
+        "noise_groups": groups,
+    }
+
+
+OTA_GROUPS = (
+    ({"inp", "inn"}, "ota input pair"),
+    ({"nbias"}, "ota nmos sinks and tails"),
+    ({"cmi"}, "ota fold top sources"),
+    ({"ib"}, "ota pmos sources"),
+    ({"ncas", "pcas"}, "ota cascodes"),
+    ({"stagep", "stagen"}, "ota second stage"),
+    ({"outp", "outn", "vref", "cmref", "cmo"}, "ota cmfb"),
+)
+CELL_GROUPS = (("xfrontend.xrin", "rin"), ("xfrontend.xrref", "rref"), ("xdac.", "dac"), ("xbias.", "bias"),
+               ("xcomparator.", "comparator"))
+
+
+def device_noise(path):
+    """Each device's output noise density at 1 Hz from 'print all': {device path: density}.
+
+    A device's total is the line whose name heads its generators' names (name_flicker, name_body ...).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise wrdata.BadData(f"{path}: no device noise")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition(" = ")
+        try:
+            values.setdefault(name.strip().lower(), float(value))
+        except ValueError:
+            raise wrdata.BadData(f"{path}:{number}: not 'name = number': '{line}'") from None
+    if "onoise_spectrum" not in values:
+        raise wrdata.BadData(f"{path}: no onoise_spectrum")
+    names = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
+    totals = {name[len("onoise_"):]: values[name] for name in names
+              if any(other.startswith(name + "_") for other in names)}
+    power = sum(density ** 2 for density in totals.values())
+    if abs(power / values["onoise_spectrum"] ** 2 - 1) > 0.02:
+        raise wrdata.BadData(f"{path}: device totals do not add up to the output noise")
+    return totals
+
+
+def noise_groups(totals, ota):
+    """Share of the 1 Hz noise power by device group; ota maps its extracted devices to their nets."""
+    shares = {}
+    power = sum(density ** 2 for density in totals.values())
+    for device, density in totals.items():
+        parts = device.split(".")
+        path = ".".join(parts[1:])
+        group = "bench sources and servo"
+        if path.startswith("xota."):
+            instance = parts[2] if len(parts) > 2 else ""
+            group = "ota resistors" if device.startswith("r.") else "ota other"
+            if instance in ota:
+                gate = ota[instance][2]
+                group = next((label for nets, label in OTA_GROUPS if gate in nets), group)
+        else:
+            group = next((label for prefix, label in CELL_GROUPS if path.startswith(prefix)), group)
+        shares[group] = shares.get(group, 0.0) + density ** 2 / power
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+def pattern(clocks=EDGE_CLOCKS, seed=PATTERN_SEED):
+    """Decisions for the packet run: runs of every length up to four, both polarities, then random."""
+    fixed = [1, 1, 1, 1, -1, -1, -1, -1, 1, -1, 1, -1, 1, 1, -1, 1, -1, -1, 1, 1, 1, -1, -1, -1]
+    random = np.random.default_rng(seed).choice([-1, 1], size=clocks - len(fixed))
+    return np.concatenate((fixed, random)).astype(int)
+
+
+def levels_include(vx, vocm, decisions):
+    """The edges deck's include: levels, and the decisions as a pwl changed 50 ns after CK falls."""
+    points = ["0 {:d}".format(int(decisions[0]))]
+    for k in range(1, len(decisions)):
+        change = 400e-9 + (k - 1) * PERIOD
+        points.append(f"{change:.4e} {int(decisions[k - 1])} {change + 2e-9:.4e} {int(decisions[k])}")
+    pwl = "\n+ ".join(points)
+    return f".param vx={vx:.9g}\n.param vocm={vocm:.9g}\nvpattern pattern 0 pwl(\n+ {pwl})\n"
+
+
+def packet_charges(table, start=100e-9, clocks=EDGE_CLOCKS):
+    """Per clock k: the bit that held during packet k and the differential charge from rising edge k
+    to rising edge k + 1, which holds the second half of packet k - 1 and the first half of packet k."""
+    time = table["time"]
+    currentp, currentn, bit = wrdata.need(table, "i(vxp)", "i(vxn)", "v(bit)")
+    if time[-1] < start + clocks * PERIOD - 1e-9:
+        raise wrdata.BadData("edges: the run ends before its last clock")
+    difference = currentp - currentn
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (difference[1:] + difference[:-1]) / 2)))
+    edges = start + PERIOD * np.arange(clocks + 1)
+    edges[-1] = min(edges[-1], time[-1])
+    charge = np.diff(np.interp(edges, time, cumulative))
+    # the bit of packet k, read a quarter clock after it starts
+    levels = np.interp(start + (np.arange(clocks) + 0.75) * PERIOD, time, bit)
+    supply = np.max(bit)
+    if supply < 0.9:
+        raise wrdata.BadData("edges: BIT never rose")
+    if np.any((levels > 0.1 * supply) & (levels < 0.9 * supply)):
+        raise wrdata.BadData("edges: BIT is between levels a quarter clock into a packet")
+    return np.where(levels > supply / 2, 1, -1), charge
+
+
+def fit_packets(bits, charge, settle=EDGE_SETTLE):
+    """Fit charge[k] = c0 + a1 y[k-1] + a0 y[k] + a11 y[k-1] y[k] and return the packet terms in steps.
+
+    The step is the full-scale packet, -(a1 + a0); w1 and w0 are each half's share of it (1/2 each with
+    no edge delay), c a constant charge a clock, t the charge a transition adds against a steady packet.
+    """
+    bits = np.asarray(bits, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if bits.shape != charge.shape or bits.size < settle + 16:
+        raise wrdata.BadData("edges: too few clocks to fit the packets")
+    previous, present = bits[settle - 1:-1], bits[settle:]
+    terms = np.column_stack((np.ones_like(present), previous, present, previous * present))
+    if np.linalg.matrix_rank(terms) < 4:
+        raise wrdata.BadData("edges: the decisions do not hold every pair of bits")
+    (c0, a1, a0, a11), residual, _, _ = np.linalg.lstsq(terms, charge[settle:], rcond=None)
+    full = -(a1 + a0)
+    if full <= 0:
+        raise wrdata.BadData("edges: y = 1 does not take charge out of the p side")
+    fitted = terms @ np.array([c0, a1, a0, a11])
+    return {
+        "w1": -a1 / full,
+        "w0": -a0 / full,
+        "transition": a11 / full,
+        "constant": -(c0 + a11) / full,
+        "packet_charge": full,
+        "fit_rms": float(np.sqrt(np.mean((charge[settle:] - fitted) ** 2)) / full),
+    }
+
+
+def edges(folder):
+    table = wrdata.read(Path(folder) / "model_edges.txt")
+    bits, charge = packet_charges(table)
+    if not np.array_equal(bits[EDGE_SETTLE:], pattern()[EDGE_SETTLE:]):
+        raise wrdata.BadData("edges: BIT does not follow the comparator's decisions")
+    return fit_packets(bits, charge)
+
+
+def parameters(front, packets, corner):
+    # finite gain leaves v / A on the summing node, which rin and rref drain
+    eps = front["step"] * (1 / front["full_scale"] + 1 / VREF) / front["gain"]
+    return Parameters(
+        corner=corner,
+        full_scale=front["full_scale"],
+        offset=front["offset"],
+        eps=eps,
+        gain_db=20 * np.log10(front["gain"]),
+        step=front["step"],
+        w1=packets["w1"],
+        w0=packets["w0"],
+        transition=packets["transition"],
+        constant=packets["constant"],
+        fit_rms=packets["fit_rms"],
+        leak=front["leak"],
+        leak_difference=front["leak_difference"],
+        noise_frequency=front["noise_frequency"],
+        noise_density=front["noise_density"],
+    )
+
+
+def simulate(folder, corner, header, netlist, extra=(), workers=2):
+    """The front end first (the edges run holds its null levels), then the edges beside any extra runs."""
+    folder = Path(folder)
+    front_folder = run("benches/model_frontend.sp", folder / "frontend", header, netlist)
+    front = front_end(front_folder, netlist)
+    (folder / "edges").mkdir(parents=True, exist_ok=True)
+    (folder / "edges" / "model_levels.inc").write_text(levels_include(front["vx"], front["vocm"], pattern()))
+    jobs = [("edges", "benches/model_edges.sp", folder / "edges", 20), *extra]
+    folders = run_all(jobs, header, netlist, workers)
+    packets = edges(folders.pop("edges"))
+    return parameters(front, packets, corner), folders, front["noise_groups"]
+
+
+def count_run(folder):
+    """Input, start state and count of a 128-clock transistor run, with the bit before its window."""
+    folder = Path(folder)
+    table = wrdata.read(folder / "count.txt")
+    figures = count.measure(table)
+    time = table["time"]
+    t_valid = count.first_rise(time, table["v(valid)"])
+    t_start = t_valid - (count.WINDOW - 0.5) * count.PERIOD
+    # the rising edge before the first counted packet: its state decides that packet
+    t_decide = t_start - count.PERIOD / 2
+    outn, outp, bit = wrdata.need(table, "v(xmod.outn)", "v(xmod.outp)", "v(bit)")
+    figures["v_decide_volts"] = float(np.interp(t_decide, time, outn - outp))
+    supply = float(np.max(bit))
+    figures["bit_before"] = 1 if np.interp(t_decide, time, bit) > supply / 2 else -1
+    return figures
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationFailed(f"not run by signoff: {', '.join(missing)} unset")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])

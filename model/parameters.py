@@ -1,0 +1,119 @@
+"""The loop's parameters, with the simulation each came from, and their file."""
+
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+SOURCES = {
+    "full_scale": ("V", "model_frontend.sp: half the difference of the input nulls at y = 1 and y = 0, no mismatch"),
+    "offset": ("V", "model_frontend.sp: mean of the input nulls at y = 1 and y = 0, no mismatch"),
+    "eps": ("1", "leak a clock, step (1/FS + 1/Vref) / A, with A from gain_db"),
+    "gain_db": ("dB", "model_frontend.sp: ota gain at 1 Hz at its pins, servo null at y = 1"),
+    "step": ("V", "model_frontend.sp: FS T 2 pi f |Vod/Vin| at 1 kHz, the differential step a clock"),
+    "w1": ("1", "model_edges.sp: share of the packet before the rising edge that follows its start"),
+    "w0": ("1", "model_edges.sp: share of the packet after that rising edge, from the delay through rref"),
+    "transition": ("1", "model_edges.sp: packet charge a transition adds, rise and fall alike, in steps"),
+    "constant": ("1", "model_edges.sp: packet charge a clock independent of the bit, in steps"),
+    "fit_rms": ("1", "model_edges.sp: rms residue of the packet fit, in steps"),
+    "leak": ("A", "model_frontend.sp: largest current from a summing node into the ota, null at y = 1"),
+    "leak_difference": ("A", "model_frontend.sp: p less n summing-node current into the ota (inside offset)"),
+}
+NOISE_SOURCE = "model_frontend.sp: .noise, input-referred to the differential input, white and 1/f"
+
+
+class BadParameters(ValueError):
+    pass
+
+
+@dataclass
+class Parameters:
+    corner: str
+    full_scale: float
+    offset: float
+    eps: float
+    gain_db: float
+    step: float
+    w1: float
+    w0: float
+    transition: float
+    constant: float
+    fit_rms: float
+    leak: float
+    leak_difference: float
+    noise_frequency: np.ndarray = field(repr=False)
+    noise_density: np.ndarray = field(repr=False)
+
+    def check(self):
+        for name in SOURCES:
+            value = getattr(self, name)
+            if not np.isfinite(value):
+                raise BadParameters(f"{name} is not a number")
+        if not 0.1 < self.full_scale < 0.2:
+            raise BadParameters(f"full scale {self.full_scale * 1e3:.2f} mV is outside 100 to 200 mV")
+        if not 0 <= self.eps < 0.01:
+            raise BadParameters(f"leak {self.eps:.3g} a clock is outside 0 to 0.01")
+        if abs(self.w1 + self.w0 - 1) > 1e-6:
+            raise BadParameters(f"packet shares {self.w1:.6f} and {self.w0:.6f} do not add up to one")
+        if not 0 < self.w0 < 1:
+            raise BadParameters(f"packet share w0 = {self.w0:.4f} is outside 0 to 1")
+        frequency, density = self.noise_frequency, self.noise_density
+        if frequency.ndim != 1 or frequency.size < 3 or frequency.shape != density.shape:
+            raise BadParameters("noise: fewer than three points, or unequal columns")
+        if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+            raise BadParameters("noise: frequencies are not positive and increasing")
+        if np.any(~np.isfinite(density)) or np.any(density <= 0):
+            raise BadParameters("noise: a density is not positive")
+        return self
+
+    def lines(self):
+        yield f"corner = {self.corner}"
+        for name, (unit, source) in SOURCES.items():
+            yield f"{name} = {getattr(self, name):.12g}  # {unit}, {source}"
+        yield f"# noise: frequency in Hz, density in V/rtHz; {NOISE_SOURCE}"
+        for frequency, density in zip(self.noise_frequency, self.noise_density):
+            yield f"noise {frequency:.9g} {density:.9g}"
+
+    def write(self, path):
+        Path(path).write_text("\n".join(self.lines()) + "\n")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BadParameters(f"{path}: no parameter file")
+    values = {}
+    noise = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("#")[0].strip()
+        if not line:
+            continue
+        if line.startswith("noise "):
+            try:
+                frequency, density = (float(item) for item in line.split()[1:])
+            except ValueError:
+                raise BadParameters(f"{path}:{number}: not a noise point: '{raw}'") from None
+            noise.append((frequency, density))
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or (name not in SOURCES and name != "corner"):
+            raise BadParameters(f"{path}:{number}: not a parameter line: '{raw}'")
+        if name in values:
+            raise BadParameters(f"{path}:{number}: {name} given twice")
+        if name == "corner":
+            values[name] = value.strip()
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BadParameters(f"{path}:{number}: {name} is not a number: '{value.strip()}'") from None
+    missing = [name for name in ("corner", *SOURCES) if name not in values]
+    if missing:
+        raise BadParameters(f"{path}: missing {', '.join(missing)}")
+    if not noise:
+        raise BadParameters(f"{path}: no noise points")
+    noise = np.array(noise)
+    names = {item.name for item in fields(Parameters)}
+    values = {name: value for name, value in values.items() if name in names}
+    return Parameters(**values, noise_frequency=noise[:, 0], noise_density=noise[:, 1]).check()

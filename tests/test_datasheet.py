@@ -1,0 +1,172 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from datasheet import plots
+from datasheet.__main__ import controller_ports, row_figures, rows_table
+from datasheet.run import BadRun, bench_source, read_pending, read_report, read_values
+from measure import loop
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_folder(tmp_path, values="datasheet_values.csv"):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / values, tmp_path / "spec" / "values.csv")
+    return tmp_path
+
+
+def spec(name, figure, **keys):
+    return dict({"name": name, "figure": figure, "origin": "project", "about": name, "unit": "x"}, **keys)
+
+
+def test_values_known(tmp_path):
+    values = read_values(run_folder(tmp_path))
+    assert values["dac_ron"] == [("tt", 0.32, "kOhm"), ("ss_cold", 0.68, "kOhm"), ("ff_hot", 0.24, "kOhm")]
+    assert len(values["offset"]) == 2
+
+
+def test_values_garbled(tmp_path):
+    with pytest.raises(BadRun, match=r"values.csv:6: value '0.6.8' of row dac_ron"):
+        read_values(run_folder(tmp_path, "datasheet_values_garbled.csv"))
+
+
+def test_values_missing(tmp_path):
+    with pytest.raises(BadRun, match="no values"):
+        read_values(tmp_path)
+
+
+def test_least_typical_greatest_in_both_orders():
+    values = {"a": [("tt", 2.0, "x"), ("ss_cold", 5.0, "x"), ("ff_hot", 1.0, "x")],
+              "b": [("tt", 2.0, "x"), ("ss_cold", 1.0, "x"), ("ff_hot", 5.0, "x")]}
+    assert row_figures(spec("a", "bench.a"), values)[:3] == (1.0, 2.0, 5.0)
+    assert row_figures(spec("b", "bench.b"), values)[:3] == (1.0, 2.0, 5.0)
+
+
+def test_three_sigma_row_gives_its_mean():
+    values = {"offset": [("tt, 3sigma of 30 samples", -4.9, "mV"), ("tt, 3sigma of 30 samples", 4.5, "mV")]}
+    least, typical, greatest, _ = row_figures(spec("offset", "offset.vos_mv", statistic="3sigma"), values)
+    assert (least, greatest) == (-4.9, 4.5)
+    assert typical == pytest.approx(-0.2)
+
+
+def test_row_without_tt_fails():
+    with pytest.raises(BadRun, match="no value at tt"):
+        row_figures(spec("a", "bench.a"), {"a": [("ss_cold", 1.0, "x")]})
+
+
+def cells(tmp_path, bench, extracted):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    head = "* ota, extracted by Magic\n" if extracted else "* ota\n"
+    (folder / "cells.spice").write_text("* The cells of bench " + bench + "\n" + head + ".subckt ota\n.ends\n")
+
+
+def test_source_from_the_run_folder(tmp_path):
+    cells(tmp_path, "ota_ac", True)
+    cells(tmp_path, "dac_ron", False)
+    assert bench_source(tmp_path, "ota_ac") == "extracted"
+    assert bench_source(tmp_path, "dac_ron") == "schematic"
+    assert bench_source(tmp_path, "model") == "model"
+    with pytest.raises(BadRun, match="no run folder"):
+        bench_source(tmp_path, "offset")
+
+
+def test_rows_open_missing_and_met(tmp_path):
+    run = run_folder(tmp_path)
+    cells(tmp_path, "dac_ron", False)
+    values = read_values(run)
+    specs = [spec("dac_ron", "dac_ron.ron_kohm", max=1.0), spec("inl", "model.inl_ppm", max=100)]
+    lines, opened = rows_table(specs, values, {"dac_ron": "pass"}, "name", {"inl": "not built"}, {"dac_ron"}, run)
+    assert "| 0.24 | 0.32 | 0.68 |" in lines[2] and lines[2].endswith("| schematic | met |")
+    assert "no figure" in lines[3] and lines[3].endswith("| open |")
+    assert opened == ["- inl: not built"]
+
+    # a row with no value that is not pending must fail, never show a blank
+    with pytest.raises(BadRun, match="row inl: no value"):
+        rows_table(specs, values, {"dac_ron": "pass"}, "name", {}, {"dac_ron"}, run)
+    # and a configured bench that left no value fails even when the row is a stretch
+    with pytest.raises(BadRun, match="bench model is configured"):
+        rows_table([spec("inl", "model.inl_ppm", max=30, stretch=True)], values, {}, "name", {}, {"model"}, run)
+
+
+def test_pending_without_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("khulomb:spec:inl        open\nkhulomb:spec:model_p40\n")
+    with pytest.raises(BadRun, match="pending:2: item khulomb:spec:model_p40 has no reason"):
+        read_pending(path, "khulomb")
+
+
+def test_controller_table_missing(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# khulomb\n\n## Controller\n\nNo table.\n\n## Results\n")
+    with pytest.raises(BadRun, match="no port table"):
+        controller_ports(readme)
+
+
+def write_ac(path, names, frequency, columns):
+    header = " frequency " + " ".join(f"{name} {name}" for name in names)
+    rows = [f" {f:.10e} " + " ".join(f"{c[k].real:.10e} {c[k].imag:.10e}" for c in columns)
+            for k, f in enumerate(frequency)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_loop_gain_known_answer(tmp_path):
+    # one pole: T = 1000 / (1 + j f / 10 kHz), so |T| = 1 at 10 MHz with 90 degrees of margin.
+    # Equal injection ratios Tv = Ti = 2 T + 1 combine to exactly T.
+    frequency = np.logspace(3, 9, 241)
+    gain = 1000 / (1 + 1j * frequency / 1e4)
+    ratio = 2 * gain + 1
+    one = np.ones_like(frequency, dtype=complex)
+    # Tv = -(otap - otan) / (outp - outn)
+    write_ac(tmp_path / "ota_tv.txt", ["v(otap)", "v(otan)", "v(outp)", "v(outn)"], frequency,
+             [-ratio / 2, ratio / 2, one / 2, -one / 2])
+    # Ti = into driver / (injected - into driver), injected = 1
+    into_driver = ratio / (1 + ratio)
+    write_ac(tmp_path / "ota_ti.txt", ["i(vinjp)", "i(vinjn)", "i(vminjp)", "i(vminjn)"], frequency,
+             [into_driver / 2, into_driver / 2, one / 2, -one / 2])
+    found_frequency, found, ugf, pm = plots.ota_loop_gain(tmp_path)
+    assert np.allclose(found, gain)
+    assert ugf == pytest.approx(1e7, rel=2e-3)
+    assert pm == pytest.approx(90.06, abs=0.1)
+    assert loop.crossover(found_frequency, found) == pytest.approx((ugf, pm))
+
+
+def test_loop_gain_missing_table(tmp_path):
+    with pytest.raises(ValueError, match="ota_tv.txt: no such file"):
+        plots.ota_loop_gain(tmp_path)
+
+
+def model_folder(tmp_path, case):
+    for corner in plots.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / case, folder / "model_inl.txt")
+    return tmp_path
+
+
+def test_inl_plot_from_case(tmp_path):
+    vin, deviation = plots.read_columns(CASES / "datasheet_inl.txt", ("vin_mv", "deviation_ppm"))
+    assert deviation[vin == 0] == pytest.approx(40.0)
+    assert deviation[0] == pytest.approx(-40.0)
+    out = tmp_path / "inl.png"
+    plots.inl(model_folder(tmp_path, "datasheet_inl.txt"), out, 100)
+    assert 10e3 < out.stat().st_size < 150e3
+
+
+def test_inl_plot_garbled(tmp_path):
+    with pytest.raises(BadRun, match="datasheet_inl_garbled.txt:22: 1 columns"):
+        plots.read_columns(CASES / "datasheet_inl_garbled.txt", ("vin_mv", "deviation_ppm"))
+    with pytest.raises(BadRun):
+        plots.inl(model_folder(tmp_path, "datasheet_inl_garbled.txt"), tmp_path / "inl.png", 100)
+
+
+def test_report_garbled(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN", "checks": ')
+    with pytest.raises(BadRun, match="report.json"):
+        read_report(tmp_path)
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN", "checks": {}}')
+    with pytest.raises(BadRun, match="no 'inputs'"):
+        read_report(tmp_path)

@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+
+def project_copy(tmp_path, patch=None, rtl=True):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("icarus verilog is not installed")
+    copy = tmp_path / "project"
+    (copy / "sizing").mkdir(parents=True)
+    shutil.copy(ROOT / "Makefile", copy)
+    shutil.copy(ROOT / "sizing/tables.mk", copy / "sizing")
+    shutil.copytree(ROOT / "tests/logic", copy / "tests/logic")
+    if rtl:
+        shutil.copytree(ROOT / "rtl", copy / "rtl")
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases" / patch)], cwd=copy, check=True,
+                       capture_output=True)
+    return copy
+
+
+def run(copy, target):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    return subprocess.run(["make", "-s", target, "LOGIC_OUT=out"], cwd=copy, env=env,
+                          capture_output=True, text=True)
+
+
+def figure(out, name):
+    found = re.search(rf"^{name} = (\d+)$", out, re.MULTILINE)
+    assert found, out
+    return int(found.group(1))
+
+
+def test_reset_test_counts_an_unreset_register(tmp_path):
+    result = run(project_copy(tmp_path, "ctrl_m_unreset.patch"), "logic_reset")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unknown_outputs") == 19
+
+
+def test_bench_catches_a_wrong_sign(tmp_path):
+    result = run(project_copy(tmp_path, "ctrl_q_sign.patch"), "logic_tb")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 100
+    assert "q=" in result.stdout
+
+
+def test_bench_catches_over_range_a_clock_late(tmp_path):
+    # the 1024-clock run and the streams near full scale: each late rise and late fall is a miss
+    result = run(project_copy(tmp_path, "ctrl_ovr_late.patch"), "logic_tb")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") >= 2
+    assert "ovr_o low after 1024 equal clocks" in result.stdout
+
+
+def test_bench_fails_without_the_controller(tmp_path):
+    result = run(project_copy(tmp_path, rtl=False), "logic_tb")
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_reset_test_fails_without_the_controller(tmp_path):
+    result = run(project_copy(tmp_path, rtl=False), "logic_reset")
+    assert result.returncode != 0
+    assert "unknown_outputs =" not in result.stdout
+
+
+def test_flow_fails_without_the_flow(tmp_path):
+    env = dict(os.environ, FLOW_HOME=str(tmp_path / "nokit"), FLOW_WORK=str(tmp_path / "flow"))
+    result = subprocess.run([str(ROOT / "flow/run.sh")], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "route_violations" not in result.stdout
+    assert "setup_slow_ns" not in result.stdout

@@ -85,6 +85,43 @@ d_cosim (Icarus).
 After reset the controller ignores bit_i for 64 clocks, longer than the bias takes to settle, then
 arms once bit_i has shown both values. Windows then follow back to back with no clock lost between
 them, so counts add up to charge. Reset must be released only with VDD valid and CLK running.
+ovr_o rises on the clock at which bit_i has held one value for 1024 samples and falls at its next
+change.
+
+The controller has three checks of its own, each a command bench of signoff/khulomb.toml that no
+corner bears on. logic_tb (`tests/logic/khulomb_ctrl_tb.sv`) compares every output on every clock
+with a plain reference model (`tests/logic/khulomb_ctrl_model.sv`) over fixed-seed streams, and checks
+from the stream itself that each window is exactly the N taken at its start and follows the last one
+with no clock lost. logic_reset (`tests/logic/khulomb_ctrl_reset_tb.sv`) resets from unknown inputs
+and counts every output bit that is x or z afterwards. flow (`flow/run.sh`) takes the controller
+through the kit's stock OpenROAD flow at the 2 MHz clock with slow and fast Liberty and a 5% derate,
+and reads route violations and slack from the routed database, one corner at a time.
+
+## Model
+
+`model/` is the loop model (numpy, numba). In units of the integrator's step, with x = Vin/FS:
+
+```
+y[n]   = sign(v[n])
+v[n+1] = (1 - eps) v[n] + x + noise[n] - p(y[n-1], y[n])
+p(a,b) = w1 a + w0 b + constant + transition (1 - a b)
+```
+
+Each parameter comes from block simulations that the model bench runs itself at the corner, through
+signoff's header and netlist: eps, offset, full scale and summing-node leakage from the front end's
+servo nulls (`benches/model_frontend.sp`, with the extracted OTA), the packet weights w1 and w0 (the
+delay of both edges through Rref's distributed capacitance) and the rise-fall charge from a transient
+of the real clkbuf, comparator, retime, dac and front end (`benches/model_edges.sp`), and the
+input-referred noise, white and 1/f, from .noise, turned into a fixed-seed sequence a clock. The
+model's log names each parameter, its value and the simulation it came from. Its noise figure is an
+estimate from .noise, since ngspice's devices are silent in transient.
+
+The bench `model` prints inl_ppm over windows of 2^18 clocks at 41 evenly spaced inputs plus dense
+points eps/4 apart around the inputs where the effective x is 0, +/-1/2 and +/-1/3, the width of each
+dead zone, noise_ppm (the spread of 64 fixed-seed windows), and the INL with +9 and -9 mV of offset.
+The bench `model_agree` runs the three 128-clock count decks again at tt and the model from each run's
+input and start state, and prints the model's count less the transistors'. `make model-tt` runs the
+model alone at tt.
 
 ## Results
 
@@ -111,8 +148,8 @@ controller's own checks are not built yet and stand in `signoff/pending`.
 | CMFB loop phase margin (cmfb_pm) | >= 60 deg | 68.8 deg | 65.3 deg at ff_hot | extracted |
 | untrimmed input offset, abs(mean) + 3 sigma (offset) | <= 9 mV | 4.92 mV (30 samples) | tt only | extracted |
 | offset at the extremes (offset_extremes, project row) | <= 9 mV | | 4.93 mV at ff_hot, 4.84 mV at ss_cold (30 samples each) | extracted |
-| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | schematic |
-| bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | schematic |
+| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | extracted |
+| bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted |
 | least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 86.3 mV (fold sinks) | 66.9 mV at ff_hot (fold sinks) | extracted |
 | full scale from the front-end null (full_scale, project row) | 150.0 to 150.5 mV | 150.26 mV | 150.18 to 150.28 mV | extracted |
 | first window at +135 mV from power-up (powerup_count, project row) | +/-2 counts | +0.40, 118 us latency | +0.40, every corner; latency 110.5 to 133 us | extracted |
@@ -149,6 +186,7 @@ make            # builds the controller and the OTA layout, and runs count_p40 a
 make test       # runs the tests and signoff run on every configuration in signoff/, failing unless each ends PASS or OPEN
 make layout     # writes build/layout/ota.gds
 make crossings  # the crossings outside CI, rendered into doc/crossings.md
+make datasheet  # doc/datasheet.md and its curves, from the last signoff run of each configuration
 ```
 
 `.ci/run` installs the pinned Python packages into `build/venv` and calls `make test`. It needs

@@ -138,3 +138,45 @@ pair's common source down, with the summing node at its lowest, over a slow NMOS
 stood before its repairs gave 280.5 mV at the same crossing (a scratch run), so the new fold and
 cascode sizes took about 80 mV from it. Not mended yet; the crossing is listed in doc/crossings.md
 (run build/runs/corners/final).
+
+## Over range rose one clock late
+The first controller raised ovr_o only after 1025 equal samples of the bit, and after 1024 when the
+bit had been 0 since reset, because it counted repeats against a last bit that reset set to 0. In
+the controller bench (logic_tb) a run of exactly 1024 equal clocks left ovr_o low. The controller now
+counts the run of equal samples itself, starting at 1 on the first sample after reset and on every
+change, and raises ovr_o on the clock the run reaches 1024. The bench holds the bit for 1023 clocks
+(ovr_o stays low) and for 1024 (ovr_o rises and falls on the next change).
+
+## The model's noise run named a plot that did not exist
+The model's front-end deck wrote its input noise from plot noise1, and ngspice stopped with "no such
+plot named noise1", because plots are numbered across every analysis of the run, so the noise
+spectrum was noise2 after the two ac runs. The deck now selects the plot before the integrated noise
+with setplot previous, which holds whatever analyses come first.
+
+## Parameter lines in the model's log were read as figures
+The first model bench logged its parameters as 'full_scale = 0.15034', and signoff took every such
+line for a figure, corner = tt among them. The log now writes 'full_scale: 0.15034 V' with its source,
+and only the bench's figures are printed as 'name = number'. The parameter file keeps the '=' form,
+since only the model reads it.
+
+## Controller placement failed in the clock tree step
+The first flow run of the controller, on a 140 um core, stopped in the clock tree step with "Detailed
+placement failed" on 13 instances. Synthesis gives 924 cells and 13,800 um2 (122 flip-flops), 73% of
+that core before any buffer, and the hold repair then added 197 delay cells. Of these, 155 sat on
+paths between registers, because the clock uncertainty of 0.2 ns applied to hold as well as setup,
+39 on n_i and 3 on rst_n. The core is now 200 um square in a 240 um die, which leaves the power ring
+20 um inside the die, and the uncertainty is 0.2 ns for setup and 0.05 ns for hold, since both ends
+of a hold check see the same clock edge. The hold repair then adds 43 cells, and the flow routes with
+no violation (run build/runs/logic/flow2).
+
+## The first planted fault for the model moved INL too little
+The planted circuit fault that inl must catch had to make the packet differ between rise and fall.
+A slip inside the retime's flip-flop can't do that, because Y and YB come from two copies of one
+subcircuit, so the loop stays odd-symmetric and no tent appears in the transfer. A DAC NMOS gate 40u
+wide moved the static packet, not its transitions: a scratch deck with the clock buffer, retime, DAC
+and Rref, toggling the bit every clock and every second clock, gave the same charge error in both
+(build/scratch/sheet/edge). The pmos half that ties TP to REFP, drawn 40u wide, gave an error that
+halved with the transitions, but the model at ss_cold read inl_ppm = 69.3 (transition term -9.3e-5
+steps, run build/runs/sheet/fault_w40), under the row's 100. At 80u the transition term is -2.08e-4
+steps and inl_ppm is 148.0 at ss_cold (run build/runs/sheet/fault_w80), so the planted patch
+tests/faults/dac_pmos_width.patch draws it 80u wide.
