@@ -100,7 +100,7 @@ Second review
      - major
      - The dense points are centred on the inputs at which the model's effective x, after offset, edge
        error and fitted full scale, is 0, +/-1/2 and +/-1/3, and span at least +/-eps around each.
-     - model bench (not built yet; listed in ``signoff/pending``)
+     - model bench (inl_ppm with its dense points)
 
 Review of the first circuit
 ---------------------------
@@ -126,7 +126,7 @@ were made: an operating point at ss_cold listing every OTA and bias device, and 
      - Area alone would need about 75 times the area, so the fix is the chopped integrator. Within the
        present structure the sinks' and top sources' gm stay below the pair's where the headroom of R10
        allows. The model's noise figure comes from .noise with 1/f and says so.
-     - the model bench's noise_ppm (not built yet; noise_stretch is printed unmet)
+     - the model bench's noise_ppm (noise_stretch, printed unmet)
    * - R10
      - At ss_cold the CMFB tails, the fold sinks and the CMO diode's copies sat at or in triode, and
        the fold drains at 134 mV.

@@ -125,14 +125,14 @@ model alone at tt.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 9f78f45 (2026-12-23), which ran
+The figures below were made by `.ci/run` on a clean clone of commit 764e495 (2026-12-23), which ran
 `signoff run` on signoff/khulomb.toml and signoff/ota.toml at the corners tt (1.2 V, 27 C, vcm 25 mV),
 ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V, 85 C, bcs passives, vcm 0).
 Source "extracted" means the bench held the OTA's extracted layout (capacitance only) with the other
 cells as schematics; "schematic" means no drawn cell took part. signoff's table says "met on the
 schematic" for both, and its notes name the cells that were simulated from their SPICE netlists.
-Rows marked as project rows are the plan's budgets and the design review's repairs. The model and the
-controller's own checks are not built yet and stand in `signoff/pending`.
+Rows marked as project rows are the plan's budgets and the design review's repairs. Both configurations ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is generated from the same
+run (`make datasheet`).
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -162,9 +162,13 @@ controller's own checks are not built yet and stand in `signoff/pending`.
 | clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 10.1 ps | 10.1 ps at tt | schematic |
 | clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.17 uA | 0.23 uA at ff_hot | schematic |
 | OTA layout: DRC, LVS (ota.toml) | zero errors, match | clean, match | | extracted |
-| model against transistors, three runs (model_*) | +/-1 count | not built | listed in signoff/pending | model (not built) |
-| INL, 2^18 clocks (inl) | <= 100 ppm | not built | listed in signoff/pending | model (not built) |
-| controller bench, reset test, flow (logic_*, flow_*) | see the limits | not built | listed in signoff/pending | RTL (not built) |
+| model against transistors, three runs (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
+| INL, 2^18 clocks (inl) | <= 100 ppm | 10.1 ppm | 16.6 ppm at ff_hot | model |
+| INL, stretch (inl_stretch) | <= 30 ppm | 10.1 ppm | 16.6 ppm at ff_hot | model |
+| conversion noise, stretch (noise_stretch), .noise estimate | <= 10 ppm | 139 ppm, unmet | 156 ppm at ff_hot, unmet | model |
+| controller bench (logic_bench, logic_checks) | 0 failures, >= 100 windows | 0 failures, 889 windows | no corner | RTL |
+| reset test (logic_reset) | 0 unknown outputs | 0 | no corner | RTL |
+| stock flow (flow_*) | 0 violations, slack >= 0 | 0 violations | setup 245.9 / 248.2 ns, hold 0.366 / 0.111 ns at slow / fast | routed netlist |
 
 The crossings between those corners (slow and cold at 1.08 V, fast and hot at 1.08 V, sf and fs,
 passives against transistors) are run outside CI by `make crossings` and recorded in
