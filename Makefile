@@ -4,13 +4,30 @@ CONFIG := signoff/khulomb.toml
 VVP := build/khulomb_ctrl.vvp
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout test pytest signoff crossings clean logic_tb logic_reset flow
+# pinned python packages in build/venv, made from requirements.txt before any target that runs python;
+# its python3 comes first on PATH, so the benches' post scripts and the model run in it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/requirements.txt
+BASE_PYTHON := $(or $(shell command -v python3),python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: rtl layout
+.PHONY: all rtl layout test pytest signoff crossings clean logic_tb logic_reset flow venv
+
+all: rtl layout $(VENV_STAMP)
 	signoff sim $(CONFIG) count_p40 --corner tt | tee build/count_p40.log
 	@grep -o 'count=[0-9]*' build/count_p40.log || { echo "count_p40 gave no count"; exit 1; }
 
 rtl: $(VVP)
+
+venv: $(VENV_STAMP)
+
+# one make builds a file target once, so make -j runs pip once; the copy of requirements.txt marks it done
+$(VENV_STAMP): requirements.txt
+	@mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 # icarus image of the controller for ngspice's d_cosim
 $(VVP): rtl/khulomb_ctrl.sv
@@ -35,12 +52,13 @@ flow:
 	flow/run.sh
 
 include sizing/tables.mk
+tables: $(VENV_STAMP)
 
 # the drawn ota: kit pcells made by klayout, placed and wired by gdstk
 layout: build/layout/ota.gds
 
-build/layout/ota.gds: layout/ota.py layout/pcell.py
-	build/venv/bin/python layout/ota.py $@
+build/layout/ota.gds: layout/ota.py layout/pcell.py | $(VENV_STAMP)
+	$(PYTHON) layout/ota.py $@
 
 # the datasheet's picture of the layout, generated and committed
 doc/ota_layout.png: build/layout/ota.gds layout/render.py
@@ -48,13 +66,13 @@ doc/ota_layout.png: build/layout/ota.gds layout/render.py
 
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+pytest: $(VENV_STAMP)
+	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each judged by its own last line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout
+signoff: rtl layout $(VENV_STAMP)
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -70,11 +88,11 @@ CROSSINGS := ss_cold_typical ff_hot_low sf_hot fs_cold tt_wcs tt_bcs ss_bcs ff_w
 CROSSING_BENCHES := bias_start ota_ac cmfb_ac frontend_null dac_ron comparator_tran retime_tran clkbuf_tran count_p135
 CROSSINGS_OUT ?= build/crossings
 
-crossings: rtl layout
+crossings: rtl layout $(VENV_STAMP)
 	@mkdir -p $(CROSSINGS_OUT); rm -f $(CROSSINGS_OUT)/exits
 	@git rev-parse HEAD > $(CROSSINGS_OUT)/commit; git status --porcelain > $(CROSSINGS_OUT)/changes
 	@$(MAKE) --no-print-directory $(addprefix crossing-,$(CROSSINGS))
-	python3 -m crossings.render $(CROSSINGS_OUT) $(CROSSING_BENCHES) > $(CROSSINGS_OUT)/crossings.md
+	$(PYTHON) -m crossings.render $(CROSSINGS_OUT) $(CROSSING_BENCHES) > $(CROSSINGS_OUT)/crossings.md
 	cp $(CROSSINGS_OUT)/crossings.md doc/crossings.md
 
 # a corner whose run fails is recorded in exits and rendered as a miss, so the others still run
@@ -86,15 +104,15 @@ crossing-%:
 MODEL_TT := build/model/tt
 .PHONY: model-tt
 
-model-tt: layout
+model-tt: layout $(VENV_STAMP)
 	@test -f $(MODEL_TT)/spec/model/tt/parameters.txt || signoff sim -j 2 $(CONFIG) model --corner tt --out $(MODEL_TT)
-	python3 -m model.figures $(MODEL_TT)/spec/model/tt/parameters.txt $(MODEL_TT)/figures
+	$(PYTHON) -m model.figures $(MODEL_TT)/spec/model/tt/parameters.txt $(MODEL_TT)/figures
 
 # the datasheet and its curves, from the last signoff run of each configuration (make test leaves them)
 .PHONY: datasheet
 
-datasheet:
-	python3 -m datasheet --run build/signoff/khulomb --ota-run build/signoff/ota --out doc/datasheet.md
+datasheet: $(VENV_STAMP)
+	$(PYTHON) -m datasheet --run build/signoff/khulomb --ota-run build/signoff/ota --out doc/datasheet.md
 
 clean:
 	rm -rf build

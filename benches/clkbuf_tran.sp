@@ -20,7 +20,9 @@ rinp inpsrc inp 5k
 rinn innsrc inn 5k
 xclk vddclk 0 clk ck ckb clkbuf
 xcmp vddcmp 0 ck inp inn q qb comparator
-xret vddret 0 ckb q qb y yb retime
+xret vddret 0 ckb q qb 0 y yb ch chb retime
+cwch ch 0 20f
+cwchb chb 0 20f
 
 * wires between the cells
 cwck ck 0 10f

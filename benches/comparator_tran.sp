@@ -1,7 +1,8 @@
-comparator resolve time at +1 mV and -1 mV, polarity, supply current at 2 MHz
+comparator resolve time at +1 mV and -1 mV, polarity, supply current at 2 MHz, at both ends of the ota's output common mode
 
 .param vdd=1.2
 .param vcm=0.025
+* the ota's output common mode spans 0.55 to 0.60 V over the corners: the run is made at each end
 .param vicm=0.55
 
 * supplies, one a block so the comparator's current is read alone
@@ -27,7 +28,9 @@ cinn inn 0 150f
 * chain: clock buffer, comparator, retime, dac
 xclk vddclk 0 clk ck ckb clkbuf
 xcmp vddcmp 0 ck inp inn q qb comparator
-xret vddret 0 ckb q qb y yb retime
+xret vddret 0 ckb q qb 0 y yb ch chb retime
+cwch ch 0 20f
+cwchb chb 0 20f
 xdac vdddac 0 y yb refp refn tp tn dac
 
 * wires between the cells
@@ -50,8 +53,12 @@ rtn tn sum 400k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ck) v(q) v(qb) v(diff) v(vddcmp) i(vcmp)
+save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 tran 0.05n 3000n
-wrdata comparator.txt v(ck) v(q) v(qb) v(diff) v(vddcmp) i(vcmp)
+wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
+alterparam vicm=0.60
+reset
+tran 0.05n 3000n
+wrdata comparator_high.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 .endc
 .end

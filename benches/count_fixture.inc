@@ -19,5 +19,9 @@ rclock clock_src CLK 1k
 vreset reset_src 0 pwl(0 0 {treset} 0 {treset + 2n} {vdd})
 rreset reset_src RSTN 1k
 
-xmod VDD 0 INP INN REFP REFN CLK BIT modulator
-xctrl VDD 0 CLK RSTN BIT VALID M18 M17 M16 M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0 ctrl_n128
+* chop enable: 1 for the chopped mode (the product's), 0 for the plain mode
+vchopen chopen_src 0 pwl(0 0 {tramp} {chop * vdd})
+rchopen chopen_src CHOPEN 1k
+
+xmod VDD 0 INP INN REFP REFN CLK CHOP BIT modulator
+xctrl VDD 0 CLK RSTN BIT CHOPEN CHOP VALID M18 M17 M16 M15 M14 M13 M12 M11 M10 M9 M8 M7 M6 M5 M4 M3 M2 M1 M0 ctrl_n128

@@ -26,7 +26,9 @@ bcmpn cmpn_src 0 v = {vocm} - 0.005 * v(pattern)
 rcmpp cmpp_src CMPP 1k
 rcmpn cmpn_src CMPN 1k
 xcomparator VDD 0 CK CMPP CMPN Q QB comparator
-xretime VDD 0 CKB Q QB BIT YB retime
+xretime VDD 0 CKB Q QB 0 BIT YB CH CHB retime
+cwch CH 0 20f
+cwchb CHB 0 20f
 xdac VDD 0 BIT YB REFP REFN TP TN dac
 
 * summing nodes held at their null level; the holding sources read the packet current

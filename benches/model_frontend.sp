@@ -41,7 +41,13 @@ xbias VDD 0 IB bias
 * ammeters between the summing nodes and the ota's inputs
 vleakp XP OTAINN 0
 vleakn XN OTAINP 0
-xota VDD 0 OTAINP OTAINN OUTP OUTN IB CM CM ota
+* chopper held in one phase: chsel = 1 gives CH high, the uncrossed phase; a run can alter chsel
+vchsel chsel 0 1
+bch ch_src 0 v = v(chsel) * v(VDD)
+bchb chb_src 0 v = (1 - v(chsel)) * v(VDD)
+rch ch_src CH 1k
+rchb chb_src CHB 1k
+xota VDD 0 OTAINP OTAINN OUTP OUTN IB CM CM CH CHB ota
 
 * comparator in reset as the outputs' load
 vck ck_src 0 0
@@ -59,9 +65,13 @@ set wr_singlescale
 set wr_vecnames
 op
 
-* nulls at y = 0 and y = 1, one operating point each
+* nulls at y = 0 and y = 1, one operating point each, in both chopper phases
 dc vysel 0 1 1
 wrdata model_null.txt v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xp) v(xn) i(vleakp) i(vleakn)
+alter vchsel dc = 0
+dc vysel 0 1 1
+wrdata model_null_crossed.txt v(sigp) v(sign) v(inp) v(inn) v(outp) v(outn) v(xp) v(xn) i(vleakp) i(vleakn)
+alter vchsel dc = 1
 
 * small-signal runs at y = 1, the servo's null near +fs
 alter @vacp[acmag] = 0.5
@@ -71,7 +81,15 @@ ac lin 1 1 1
 wrdata model_gain.txt v(outp) v(outn) v(xp) v(xn)
 ac lin 1 1k 1k
 wrdata model_step.txt v(outp) v(outn) v(sigp) v(sign)
+alter @vacp[acmag] = 0
 alter @vacn[acmag] = 0
+
+* a source in series with the ota's inn pin acts as its offset: the capacitive step and the ramp
+alter @vleakp[acmag] = 1
+ac lin 1 100k 100k
+wrdata model_chop_gain.txt v(outp) v(outn)
+alter @vleakp[acmag] = 0
+alter @vacp[acmag] = 0.5
 
 * input-referred noise to vacp, white and 1/f; sparse, since klu breaks .noise
 option sparse
@@ -79,8 +97,11 @@ noise v(outn, outp) vacp dec 10 0.01 1meg
 setplot previous
 wrdata model_noise.txt inoise_spectrum onoise_spectrum
 
-* every noise generator at 1 Hz, for each device group's share
-noise v(outn, outp) vacp lin 1 1 1 1
-print all > model_noise_devices.txt
+* every noise generator at a point a decade, for each device group's share and the chopped part
+shell rm -f model_noise_devices.txt
+foreach f 0.01 0.1 1 10 100 1k 10k 100k 1meg
+  noise v(outn, outp) vacp lin 1 $f $f 1
+  print all >> model_noise_devices.txt
+end
 .endc
 .end

@@ -40,7 +40,13 @@ rsign sign INN 100
 
 xfrontend 0 INP INN TP TN XP XN OUTP OUTN frontend
 xbias VDD 0 IB bias
-xota VDD 0 XN XP OTAP OTAN IB CMO CMI ota
+* chopper held in one phase: chsel = 1 gives CH high, the uncrossed phase; a run can alter chsel
+vchsel chsel 0 1
+bch ch_src 0 v = v(chsel) * v(VDD)
+bchb chb_src 0 v = (1 - v(chsel)) * v(VDD)
+rch ch_src CH 1k
+rchb chb_src CHB 1k
+xota VDD 0 XN XP OTAP OTAN IB CMO CMI CH CHB ota
 
 * comparator in reset as the outputs' load, inputs crossed as in the modulator
 vck ck_src 0 0

@@ -1,4 +1,4 @@
-retime rise and fall delay at the dac's gates, y and yb overlap
+retime rise and fall delay at the dac's and the choppers' gates, y and yb overlap, ch and chb overlap
 
 .param vdd=1.2
 .param vcm=0.025
@@ -17,9 +17,17 @@ vd dsrc 0 pulse(0 {vdd} 104.5n 1n 1n 499n 1000n)
 vdb dbsrc 0 pulse({vdd} 0 104.5n 1n 1n 499n 1000n)
 rd dsrc d 1k
 rdb dbsrc db 1k
+* chop toggled with d, opposite, so ch and chb each rise and fall against y's edges
+vchop chopsrc 0 pulse({vdd} 0 104.5n 1n 1n 499n 1000n)
+rchop chopsrc chop 1k
 
 xclk vddclk 0 clk ck ckb clkbuf
-xret vddret 0 ckb d db y yb retime
+xret vddret 0 ckb d db chop y yb ch chb retime
+* the wire to the ota, as in the modulator, and the choppers' gates: 1.7 um2 of gate each
+cwch ch 0 20f
+cwchb chb 0 20f
+cgch ch 0 20f
+cgchb chb 0 20f
 xdac vdddac 0 y yb refp refn tp tn dac
 
 * wires between the cells, the comparator's clock gates, the controller's input on y and its dummy on yb
@@ -43,8 +51,8 @@ rtn tn sum 400k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ckb) v(d) v(y) v(yb) v(vddret)
+save v(ckb) v(d) v(y) v(yb) v(chop) v(ch) v(chb) v(vddret)
 tran 0.05n 2600n
-wrdata retime.txt v(ckb) v(d) v(y) v(yb) v(vddret)
+wrdata retime.txt v(ckb) v(d) v(y) v(yb) v(chop) v(ch) v(chb) v(vddret)
 .endc
 .end

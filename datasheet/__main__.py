@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from datasheet import plots
-from datasheet.run import (SOURCES, BadRun, bench_source, commit_state, load_config, read_pending,
+from datasheet.run import (SOURCES, BadRun, bench_source, commit_state, committed_pending, load_config,
                            read_report, read_values, spec_status)
 
 TITLE = "khulomb"
@@ -130,11 +130,13 @@ def render(args):
     ota_report = read_report(args.ota_run)
     if ota_report is None:
         raise BadRun(f"{args.ota_run}/report.json: the ota configuration's run is missing")
-    pending, items = read_pending(args.pending, "khulomb")
     status, key = spec_status(report, args.run)
     ota_status, ota_key = spec_status(ota_report, args.ota_run)
     benches = {bench["name"] for bench in config["bench"]}
     commit, differ = commit_state(root, report)
+    pending, items = committed_pending(root, commit, "khulomb")
+    run_name = f"the sign-off run of {args.config} on commit {commit[:12]}"
+    ota_run_name = f"the sign-off run of {args.ota_config} on commit {commit[:12]}"
 
     out = Path(args.plots)
     drawn, missing = [], []
@@ -155,7 +157,7 @@ def render(args):
     offset = max(abs(value) for name in ("offset", "offset_extremes") if name in values for value in values_of(values, name))
 
     text = [f"# {TITLE} datasheet", "",
-            f"Generated with its curves by `make datasheet` (datasheet/) from the sign-off run in {args.run}; "
+            f"Generated with its curves by `make datasheet` (datasheet/) from {run_name}; "
             "edit the generator, not this page.", ""]
     text += [
         "khulomb is the current-sense front end of a battery fuel-gauge channel on IHP SG13G2. It converts a "
@@ -206,7 +208,7 @@ def render(args):
     specs, opened = rows_table(config["spec"], values, status, key, pending, benches, args.run)
     text += specs + [""]
     ota_rows, _ = rows_table(ota_config["spec"], ota_values, ota_status, ota_key, {}, {b["name"] for b in ota_config["bench"]}, args.ota_run)
-    text += ["The drawn OTA alone (signoff/ota.toml, run " + str(args.ota_run) + "):", ""] + ota_rows + [""]
+    text += [f"The drawn OTA alone ({ota_run_name}):", ""] + ota_rows + [""]
     checks = ota_report["checks"]
     for check in ("drc", "lvs", "pex"):
         if check not in checks:
@@ -219,7 +221,7 @@ def render(args):
     text += ["## Curves", ""]
     for name, (bench, caption) in PLOTS.items():
         if name in drawn:
-            text += [f"![{caption}]({name}.png)", "", f"{caption} (bench {bench}, {args.run}).", ""]
+            text += [f"![{caption}]({name}.png)", "", f"{caption} (bench {bench}, {run_name}).", ""]
     text += ["![OTA layout](ota_layout.png)", "",
              "The drawn OTA with its common-mode feedback (doc/ota_layout.md).", ""]
     if missing:
@@ -227,11 +229,11 @@ def render(args):
 
     text += ["## Run", ""]
     if report is None:
-        text.append(f"{args.run} was left by signoff sim, which records no verdict and no inputs; the tree stood at "
+        text.append(f"The run of {args.config} was left by signoff sim, which records no verdict and no inputs; the tree stood at "
                     f"commit {commit}.")
     else:
-        text.append(f"signoff run left {args.run} with the verdict SIGNOFF {report['verdict']}, and {args.ota_run} "
-                    f"with SIGNOFF {ota_report['verdict']}.")
+        text.append(f"signoff run of {args.config} ended SIGNOFF {report['verdict']}, and that of {args.ota_config} "
+                    f"SIGNOFF {ota_report['verdict']}.")
         if differ:
             text[-1] += (f" The run's inputs differ from commit {commit} in: {', '.join(differ)}.")
         else:
@@ -253,7 +255,6 @@ def main(argv=None):
     parser.add_argument("--ota-run", default="build/signoff/ota")
     parser.add_argument("--config", default="signoff/khulomb.toml")
     parser.add_argument("--ota-config", default="signoff/ota.toml")
-    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--plots", default="doc")
     parser.add_argument("--out", default="doc/datasheet.md")

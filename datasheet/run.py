@@ -69,14 +69,19 @@ def read_values(run):
     return values
 
 
-def read_pending(path, name):
-    """Pending rows of this configuration, {row: reason}, and the project's other open items."""
+def read_pending(path, name, text=None):
+    """Pending rows of this configuration, {row: reason}, and the project's other open items.
+
+    With text, the list is read from it (a commit's copy) and path only names it.
+    """
     path = Path(path)
-    if not path.is_file():
-        raise BadRun(f"{path}: no pending list")
+    if text is None:
+        if not path.is_file():
+            raise BadRun(f"{path}: no pending list")
+        text = path.read_text()
     rows, items = {}, {}
     prefix = f"{name}:spec:"
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         key, _, reason = line.strip().partition(" ")
@@ -164,3 +169,11 @@ def commit_state(root, report):
         if hashlib.sha256(content).hexdigest() != digest:
             differ.append(path)
     return head, differ
+
+
+def committed_pending(root, commit, name, path="signoff/pending"):
+    """The pending list as the commit holds it, so a datasheet lists the open items of its own run."""
+    code, content = git(root, "show", f"{commit}:{path}")
+    if code != 0:
+        raise BadRun(f"commit {commit} has no {path}")
+    return read_pending(f"{commit}:{path}", name, content.decode())

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit, by reading the specification, the
-plan and the locked rows, with no simulation. Each finding below was a failing case worked through the
-plan's own equations. The table keeps the case, its severity, the fix (or the reason for none) and the
+plan and the locked rows, with no simulation. Each finding of those rounds was a failing case worked
+through the plan's own equations. Two later rounds, on the landed design and on the plan of the
+chopped integrator, also ran benches and the loop model, as their sections say. The table keeps the case, its severity, the fix (or the reason for none) and the
 test or run that covers it. The latest result of each test is kept in the review table of
 ``doc/review.md``.
 
@@ -154,3 +155,102 @@ were made: an operating point at ss_cold listing every OTA and bias device, and 
      - A front-end null without mismatch at every corner prints fs_mv, held between 150.0 and
        150.5 mV by a row of the project's own.
      - row full_scale at every corner; the crossings
+
+Review of the landed design
+---------------------------
+
+Held on the landed design with every row of the specification met and the OTA drawn. The netlists,
+the layout script, the extracted OTA, the benches, the post scripts and the model were read, and
+ota_ac, bias_start and the loop model were run with their parameters varied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Over 128 clocks the count is set by quantization, so the model's agreement row passes with
+       eps of 1e-2 or a packet weight of 0.9 alike. It checks neither the leak nor the packet.
+     - major
+     - A row of the project's own on the trajectory: the model's integrator state against the
+       transistors' (OUTN - OUTP)/s at each comparator edge of the same three runs, rms in steps.
+     - row model_track at tt; a test that applies a packet weight of 0.9 and a 2% full-scale error to
+       a copy and sees the row fail
+   * - R15
+     - The summing-node leakage was measured but counted inside the offset null. Once the offset is
+       chopped, the leakage no longer averages out with it.
+     - major
+     - The leakage is its own unchopped term of the loop equation, from the corner's bench, in both
+       modes, and the offset excludes it.
+     - the model bench's log (leak, its value and bench); the chopped INL at ff_hot
+   * - R16
+     - ``make`` on a fresh clone with an empty HOME failed, since only ``.ci/run`` made the venv.
+     - minor
+     - The Makefile makes build/venv from requirements.txt for every target that runs Python.
+     - ``.ci/run`` runs ``make`` on its clean clone before ``make test``
+   * - R17
+     - Records that could not be reproduced: the datasheet named a machine path and an outdated
+       pending line, the crossings ran on an uncommitted tree, the comparator bench ran below the
+       OTA's output common mode, two floating nets in the extracted OTA were unexplained, and the bias
+       current's supply dependence had no figure.
+     - minor
+     - The datasheet names its run by commit and configuration and reads that commit's pending list;
+       the crossings run on a commit; the comparator bench runs at 0.55 and 0.60 V; the floating nets
+       are explained in the layout notes; bias_start prints the line sensitivity.
+     - the datasheet, doc/crossings.md, comparator_tran, doc/ota_layout.md, bias_start
+
+Review of the chopped-mode plan
+-------------------------------
+
+Held before the chopped integrator was designed. The plan's new part, the netlists, the controller,
+the loop model and the extracted OTA's noise split were read, and the plan's loop equation was run
+with the chop added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With chopping started only at the first window, the loop stays in the plain mode through the
+       arming. At +149 mV a part with +1.2 mV of input offset or more balances past full scale, BIT
+       sticks at 1, the controller never arms and chopping never starts.
+     - fatal
+     - chop_o runs from reset release whenever chop_en_i is high, through the blank and the arming.
+       CH and CHB come from one flip-flop with complementary outputs.
+     - logic_tb (chop through the blank and the arming); row powerup_edge, +149 mV from power-up on
+       four fixed-seed samples
+   * - C2
+     - A chopper at the cascodes' sources leaves the cascodes' mismatch outside the chopped region,
+       about 0.3 mV at the input against the 100 uV row.
+     - major
+     - The output chopper sits at the first stage's differential output, where the cascode drains
+       meet, so every first-stage device is chopped and no switch carries DC current.
+     - rows chop_offset and chop_dynamic
+   * - C3
+     - With the chop on the DAC edge the dead zones at every p/q with q <= 8 lock to the chop, up to
+       45 ppm wide, and dense points only at 0, +/-1/2 and +/-1/3 miss the one at -3/4.
+     - major
+     - The model puts the chop on the DAC edge and places dense points at every p/q with q <= 8,
+       printing each dead zone's width.
+     - the model bench's chopped INL and dead-zone widths at every corner
+   * - C4
+     - A chopper in the fold path carries the cascode current, and its drop lands on the fold sinks'
+       margin, not on a 10 mV budget.
+     - major
+     - With the placement of C2 no chopper carries DC current.
+     - row ota_margin at every corner; the crossings
+   * - C5
+     - ovr_o rose on 1024 equal bits, which flags inputs inside the +/-150 mV that the chopped mode
+       converts.
+     - major
+     - ovr_o rises on 4096 equal bits (abs(x) above 0.9995).
+     - logic_tb (4095 and 4096 equal bits)

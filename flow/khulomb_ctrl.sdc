@@ -8,9 +8,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # bit_i changes on the falling edge, with the dac
 set_input_delay -clock clk [expr $clk_period / 2] [get_ports bit_i]
 
-# n_i and rst_n come from registers of the host on clk
-set_input_delay -clock clk -max [expr $clk_period * 0.2] [get_ports {n_i[*] rst_n}]
-set_input_delay -clock clk -min 0.0 [get_ports {n_i[*] rst_n}]
+# n_i, chop_en_i and rst_n come from registers of the host on clk
+set_input_delay -clock clk -max [expr $clk_period * 0.2] [get_ports {n_i[*] chop_en_i rst_n}]
+set_input_delay -clock clk -min 0.0 [get_ports {n_i[*] chop_en_i rst_n}]
 set_output_delay -clock clk -max [expr $clk_period * 0.2] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -45,16 +45,17 @@ cwxp XP VSS 30f
 cwxn XN VSS 30f
 .ends frontend
 
-.subckt modulator VDD VSS INP INN REFP REFN CLK BIT
+.subckt modulator VDD VSS INP INN REFP REFN CLK CHOP BIT
 xfrontend VSS INP INN TP TN XP XN OUTP OUTN frontend
 
 * xp drives the ota's inverting input, so current into xp pulls outp down
-xota VDD VSS XN XP OUTP OUTN IB CM CM ota
+xota VDD VSS XN XP OUTP OUTN IB CM CM CH CHB ota
 xbias VDD VSS IB bias
 
 * comparator sees outn on its inp: a positive input gives q = 1
 xcomparator VDD VSS CK OUTN OUTP Q QB comparator
-xretime VDD VSS CKB Q QB BIT YB retime
+* the chop phase is retimed with the bit, so the chopper moves on the dac's edge
+xretime VDD VSS CKB Q QB CHOP BIT YB CH CHB retime
 xdac VDD VSS BIT YB REFP REFN TP TN dac
 xclkbuf VDD VSS CLK CK CKB clkbuf
 
@@ -72,4 +73,7 @@ cwtp TP VSS 10f
 cwtn TN VSS 10f
 cwib IB VSS 5f
 cwcm CM VSS 3f
+cwchop CHOP VSS 5f
+cwch CH VSS 20f
+cwchb CHB VSS 20f
 .ends modulator

@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUTP OUTN IB CMO CMI
+.subckt ota VDD VSS INP INN OUTP OUTN IB CMO CMI CH CHB
 
 * bias input
 * 5 uA from the bias cell: 1 uA/um, vsg 0.5 V at l=1u, pmos_tt.csv
@@ -26,11 +26,20 @@ xvref vref vref VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
 xpcassink pcas nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
 xpcas pcas pcas VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
+* input chopper: ch passes INP to gatep and INN to gaten, chb crosses them
+* nmos alone, since the gates sit at 50 to 83 mV: 2.2 kOhm at ss_cold, with the pair's 0.3 pF a pole near 240 MHz
+* small, for little channel charge, 0.56 fC at tt: its mismatch enters at 2 f_chop rin, 0.1 uV a 0.001 fC,
+* so the 15 uV share allows 0.15 fC at 3 sigma, a quarter of the charge
+xinpass1 gatep CH INP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinpass2 gaten CH INN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xincross1 gaten CHB INP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xincross2 gatep CHB INN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * input pair
 * 10 uA each, 32 um2 each for 0.64 mV sigma (mismatch.csv, 3.6 mV um); gm/id 17 at l=1u, pmos_tt.csv
 * the well sits at vdd: body effect raises vsg, which keeps vsd above 0.2 V at ff_hot with the gates at 50 mV
-xinp foldp INP tail VDD sg13_lv_pmos w=32u l=1u ng=4
-xinn foldn INN tail VDD sg13_lv_pmos w=32u l=1u ng=4
+xinp foldp gatep tail VDD sg13_lv_pmos w=32u l=1u ng=4
+xinn foldn gaten tail VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * fold sinks
 * 15 uA each, 60 um2 for 0.69 mV at the input (mismatch.csv, 6 mV um); 1 uA/um, gm/id 11.5 at l=4u, nmos_tt.csv
@@ -40,32 +49,49 @@ xsinkn foldn nbias VSS VSS sg13_lv_nmos w=15u l=4u ng=3
 
 * nmos cascodes
 * 5 uA at 0.62 uA/um, gm/id 21 at l=1u, nmos_tt.csv
-xcasnp stagep ncas foldp VSS sg13_lv_nmos w=8u l=1u ng=2
-xcasnn stagen ncas foldn VSS sg13_lv_nmos w=8u l=1u ng=2
+xcasnp firstp ncas foldp VSS sg13_lv_nmos w=8u l=1u ng=2
+xcasnn firstn ncas foldn VSS sg13_lv_nmos w=8u l=1u ng=2
 
 * pmos cascodes
 * 5 uA at 0.25 uA/um, gm/id 22 at l=0.5u, pmos_tt.csv; wide for a low vdsat, since ff at 1.08 V leaves them the least room
-xcaspp stagep pcas topp VDD sg13_lv_pmos w=20u l=0.5u ng=4
-xcaspn stagen pcas topn VDD sg13_lv_pmos w=20u l=0.5u ng=4
+xcaspp firstp pcas topp VDD sg13_lv_pmos w=20u l=0.5u ng=4
+xcaspn firstn pcas topn VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
 * top sources, driven by the cmfb
 * 5 uA, 30 um2 each; 0.16 uA/um, gm/id 21 at l=1u, pmos_tt.csv: gm 100 uS, below the pair's
 xtopp topp CMI VDD VDD sg13_lv_pmos w=30u l=1u ng=4
 xtopn topn CMI VDD VDD sg13_lv_pmos w=30u l=1u ng=4
 
+* output chopper: ch passes firstp to stagep and firstn to stagen, chb crosses them
+* transmission gates, since both devices are weak at 0.5 V; they carry no dc current
+* at ss_cold the stage nodes sit at 0.52 V, where neither device is far on: 2u/4u give about 30 kOhm there,
+* a pole with the cascode drains' capacitance well above the 23 MHz crossover; at 0.5u/1u it was 160 kOhm
+* their charge lands after the chopper, unchopped but divided by gm1: 1 fC of mismatch is 4 uV at the input
+xoutpassnp stagep CH firstp VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xoutpasspp stagep CHB firstp VDD sg13_lv_pmos w=8u l=0.13u ng=1
+xoutpassnn stagen CH firstn VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xoutpasspn stagen CHB firstn VDD sg13_lv_pmos w=8u l=0.13u ng=1
+xoutcrossnp stagen CHB firstp VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xoutcrosspp stagen CH firstp VDD sg13_lv_pmos w=8u l=0.13u ng=1
+xoutcrossnn stagep CHB firstn VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xoutcrosspn stagep CH firstn VDD sg13_lv_pmos w=8u l=0.13u ng=1
+
 * second stage
-* 25 uA at 17 uA/um, gm/id 8 at l=0.5u, nmos_tt.csv: vgs 0.51 V holds the stage nodes high enough for the nmos cascodes at ff_hot
-xcsp OUTP stagep VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
-xcsn OUTN stagen VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
+* 25 uA at 12.5 uA/um, gm/id 6.6 at l=1u, nmos_tt.csv: vgs 0.52 V holds the stage nodes high enough for the nmos cascodes at ff_hot
+* 2 um2 for 4.2 mV sigma (mismatch.csv): over the first stage's gain of 600 at tt, 32 uV at the input at 3 sigma, inside
+* the 45 uV share of the chopped offset; at w=3u l=1u vgs fell 25 mV and the cascodes had 29 mV left at ff_hot
+xcsp OUTP stagep VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xcsn OUTN stagen VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xsrcp OUTP IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 xsrcn OUTN IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 
 * miller compensation
-* 0.8 pF: about 28 MHz in the integrator with the pair's 170 uS; 8 kOhm, above 1/gm2 (5 kOhm), puts the zero in the left half plane
+* 0.8 pF: about 28 MHz in the integrator with the pair's 170 uS; 12 kOhm, above 1/gm2 (about 6 kOhm), puts the zero in the left half plane
+* at 8 kOhm the longer second stage left 59 deg at ff_hot, and at 10.4 kOhm the drawn choppers left 62 deg
 xccp stagep millerp cap_cmim w=23.1u l=23.1u
 xccn stagen millern cap_cmim w=23.1u l=23.1u
-xrzp millerp OUTP VSS rppd w=1u l=31u b=0
-xrzn millern OUTN VSS rppd w=1u l=31u b=0
+xrzp millerp OUTP VSS rppd w=1u l=46u b=0
+xrzn millern OUTN VSS rppd w=1u l=46u b=0
 
 * cmfb amplifier
 * two nmos pairs against vref; the pair on the outputs feeds the diode at cmo, which mirrors 1:1 into the top sources

@@ -18,18 +18,30 @@ DEVICES = {
     "xvref": ("nmos", 0.2, 0.5, 1, "vref", "vref", "VSS"),
     "xpcassink": ("nmos", 5, 4, 1, "pcas", "nbias", "VSS"),
     "xpcas": ("pmos", 2, 2, 1, "pcas", "pcas", "VDD"),
-    "xinp": ("pmos", 32, 1, 4, "foldp", "INP", "tail"),
-    "xinn": ("pmos", 32, 1, 4, "foldn", "INN", "tail"),
+    "xinpass1": ("nmos", 0.5, 0.13, 1, "gatep", "CH", "INP"),
+    "xinpass2": ("nmos", 0.5, 0.13, 1, "gaten", "CH", "INN"),
+    "xincross1": ("nmos", 0.5, 0.13, 1, "gaten", "CHB", "INP"),
+    "xincross2": ("nmos", 0.5, 0.13, 1, "gatep", "CHB", "INN"),
+    "xinp": ("pmos", 32, 1, 4, "foldp", "gatep", "tail"),
+    "xinn": ("pmos", 32, 1, 4, "foldn", "gaten", "tail"),
     "xsinkp": ("nmos", 15, 4, 3, "foldp", "nbias", "VSS"),
     "xsinkn": ("nmos", 15, 4, 3, "foldn", "nbias", "VSS"),
-    "xcasnp": ("nmos", 8, 1, 2, "stagep", "ncas", "foldp"),
-    "xcasnn": ("nmos", 8, 1, 2, "stagen", "ncas", "foldn"),
-    "xcaspp": ("pmos", 20, 0.5, 4, "stagep", "pcas", "topp"),
-    "xcaspn": ("pmos", 20, 0.5, 4, "stagen", "pcas", "topn"),
+    "xcasnp": ("nmos", 8, 1, 2, "firstp", "ncas", "foldp"),
+    "xcasnn": ("nmos", 8, 1, 2, "firstn", "ncas", "foldn"),
+    "xcaspp": ("pmos", 20, 0.5, 4, "firstp", "pcas", "topp"),
+    "xcaspn": ("pmos", 20, 0.5, 4, "firstn", "pcas", "topn"),
     "xtopp": ("pmos", 30, 1, 4, "topp", "CMI", "VDD"),
     "xtopn": ("pmos", 30, 1, 4, "topn", "CMI", "VDD"),
-    "xcsp": ("nmos", 1.5, 0.5, 1, "OUTP", "stagep", "VSS"),
-    "xcsn": ("nmos", 1.5, 0.5, 1, "OUTN", "stagen", "VSS"),
+    "xoutpassnp": ("nmos", 4, 0.13, 1, "stagep", "CH", "firstp"),
+    "xoutpasspp": ("pmos", 8, 0.13, 1, "stagep", "CHB", "firstp"),
+    "xoutpassnn": ("nmos", 4, 0.13, 1, "stagen", "CH", "firstn"),
+    "xoutpasspn": ("pmos", 8, 0.13, 1, "stagen", "CHB", "firstn"),
+    "xoutcrossnp": ("nmos", 4, 0.13, 1, "stagen", "CHB", "firstp"),
+    "xoutcrosspp": ("pmos", 8, 0.13, 1, "stagen", "CH", "firstp"),
+    "xoutcrossnn": ("nmos", 4, 0.13, 1, "stagep", "CHB", "firstn"),
+    "xoutcrosspn": ("pmos", 8, 0.13, 1, "stagep", "CH", "firstn"),
+    "xcsp": ("nmos", 2, 1, 1, "OUTP", "stagep", "VSS"),
+    "xcsn": ("nmos", 2, 1, 1, "OUTN", "stagen", "VSS"),
     "xsrcp": ("pmos", 25, 1, 5, "OUTP", "IB", "VDD"),
     "xsrcn": ("pmos", 25, 1, 5, "OUTN", "IB", "VDD"),
     "xcmtaila": ("nmos", 5, 4, 1, "cmtaila", "nbias", "VSS"),
@@ -43,7 +55,7 @@ DEVICES = {
 }
 # miller caps (cap_cmim) and zero resistors (rppd, b = 0)
 CAP = 23.1
-RESISTOR = (1, 31)
+RESISTOR = (1, 46)
 
 # dummy fingers: gate, drain and source on one net, so lvs drops them
 DUMMY = "dummy"
@@ -55,33 +67,41 @@ ROWS = [
      ("topp", ["xtopp", "xtopn", "xtopn", "xtopp"] * 2),
      [("CMO", ["xcmdiode", "xcmload", "xcmload", "xcmdiode"] * 2)],
      ["VDD", "topp", "topn", "pcas", "CMO", "cmref"], ["CMI", "pcas", "CMO", "cmref"]),
-    ("pmos", [("stagep", ["xcaspp"] * 4)], None, [("stagen", ["xcaspn"] * 4)],
-     ["VDD", "topp", "stagep", "stagen", "topn"], ["pcas"]),
+    ("pmos", [("firstp", ["xcaspp"] * 4)], None, [("firstn", ["xcaspn"] * 4)],
+     ["VDD", "topp", "firstp", "firstn", "topn"], ["pcas"]),
     ("pmos", [("nbias", ["xmirn", "xdiode"]), ("OUTP", ["xsrcp"] * 5)], None,
      [("ncas", ["xmirc", "xmirr"]), ("VDD", ["xsrcn"] * 5)],
      ["VDD", "OUTP", "nbias", "IB", "ncas", "vref", "OUTN"], ["IB"]),
     ("pmos", [], ("tail", [DUMMY, "xinp", "xinp", "xinn", "xinn", "xinn", "xinn", "xinp", "xinp", DUMMY]), [],
-     ["VDD", "tail", "foldp", "foldn"], ["INP", "tail", "INN"]),
-    ("pmos", [], ("VDD", ["xtail"] * 10), [], ["VDD", "tail"], ["IB"]),
-    ("nmos", [("foldp", ["xcasnp"] * 2), ("OUTP", ["xcsp"]), ("ncas", ["xncas", "xvref"])],
+     ["VDD", "tail", "foldp", "foldn"], ["gatep", "tail", "gaten"]),
+    ("pmos", [("stagep", ["xoutpasspp", "xoutcrosspp"])], ("VDD", ["xtail"] * 10),
+     [("stagep", ["xoutcrosspn", "xoutpasspn"])],
+     ["stagep", "VDD", "firstp", "firstn", "tail", "stagen"], ["IB", "CH", "CHB"]),
+    ("nmos", [("stagep", ["xoutpassnp", "xoutcrossnp"]), ("foldp", ["xcasnp"] * 2), ("OUTP", ["xcsp"]),
+      ("ncas", ["xncas", "xvref"])],
      ("CMO", ["xcmsensep", "xcmrefa", "xcmrefb", "xcmsensen"]),
-     [("foldn", ["xcasnn"] * 2), ("VSS", ["xcsn"])],
-     ["VSS", "OUTP", "foldp", "stagep", "ncas", "vref", "CMO", "cmtaila", "cmref", "cmtailb", "stagen",
-      "foldn", "OUTN"],
-     ["ncas", "vref", "stagep", "OUTP", "OUTN", "stagen"]),
-    ("nmos", [("cmtaila", ["xcmtaila", "xnbias"])], ("foldp", ["xsinkp", "xsinkn", "xsinkn", "xsinkp", "xsinkp", "xsinkn"]),
-     [("pcas", ["xpcassink", "xcmtailb"])],
-     ["VSS", "cmtaila", "nbias", "foldp", "foldn", "pcas", "cmtailb"], ["nbias"]),
+     [("stagep", ["xoutcrossnn", "xoutpassnn"]), ("foldn", ["xcasnn"] * 2), ("VSS", ["xcsn"])],
+     ["VSS", "OUTP", "firstp", "foldp", "stagep", "ncas", "vref", "CMO", "cmtaila", "cmref", "cmtailb",
+      "stagen", "foldn", "firstn", "OUTN"],
+     ["ncas", "vref", "CH", "stagep", "OUTP", "OUTN", "stagen", "CHB"]),
+    ("nmos", [("INP", ["xinpass1", "xincross2"]), ("cmtaila", ["xcmtaila", "xnbias"])],
+     ("foldp", ["xsinkp", "xsinkn", "xsinkn", "xsinkp", "xsinkp", "xsinkn"]),
+     [("INP", ["xincross1", "xinpass2"]), ("pcas", ["xpcassink", "xcmtailb"])],
+     ["VSS", "cmtaila", "INP", "gatep", "nbias", "foldp", "foldn", "pcas", "gaten", "INN", "cmtailb"],
+     ["nbias", "CH", "CHB"]),
 ]
 
 # vertical metal3 between rows, from the axis outwards; p-side nets left, n-side nets mirrored right
-COLUMNS_LEFT = ["VDD", "VSS", "INP", "nbias", "IB", "cmtaila", "vref", "CMI"]
-COLUMNS_RIGHT = ["VDD2", "VSS2", "INN", "ncas", "pcas", "cmtailb", "cmref"]
+COLUMNS_LEFT = ["VDD", "VSS", "nbias", "IB", "cmtaila", "vref", "CMI"]
+COLUMNS_RIGHT = ["VDD2", "VSS2", "ncas", "pcas", "cmtailb", "cmref"]
 # the signal path's columns stand inside the block, close to their devices, because their wire
 # capacitance costs phase margin; the tail between pair and tail rows, the stage nodes over their caps
-COLUMNS_INNER = {"tail": 0.0, "topp": -3.0, "topn": 3.0, "CMO": 4.4, "stagep": -5.6, "stagen": 5.6,
-                 "foldp": -6.8, "foldn": 6.8, "OUTP": -8.0, "OUTN": 8.0}
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IB", "CMO", "CMI"]
+# the chopper's nets too; the cascodes' drains stand away from the pair's gates, since capacitance
+# between them is multiplied by the first stage's gain
+COLUMNS_INNER = {"tail": 0.0, "gatep": -1.0, "gaten": 1.0, "topp": -3.0, "topn": 3.0, "CMO": 2.0,
+                 "firstp": -4.6, "firstn": 4.6, "stagep": -5.6, "stagen": 5.6, "foldp": -6.8, "foldn": 6.8,
+                 "OUTP": -8.0, "OUTN": 8.0, "CH": -9.2, "CHB": 9.2}
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IB", "CMO", "CMI", "CH", "CHB"]
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
@@ -95,6 +115,7 @@ STUB = 0.26           # metal1 stubs over a via1
 GROUP_GAP = 1.2
 CAP_GAP = 8.0
 TAP_GAP = 1.2
+PAD = 0.32            # poly under a gate contact
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "layout" / "pcells"
 
@@ -295,6 +316,9 @@ def draw():
             for box, net in zip(gate_boxes, gates):
                 centre_x = x + (box[0] + box[2]) / 2
                 rect(top, GATPOLY, x + box[0], y0 - 0.55, x + box[2], y0 - 0.1)
+                # a short gate is narrower than the contact's poly enclosure: a pad under it
+                if box[2] - box[0] < PAD:
+                    rect(top, GATPOLY, centre_x - PAD / 2, y0 - 0.55, centre_x + PAD / 2, y0 - 0.22)
                 square(top, CONT, centre_x, y0 - 0.38, 0.16)
                 rect(top, METAL1, centre_x - 0.13, y0 - 0.51, centre_x + 0.13, y0 - 0.25)
                 drawing.stub(centre_x, y0 - 0.3, f"g{index}", net)

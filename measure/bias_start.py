@@ -1,4 +1,5 @@
-"""Settling time, output current and start-up current of the bias after a supply ramp."""
+"""Settling time, output current and start-up current of the bias after a supply ramp, and its line
+sensitivity from two supply steps made after the settled value is read."""
 
 import sys
 
@@ -14,6 +15,11 @@ VOCM_AT = 20e-6        # output common mode is read here
 BAND = 0.01            # settled: within 1% of the final value
 HOLD = 10e-6           # the current must stay inside the band this long before the run ends
 STARTED = 0.1e-6       # a bias that never started sits at nA
+LINE_HIGH_AT = 70e-6   # the end of the step up, 61 to 71 us
+LINE_LOW_AT = 80e-6    # the end of the step down, 71 to 81 us
+LINE_SETTLE = 4e-6     # each level must be flat over its last 4 us
+LINE_FLAT = 0.02       # to 2% of the change between the levels
+LINE_STEP_MIN = 0.01   # V, the least supply step that gives a figure
 
 
 class BadRun(ValueError):
@@ -48,18 +54,39 @@ def last_entry(time, current, final_at=FINAL, band=BAND, hold=HOLD):
     return entry
 
 
+def line_sensitivity(time, current, supply, nominal):
+    """Relative change of the current per volt of supply, in %/V, between the ends of the two steps."""
+    if time[-1] < LINE_LOW_AT * (1 - 1e-9):
+        raise BadRun(f"run ends at {time[-1] * 1e6:.3g} us, before the supply steps end at {LINE_LOW_AT * 1e6:.3g} us")
+    levels = {}
+    for name, at in (("high", LINE_HIGH_AT), ("low", LINE_LOW_AT)):
+        levels[name] = (np.interp(at, time, current), np.interp(at, time, supply),
+                        np.interp(at - LINE_SETTLE, time, current))
+    (i_high, v_high, i_high_before), (i_low, v_low, i_low_before) = levels["high"], levels["low"]
+    step = v_high - v_low
+    if step < LINE_STEP_MIN:
+        raise BadRun(f"the supply is {v_high:.4f} V and {v_low:.4f} V at the ends of the steps: no step up and down")
+    change = abs(i_high - i_low)
+    for name, (now, _, before) in levels.items():
+        if abs(now - before) > LINE_FLAT * change + 1e-5 * nominal:
+            raise BadRun(f"the current still moves by {(now - before) * 1e9:.3g} nA at the end of the {name} step")
+    return (i_high - i_low) / nominal / step * 100
+
+
 def measure(table):
     time = table["time"]
-    ibias, istart, outp, outn = wrdata.need(table, "ibias", "istart", "v(outp)", "v(outn)")
+    ibias, istart, outp, outn, vdd = wrdata.need(table, "ibias", "istart", "v(outp)", "v(outn)", "v(vdd)")
     if not time[0] <= VOCM_AT <= time[-1]:
         raise BadRun(f"run ends at {time[-1] * 1e6:.3g} us, before {VOCM_AT * 1e6:.3g} us")
     entry = last_entry(time, ibias)
+    final = np.interp(FINAL, time, ibias)
     return {
         "settle_us": max(0.0, entry - RAMP_END) * 1e6,
         "settle_from_start_us": max(0.0, entry - RAMP_START) * 1e6,
-        "ibias_ua": np.interp(FINAL, time, ibias) * 1e6,
+        "ibias_ua": final * 1e6,
         "vocm_v": np.interp(VOCM_AT, time, (outp + outn) / 2),
         "istart_ua": np.interp(FINAL, time, istart) * 1e6,
+        "line_pct_per_v": line_sensitivity(time, ibias, vdd, final),
     }
 
 

@@ -1,4 +1,5 @@
-"""Resolve time, decision polarity and supply current of the comparator bench."""
+"""Resolve time, decision polarity and supply current of the comparator bench, at both ends of the
+OTA's output common mode; the rows judge the worse of the two."""
 
 import sys
 
@@ -6,10 +7,13 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import BadRun, crossings, mean_over, supply
-from measure.post import report
+from measure.post import check_log, report
 
 SETTLED = 0.1        # Q and QB within 10% of the supply of their final levels
 SMALLEST_INPUT = 0.5e-3
+# the bench's two runs: table, input common mode it must hold
+RUNS = {"low": ("comparator_low.txt", 0.55), "high": ("comparator_high.txt", 0.60)}
+COMMON_MODE_TOLERANCE = 2e-3
 
 
 def decision(time, ck, q, qb, vdd, start, stop):
@@ -77,8 +81,43 @@ def measure(table):
     }
 
 
+def common_mode(table):
+    """The input common mode the run was made at, from the sources ahead of the wire's resistance."""
+    inp, inn = wrdata.need(table, "v(inpsrc)", "v(innsrc)")
+    level = (inp + inn) / 2
+    if np.ptp(level) > COMMON_MODE_TOLERANCE:
+        raise BadRun(f"the input common mode moves by {np.ptp(level) * 1e3:.2f} mV in one run")
+    return float(np.median(level))
+
+
+def worst(by_run):
+    """The largest resolve time and the largest current of the runs, with each run's own."""
+    if not by_run:
+        raise BadRun("no run to judge")
+    figures = {
+        "resolve_ns": max(figures["resolve_ns"] for figures in by_run.values()),
+        "idd_ua": max(figures["idd_ua"] for figures in by_run.values()),
+    }
+    for name, run in by_run.items():
+        figures[f"resolve_{name}_cm_ns"] = run["resolve_ns"]
+        figures[f"idd_{name}_cm_ua"] = run["idd_ua"]
+    return figures
+
+
+def measure_runs(folder):
+    check_log(folder / "run.log")
+    by_run = {}
+    for name, (file, level) in RUNS.items():
+        table = wrdata.read(folder / file)
+        held = common_mode(table)
+        if abs(held - level) > COMMON_MODE_TOLERANCE:
+            raise BadRun(f"{file}: input common mode {held:.4f} V, the run is meant at {level:.2f} V")
+        by_run[name] = measure(table)
+    return worst(by_run)
+
+
 def main():
-    return report("comparator", measure, "comparator.txt")
+    return report("comparator", measure_runs)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,13 @@ def log_parameters(p, log, groups):
         log(f"  {name}: {getattr(p, name):.9g} {unit}; {source}")
     density = np.exp(np.interp(0.0, np.log(p.noise_frequency), np.log(p.noise_density)))
     log(f"  input noise at 1 Hz: {density * 1e6:.3f} uV/rtHz (.noise, {parameters.NOISE_SOURCE})")
+    for frequency in (1.0, 1e3, 1e5):
+        chopped, residue = (np.exp(np.interp(np.log(frequency), np.log(p.noise_frequency), np.log(np.maximum(part, 1e-30))))
+                            for part in (p.noise_chopped, p.noise_residue))
+        log(f"  at {frequency:g} Hz: {chopped * 1e9:.1f} nV/rtHz of it chopped (first stage), "
+            f"{residue * 1e9:.1f} nV/rtHz unchopped")
+    log(f"  leak: {p.leak * 1e6:+.3g} uV at the input, unchopped, from {p.leak_current:+.4g} A "
+        f"(model_frontend.sp at {p.corner}, both chopper phases); the residue offset {p.offset * 1e6:+.3g} uV excludes it")
     log("  share of the 1 Hz noise power by device group, at the y = 1 null:")
     for group, share in groups.items():
         log(f"    {group}: {share * 100:.1f}%")
@@ -40,18 +47,28 @@ def agree(log):
     p.check()
     p.write(folder / "parameters.txt")
     log_parameters(p, log, groups)
+    model = figures.packet(p)
     results = {}
+    differences = []
     for name in COUNT_RUNS:
         run = blocks.count_run(folders[name])
-        vin = run["vin_mv"] * 1e-3
-        x = float(figures.effective(p, vin))
-        start = run["v_decide_volts"] / p.step
-        model = loop.Loop(figures.packet(p), v=start, previous=run["bit_before"])
-        ones = model.run(x, 128)
+        blocks.write_run(folder / f"run_{name}.txt", run)
+        if int(np.sum(run["bits"] > 0)) != run["count"]:
+            raise BadData(f"{name}: the bits read at the packets do not add up to the controller's count")
+        x = float(figures.effective(p, run["vin_mv"] * 1e-3))
+        start = run["v_decide_volts"] / p.step - run["chop_before"] * model.d
+        free = loop.Loop(model, v=start, previous=run["bit_before"], chop=run["chop_before"], held=1)
+        ones = free.run(x, 128, chops=run["chops"])
         results[f"dcount_{name}"] = ones - run["count"]
-        log(f"{name}: vin {vin * 1e3:+.3f} mV, x {x:+.6f}, start {start:+.4f} steps after bit "
-            f"{run['bit_before']:+d} (v0_steps {run['v0_steps']:+.3f} at the window's start), "
-            f"model M = {ones}, transistors M = {run['count']}")
+        difference, misses = figures.track(p, run, model)
+        differences.append(difference)
+        log(f"{name}: vin {run['vin_mv']:+.3f} mV, x {x:+.6f}, start {start:+.4f} steps after bit "
+            f"{run['bit_before']:+d} and chop {run['chop_before']:+d} (v0_steps {run['v0_steps']:+.3f} at the "
+            f"window's start), chop phases from the run's CH, model M = {ones}, transistors M = {run['count']}")
+        log(f"  trajectory on the run's own decisions: rms {figures.rms([difference]):.4f} steps, worst "
+            f"{np.max(np.abs(difference)):.4f} steps, {misses} of 128 decisions the model would take the other way")
+    results["track_rms_steps"] = figures.rms(differences)
+    log(f"trajectory, the three runs: rms {results['track_rms_steps']:.4f} steps of {p.step * 1e3:.3f} mV")
     return results
 
 

@@ -10,12 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from measure import count, loop, ota_ac, wrdata
+from measure.edges import crossings
 from measure.post import check_log
 from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
 VREF = 0.30                  # REFP - REFN of every bench
+INPUT_PIN = 100              # Ohm, the model benches' source resistance a pin
 EDGE_CLOCKS = 56
 EDGE_SETTLE = 8              # clocks left out of the packet fit
 PATTERN_SEED = 7
@@ -109,27 +111,46 @@ def null_point(table, level):
     return rows[0]
 
 
-def front_end(folder, netlist=None):
-    """Offset, full scale, summing-node leakage, gain, step and noise from benches/model_frontend.sp."""
-    folder = Path(folder)
-    null = wrdata.read(folder / "model_null.txt")
-    sigp, sign, outp, outn, xp, xn, leakp, leakn = wrdata.need(
-        null, "v(sigp)", "v(sign)", "v(outp)", "v(outn)", "v(xp)", "v(xn)", "i(vleakp)", "i(vleakn)")
+def chopper_phase(table):
+    """Offset, full scale, differential leak and input resistance from the nulls of one chopper phase."""
+    sigp, sign, inp, inn, outp, outn, xp, xn, leakp, leakn = wrdata.need(
+        table, "v(sigp)", "v(sign)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xp)", "v(xn)",
+        "i(vleakp)", "i(vleakn)")
     nulls = {}
     for level in (0.0, 1.0):
-        k = null_point(null, level)
+        k = null_point(table, level)
         loop.check_servo(outp[k] - outn[k])
         nulls[level] = sigp[k] - sign[k]
     if not nulls[1.0] > 0 > nulls[0.0]:
         raise wrdata.BadData("front end: the nulls at y = 1 and y = 0 are not either side of zero")
-    offset = (nulls[1.0] + nulls[0.0]) / 2
-    full_scale = (nulls[1.0] - nulls[0.0]) / 2
-    k = null_point(null, 1.0)
-    vx = (xp[k] + xn[k]) / 2
-    vocm = (outp[k] + outn[k]) / 2
+    k = null_point(table, 1.0)
+    # differential input current through the bench's 100 Ohm pins, and the resistance it sees
+    current = ((sigp[k] - inp[k]) - (sign[k] - inn[k])) / INPUT_PIN
+    if not current > 0:
+        raise wrdata.BadData("front end: no input current at the y = 1 null")
     # the ammeters read current out of xp and xn into the ota's inputs
-    leak = max(leakp[k], leakn[k], key=abs)
-    leak_difference = leakp[k] - leakn[k]
+    return {
+        "offset": (nulls[1.0] + nulls[0.0]) / 2,
+        "full_scale": (nulls[1.0] - nulls[0.0]) / 2,
+        "leak_current": leakp[k] - leakn[k],
+        "leak_node": max(leakp[k], leakn[k], key=abs),
+        "resistance": ((sigp[k] - sign[k]) - (xp[k] - xn[k])) / current,
+        "vx": (xp[k] + xn[k]) / 2,
+        "vocm": (outp[k] + outn[k]) / 2,
+    }
+
+
+def front_end(folder, netlist=None):
+    """Offsets, full scale, summing-node leak, gains, step and noise from benches/model_frontend.sp.
+
+    The nulls are taken in both chopper phases: their mean less the leak is the unchopped residue,
+    half their difference the first stage's offset, which the chopper turns over.
+    """
+    folder = Path(folder)
+    uncrossed = chopper_phase(wrdata.read(folder / "model_null.txt"))
+    crossed = chopper_phase(wrdata.read(folder / "model_null_crossed.txt"))
+    split = combine_phases(uncrossed, crossed)
+    full_scale = split["full_scale"]
 
     gain_table = wrdata.read(folder / "model_gain.txt")
     outp, outn, xp, xn = wrdata.need(gain_table, "v(outp)", "v(outn)", "v(xp)", "v(xn)")
@@ -145,34 +166,71 @@ def front_end(folder, netlist=None):
     # |Vod / Vin| = 1 / (2 pi f R C) well above the ota's pole, and the step is FS T / (R C)
     integrator = abs((outn[0] - outp[0]) / (sigp[0] - sign[0]))
     step = full_scale * PERIOD * 2 * np.pi * frequency * integrator
+    noise_gain, offset_gain = chop_gains(wrdata.read(folder / "model_chop_gain.txt"), frequency * integrator)
 
     noise = wrdata.read(folder / "model_noise.txt")
     (density,) = wrdata.need(noise, "inoise_spectrum")
     noise_frequency = noise["frequency"]
     if np.any(density <= 0):
         raise wrdata.BadData("front end: input noise is not positive")
-    groups = {}
-    if netlist is not None:
-        ota = ota_ac.ota_devices(Path(netlist).read_text(errors="replace"))
-        groups = noise_groups(device_noise(folder / "model_noise_devices.txt"), ota)
+    if netlist is None or not Path(netlist).is_file():
+        raise wrdata.BadData("noise: no netlist to tell the chopped devices from the rest")
+    ota = ota_ac.ota_devices(Path(netlist).read_text(errors="replace"))
+    points = device_noise(folder / "model_noise_devices.txt")
+    if ONE_HERTZ not in points:
+        raise wrdata.BadData("noise: no device noise point at 1 Hz")
+    groups = noise_groups(points[ONE_HERTZ], ota)
+    share = chopped_share(points, ota, noise_frequency)
 
     return {
-        "offset": offset,
-        "full_scale": full_scale,
+        **split,
         "gain": gain,
         "step": step,
-        "vx": vx,
-        "vocm": vocm,
-        "leak": leak,
-        "leak_difference": leak_difference,
+        "noise_gain": noise_gain,
+        "offset_gain": offset_gain,
+        "vx": uncrossed["vx"],
+        "vocm": uncrossed["vocm"],
         "noise_frequency": noise_frequency,
-        "noise_density": density,
+        "noise_chopped": density * np.sqrt(share),
+        "noise_residue": density * np.sqrt(1 - share),
         "noise_groups": groups,
     }
 
 
+def combine_phases(uncrossed, crossed):
+    """The two phases' nulls split into the first stage's offset, the leak and the residue."""
+    # a differential current i out of xp needs i R more input to balance: it sits in both nulls
+    leak_current = (uncrossed["leak_current"] + crossed["leak_current"]) / 2
+    leak = leak_current * (uncrossed["resistance"] + crossed["resistance"]) / 2
+    return {
+        "offset": (uncrossed["offset"] + crossed["offset"]) / 2 - leak,
+        "offset_chopped": (uncrossed["offset"] - crossed["offset"]) / 2,
+        "full_scale": (uncrossed["full_scale"] + crossed["full_scale"]) / 2,
+        "leak": leak,
+        "leak_current": leak_current,
+        "leak_node": max(uncrossed["leak_node"], crossed["leak_node"], key=abs),
+    }
+
+
+def chop_gains(table, input_gain):
+    """1 + Cx/Cint and 1 + Rin/Rref from Vod over a source in series with the ota's inn pin.
+
+    That source acts as an ota offset: Vod = +/-[(1 + Cx/Cint) - j (1/Rin + 1/Rref) / (w Cint)], and
+    input_gain, f |Vod/Vin| from the input, is 1 / (2 pi Rin Cint); their ratio is 1 + Rin/Rref.
+    """
+    frequency = table["frequency"][0]
+    outp, outn = wrdata.need(table, "v(outp)", "v(outn)")
+    gain = complex(outp[0] - outn[0])
+    if gain.real * gain.imag >= 0:
+        raise wrdata.BadData("front end: the series source's gain is not a capacitive step and a ramp of one sign")
+    return abs(gain.real), abs(gain.imag) * frequency / input_gain
+
+
+ONE_HERTZ = 1.0
+
+
 OTA_GROUPS = (
-    ({"inp", "inn"}, "ota input pair"),
+    ({"inp", "inn", "gatep", "gaten"}, "ota input pair"),
     ({"nbias"}, "ota nmos sinks and tails"),
     ({"cmi"}, "ota fold top sources"),
     ({"ib"}, "ota pmos sources"),
@@ -182,46 +240,71 @@ OTA_GROUPS = (
 )
 CELL_GROUPS = (("xfrontend.xrin", "rin"), ("xfrontend.xrref", "rref"), ("xdac.", "dac"), ("xbias.", "bias"),
                ("xcomparator.", "comparator"))
+# the chopped region lies between the input chopper's pair side and the first stage's output, where
+# the cascode drains meet; a device that touches the stage nodes or the outputs is outside it
+FIRST_STAGE_NETS = {"gatep", "gaten", "foldp", "foldn", "firstp", "firstn", "topp", "topn", "tail"}
+OUTSIDE_NETS = {"stagep", "stagen", "outp", "outn", "millerp", "millern"}
 
 
 def device_noise(path):
-    """Each device's output noise density at 1 Hz from 'print all': {device path: density}.
+    """Each device's output noise density from 'print all' after one-point .noise runs:
+    {frequency: {device path: density}}.
 
     A device's total is the line whose name heads its generators' names (name_flicker, name_body ...).
     """
     path = Path(path)
     if not path.is_file():
         raise wrdata.BadData(f"{path}: no device noise")
-    values = {}
+    points = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         name, equals, value = line.rpartition(" = ")
         try:
-            values.setdefault(name.strip().lower(), float(value))
+            value = float(value)
         except ValueError:
             raise wrdata.BadData(f"{path}:{number}: not 'name = number': '{line}'") from None
-    if "onoise_spectrum" not in values:
-        raise wrdata.BadData(f"{path}: no onoise_spectrum")
-    names = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
-    totals = {name[len("onoise_"):]: values[name] for name in names
-              if any(other.startswith(name + "_") for other in names)}
-    power = sum(density ** 2 for density in totals.values())
-    if abs(power / values["onoise_spectrum"] ** 2 - 1) > 0.02:
-        raise wrdata.BadData(f"{path}: device totals do not add up to the output noise")
-    return totals
+        if not equals:
+            raise wrdata.BadData(f"{path}:{number}: not 'name = number': '{line}'")
+        name = name.strip().lower()
+        if name == "frequency":
+            points.append((value, {}))
+        elif not points:
+            raise wrdata.BadData(f"{path}:{number}: a value before the first frequency")
+        else:
+            points[-1][1].setdefault(name, value)
+    if not points:
+        raise wrdata.BadData(f"{path}: no noise point")
+    result = {}
+    for frequency, values in points:
+        if "onoise_spectrum" not in values:
+            raise wrdata.BadData(f"{path}: no onoise_spectrum at {frequency:g} Hz")
+        names = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
+        totals = {name[len("onoise_"):]: values[name] for name in names
+                  if any(other.startswith(name + "_") for other in names)}
+        power = sum(density ** 2 for density in totals.values())
+        if abs(power / values["onoise_spectrum"] ** 2 - 1) > 0.02:
+            raise wrdata.BadData(f"{path}: device totals do not add up to the output noise at {frequency:g} Hz")
+        if frequency in result:
+            raise wrdata.BadData(f"{path}: {frequency:g} Hz given twice")
+        result[frequency] = totals
+    return result
+
+
+def ota_instance(device):
+    parts = device.split(".")
+    return parts[2] if len(parts) > 2 and parts[1] == "xota" else None
 
 
 def noise_groups(totals, ota):
-    """Share of the 1 Hz noise power by device group; ota maps its extracted devices to their nets."""
+    """Share of the noise power by device group at one frequency; ota maps its devices to their nets."""
     shares = {}
     power = sum(density ** 2 for density in totals.values())
     for device, density in totals.items():
-        parts = device.split(".")
-        path = ".".join(parts[1:])
+        path = ".".join(device.split(".")[1:])
         group = "bench sources and servo"
-        if path.startswith("xota."):
-            instance = parts[2] if len(parts) > 2 else ""
+        instance = ota_instance(device)
+        if instance is not None:
             group = "ota resistors" if device.startswith("r.") else "ota other"
             if instance in ota:
                 gate = ota[instance][2]
@@ -230,6 +313,28 @@ def noise_groups(totals, ota):
             group = next((label for prefix, label in CELL_GROUPS if path.startswith(prefix)), group)
         shares[group] = shares.get(group, 0.0) + density ** 2 / power
     return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+def chopped(device, ota):
+    """Whether a device's noise takes the chop sign: an ota mos inside the first stage."""
+    instance = ota_instance(device)
+    if instance is None or instance not in ota:
+        return False
+    terminals = set(ota[instance][1:])
+    return not terminals & OUTSIDE_NETS and bool(terminals & FIRST_STAGE_NETS)
+
+
+def chopped_share(points, ota, frequency):
+    """The chopped devices' share of the noise power at each frequency, interpolated in log f."""
+    known = np.array(sorted(points))
+    if known.size < 2:
+        raise wrdata.BadData("noise: fewer than two device noise points")
+    shares = []
+    for point in known:
+        totals = points[point]
+        power = sum(density ** 2 for density in totals.values())
+        shares.append(sum(density ** 2 for device, density in totals.items() if chopped(device, ota)) / power)
+    return np.interp(np.log(frequency), np.log(known), np.array(shares))
 
 
 def pattern(clocks=EDGE_CLOCKS, seed=PATTERN_SEED):
@@ -315,18 +420,23 @@ def parameters(front, packets, corner):
         corner=corner,
         full_scale=front["full_scale"],
         offset=front["offset"],
+        offset_chopped=front["offset_chopped"],
         eps=eps,
         gain_db=20 * np.log10(front["gain"]),
         step=front["step"],
+        noise_gain=front["noise_gain"],
+        offset_gain=front["offset_gain"],
         w1=packets["w1"],
         w0=packets["w0"],
         transition=packets["transition"],
         constant=packets["constant"],
         fit_rms=packets["fit_rms"],
         leak=front["leak"],
-        leak_difference=front["leak_difference"],
+        leak_current=front["leak_current"],
+        leak_node=front["leak_node"],
         noise_frequency=front["noise_frequency"],
-        noise_density=front["noise_density"],
+        noise_chopped=front["noise_chopped"],
+        noise_residue=front["noise_residue"],
     )
 
 
@@ -344,20 +454,105 @@ def simulate(folder, corner, header, netlist, extra=(), workers=2):
 
 
 def count_run(folder):
-    """Input, start state and count of a 128-clock transistor run, with the bit before its window."""
+    """Input, count and start of a 128-clock transistor run, with its integrator state at each
+    comparator edge of the window and the bit and chop phase of each packet."""
     folder = Path(folder)
     table = wrdata.read(folder / "count.txt")
     figures = count.measure(table)
-    time = table["time"]
-    t_valid = count.first_rise(time, table["v(valid)"])
-    t_start = t_valid - (count.WINDOW - 0.5) * count.PERIOD
-    # the rising edge before the first counted packet: its state decides that packet
-    t_decide = t_start - count.PERIOD / 2
-    outn, outp, bit = wrdata.need(table, "v(xmod.outn)", "v(xmod.outp)", "v(bit)")
-    figures["v_decide_volts"] = float(np.interp(t_decide, time, outn - outp))
-    supply = float(np.max(bit))
-    figures["bit_before"] = 1 if np.interp(t_decide, time, bit) > supply / 2 else -1
+    figures.update(count_edges(table))
     return figures
+
+
+def count_edges(table, clocks=count.WINDOW):
+    """The window's rising clock edges, from the one that decides its first packet: the state
+    (OUTN - OUTP) at each of the clocks + 1 edges, and the bit and CH of the packet that starts at the
+    falling edge after each of the first clocks, read a quarter clock into it; bit and CH before the
+    first packet too."""
+    time = table["time"]
+    outn, outp, bit, clock, ch = wrdata.need(table, "v(xmod.outn)", "v(xmod.outp)", "v(bit)", "v(clk)", "v(xmod.ch)")
+    supply = float(np.max(clock))
+    if supply < 0.9:
+        raise wrdata.BadData("count run: CLK never rose")
+    t_valid = count.first_rise(time, table["v(valid)"])
+    # the rising edge before the first counted packet: its state decides that packet
+    t_decide = t_valid - clocks * count.PERIOD
+    rises = crossings(time, clock, supply / 2, rising=True)
+    k = int(np.argmin(np.abs(rises - t_decide))) if rises.size else 0
+    if not rises.size or abs(rises[k] - t_decide) > count.PERIOD / 4 or rises.size < k + clocks + 1:
+        raise wrdata.BadData("count run: no rising clock edge for every decision of the window")
+    edges_t = rises[k:k + clocks + 1]
+    if np.any(np.abs(np.diff(edges_t) - count.PERIOD) > count.PERIOD / 50):
+        raise wrdata.BadData("count run: the clock edges are not one period apart")
+
+    def levels(signal, name, times):
+        value = np.interp(times, time, signal)
+        if np.any((value > 0.1 * supply) & (value < 0.9 * supply)):
+            raise wrdata.BadData(f"count run: {name} between levels where it is read")
+        return np.where(value > supply / 2, 1, -1)
+
+    packets = edges_t[:clocks] + 0.75 * count.PERIOD
+    bits = levels(bit, "BIT", packets)
+    chops = levels(ch, "CH", packets)
+    before = levels(bit, "BIT", edges_t[:1])[0]
+    chop_before = levels(ch, "CH", edges_t[:1])[0]
+    return {
+        "edge_times": edges_t,
+        "state_volts": np.interp(edges_t, time, outn - outp),
+        "bits": bits,
+        "chops": chops,
+        "bit_before": int(before),
+        "chop_before": int(chop_before),
+        "v_decide_volts": float(np.interp(edges_t[0], time, outn - outp)),
+    }
+
+
+RUN_KEYS = ("vin_mv", "count", "bit_before", "chop_before")
+
+
+def write_run(path, run):
+    """A count run's record for the model's trajectory: its input, count, start and, for each edge,
+    the state in volts and the bit and chop phase of the packet that follows (none after the last)."""
+    lines = [f"{key} = {run[key]:.12g}" for key in RUN_KEYS]
+    lines.append("edge state_volts bit chop")
+    for k, state in enumerate(run["state_volts"]):
+        following = (int(run["bits"][k]), int(run["chops"][k])) if k < len(run["bits"]) else (0, 0)
+        lines.append(f"{k} {state:.9e} {following[0]:d} {following[1]:d}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_run(path):
+    path = Path(path)
+    if not path.is_file():
+        raise wrdata.BadData(f"{path}: no run record")
+    run, rows = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("edge ") or line.startswith("#"):
+            continue
+        try:
+            if " = " in line:
+                key, _, value = line.partition(" = ")
+                if key not in RUN_KEYS:
+                    raise ValueError
+                run[key] = float(value)
+            else:
+                edge, state, bit, chop = line.split()
+                rows.append((int(edge), float(state), int(bit), int(chop)))
+        except ValueError:
+            raise wrdata.BadData(f"{path}:{number}: not a run line: '{line}'") from None
+    missing = [key for key in RUN_KEYS if key not in run]
+    if missing or len(rows) < 2:
+        raise wrdata.BadData(f"{path}: missing {', '.join(missing) or 'edges'}")
+    edges = np.array(rows)
+    if not np.array_equal(edges[:, 0], np.arange(len(rows))) or not np.all(np.isfinite(edges[:, 1])):
+        raise wrdata.BadData(f"{path}: edges out of order or a state that is not a number")
+    if not np.all(np.abs(edges[:-1, 2:]) == 1) or np.any(edges[-1, 2:] != 0):
+        raise wrdata.BadData(f"{path}: a bit or chop phase other than +1 and -1")
+    for key in ("count", "bit_before", "chop_before"):
+        run[key] = int(run[key])
+    run["state_volts"] = edges[:, 1]
+    run["bits"] = edges[:-1, 2].astype(int)
+    run["chops"] = edges[:-1, 3].astype(int)
+    return run
 
 
 def environment():

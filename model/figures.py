@@ -1,6 +1,7 @@
-"""INL, dead zones and conversion noise of the loop model at one corner's parameters."""
+"""INL, dead zones, conversion noise and trajectory of the loop model at one corner's parameters."""
 
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -12,29 +13,46 @@ WINDOW = 2 ** 18
 SETTLE = 4096
 RANGE = 0.150                # V, the specification's input range and full scale
 GRID = 41
-CENTRES = {"0": 0.0, "p1_2": 0.5, "m1_2": -0.5, "p1_3": 1 / 3, "m1_3": -1 / 3}
+DENOMINATOR = 8              # dense points at every p/q with q up to this
 DEADZONE_WINDOW = 2 ** 21
-DEADZONE_POINTS = 31         # eps / 10 apart across +/-1.5 eps
+DEADZONE_POINTS = 31         # eps / 10 apart across +/-1.5 eps, widened while a zone fills it
 NOISE_WINDOWS = 64
 NOISE_INPUT = 0.0185         # V, clear of the dead zones
 NOISE_SEED = 20261223
-VOS_STRESS = 0.009           # V, the offset row's limit
+VOS_STRESS = 0.009           # V, the offset row's limit, at the modulator's input
 
 
-def packet(p):
-    return loop.Packet(eps=p.eps, w1=p.w1, w0=p.w0, constant=p.constant, transition=p.transition)
+def ratios(denominator=DENOMINATOR):
+    """Every p/q in (-1, 1) with q <= denominator, by name: '0', 'p1_2', 'm3_4' ..."""
+    values = sorted({Fraction(p, q) for q in range(1, denominator + 1) for p in range(-q + 1, q)})
+    return {("0" if r == 0 else f"{'p' if r > 0 else 'm'}{abs(r.numerator)}_{r.denominator}"): float(r)
+            for r in values}
 
 
-def effective(p, vin, offset=None):
-    """Input in steps a clock: (Vin - Vos) / FS."""
-    offset = p.offset if offset is None else offset
-    return (np.asarray(vin, dtype=float) - offset) / p.full_scale
+CENTRES = ratios()
 
 
-def transfer(p, vin, offset=None, window=WINDOW):
+def packet(p, chopped=True, stress=0.0):
+    """The loop's terms in steps. stress adds an ota offset (V at the modulator's input), which the
+    chopper turns over in the chopped mode and which stays put in the plain one."""
+    full_scale = p.full_scale
+    # an offset Vos at the input raises the null by Vos, so it enters v with the minus sign
+    vos = -(p.offset_chopped + stress) / full_scale
+    # the ota sees Vos / (1 + Rin/Rref) at its pins, and steps its output by that times 1 + Cx/Cint
+    d = vos * full_scale * p.noise_gain / (p.offset_gain * p.step)
+    return loop.Packet(eps=p.eps, w1=p.w1, w0=p.w0, constant=p.constant, transition=p.transition,
+                       vos=vos, d=d, leak=-p.leak / full_scale, chopped=chopped)
+
+
+def effective(p, vin):
+    """Input in steps a clock less the unchopped residue: (Vin - offset) / FS."""
+    return (np.asarray(vin, dtype=float) - p.offset) / p.full_scale
+
+
+def transfer(p, vin, window=WINDOW, chopped=True, stress=0.0):
     """(2M - N) / N for each input, noise-free, each window after its own settling from one start."""
-    model = packet(p)
-    return np.array([loop.mean_output(model, x, window, SETTLE) for x in effective(p, vin, offset)])
+    model = packet(p, chopped, stress)
+    return np.array([loop.mean_output(model, x, window, SETTLE) for x in effective(p, vin)])
 
 
 def line_fit(vin, output):
@@ -56,8 +74,8 @@ def worst_deviation(vin, output):
     return float(abs(deviation[k])), float(vin[k]), deviation
 
 
-def centres(p, slope, intercept):
-    """Inputs where the fitted line gives 0, +/-1/2 and +/-1/3: offset, edge error and gain included."""
+def centres(slope, intercept):
+    """Inputs where the fitted line gives each p/q: offset, edge error and gain included."""
     return {name: (ratio - intercept) / slope for name, ratio in CENTRES.items()}
 
 
@@ -66,40 +84,46 @@ def dense_points(p, centre):
     return centre + np.arange(-4, 5) * p.eps * p.full_scale / 4
 
 
-def deadzone_width(p, centre, ratio, offset=None):
+def deadzone_width(p, centre, ratio, chopped=True, stress=0.0, widenings=3):
     """Width in volts of the inputs about centre where the output holds the ratio exactly.
 
     A window of 2^21 clocks resolves the output to 1e-6 of full scale, a twentieth of eps at 72 dB.
+    A zone that reaches either end of the span is searched again over twice the span.
     """
     span = 1.5 * p.eps * p.full_scale
-    vin = centre + np.linspace(-span, span, DEADZONE_POINTS)
-    output = transfer(p, vin, offset, DEADZONE_WINDOW)
-    locked = np.abs(output - ratio) <= 2.0 / DEADZONE_WINDOW
-    return locked.sum() * (vin[1] - vin[0])
+    for _ in range(widenings + 1):
+        vin = centre + np.linspace(-span, span, DEADZONE_POINTS)
+        output = transfer(p, vin, DEADZONE_WINDOW, chopped, stress)
+        locked = np.abs(output - ratio) <= 2.0 / DEADZONE_WINDOW
+        if not (locked[0] or locked[-1]):
+            return locked.sum() * (vin[1] - vin[0])
+        span *= 2
+    raise ValueError(f"dead zone at {ratio:+.4f} wider than {span * 1e6:.1f} uV")
 
 
-def sweep(p, offset=None):
-    """The 41-point grid over +/-150 mV, then dense points around each centre of the grid's line."""
+def sweep(p, chopped=True, stress=0.0):
+    """The 41-point grid over +/-150 mV, then dense points around each p/q of the grid's line."""
     grid = np.linspace(-RANGE, RANGE, GRID)
-    grid_output = transfer(p, grid, offset)
+    grid_output = transfer(p, grid, chopped=chopped, stress=stress)
     slope, intercept = line_fit(grid, grid_output)
-    dense = {name: dense_points(p, centre) for name, centre in centres(p, slope, intercept).items()}
+    dense = {name: dense_points(p, centre) for name, centre in centres(slope, intercept).items()}
     dense_vin = np.concatenate(list(dense.values()))
     dense_vin = dense_vin[np.abs(dense_vin) <= RANGE]
     vin = np.concatenate((grid, dense_vin))
-    output = np.concatenate((grid_output, transfer(p, dense_vin, offset)))
+    output = np.concatenate((grid_output, transfer(p, dense_vin, chopped=chopped, stress=stress)))
     order = np.argsort(vin, kind="stable")
     return vin[order], output[order], (slope, intercept)
 
 
-def noise_sequence(p, clocks, seed=NOISE_SEED, period=PERIOD):
-    """Per-clock input noise in volts with the .noise density, white and 1/f, from a fixed seed.
+def noise_sequence(frequency_points, density_points, clocks, seed=NOISE_SEED, period=PERIOD):
+    """Per-clock input noise in volts with the given density, white and 1/f, from a fixed seed.
 
     The density is interpolated in log-log between the .noise points and held at the ends; a clock's
     sample is the input averaged over that clock, whose one-sided band ends at fclk/2.
     """
     frequency = np.fft.rfftfreq(clocks, period)[1:]
-    log_density = np.interp(np.log(frequency), np.log(p.noise_frequency), np.log(p.noise_density))
+    floor = np.maximum(density_points, 1e-30)
+    log_density = np.interp(np.log(frequency), np.log(frequency_points), np.log(floor))
     power = np.exp(2 * log_density)
     generator = np.random.default_rng(seed)
     phase = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / np.sqrt(2)
@@ -107,48 +131,115 @@ def noise_sequence(p, clocks, seed=NOISE_SEED, period=PERIOD):
     return np.fft.irfft(spectrum, n=clocks)
 
 
-def conversion_noise(p, vin=NOISE_INPUT, windows=NOISE_WINDOWS, window=WINDOW, seed=NOISE_SEED):
-    """Rms spread of back-to-back windows at one input, in ppm of full scale, quantization included."""
+def conversion_noise(p, vin=NOISE_INPUT, windows=NOISE_WINDOWS, window=WINDOW, seed=NOISE_SEED, chopped=True):
+    """Rms spread of back-to-back windows at one input, in ppm of full scale, quantization included.
+
+    The first stage's noise and the unchopped residue's are drawn from their own seeds.
+    """
     clocks = SETTLE + windows * window
-    noise = noise_sequence(p, clocks, seed) / p.full_scale
-    model = loop.Loop(packet(p), v=0.1)
+    ota = noise_sequence(p.noise_frequency, p.noise_chopped, clocks, seed) / p.full_scale
+    residue = noise_sequence(p.noise_frequency, p.noise_residue, clocks, seed + 1) / p.full_scale
+    model = loop.Loop(packet(p, chopped), v=0.1)
     x = float(effective(p, vin))
-    model.run(x, SETTLE, noise, 0)
-    outputs = np.array([(2 * model.run(x, window, noise, SETTLE + k * window) - window) / window
+    model.run(x, SETTLE, ota, residue, 0)
+    outputs = np.array([(2 * model.run(x, window, ota, residue, SETTLE + k * window) - window) / window
                         for k in range(windows)])
     return float(np.std(outputs, ddof=1) * 1e6), outputs
 
 
-def figures(p, folder=None, log=print):
-    """Every figure of the model bench; with a folder, the curves for the datasheet too."""
-    vin, output, (slope, intercept) = sweep(p)
-    inl, at, deviation = worst_deviation(vin, output)
-    results = {"inl_ppm": inl}
-    log(f"inl: {inl:.2f} ppm at {at * 1e3:+.4f} mV over {vin.size} inputs; fitted full scale "
-        f"{1 / slope * 1e3:.4f} mV, zero at {-intercept / slope * 1e6:+.3f} uV")
+def track(p, run, model=None):
+    """The model driven by a transistor run's own decisions and chop phases from its state at the
+    window's first comparator edge: v[n+1] + c[n] d against (OUTN - OUTP)/s at each later edge.
 
-    for name, centre in centres(p, slope, intercept).items():
-        width = deadzone_width(p, centre, CENTRES[name])
-        results[f"deadzone_{name}_uv"] = width * 1e6
-        log(f"dead zone {name}: {width * 1e6:.3f} uV wide about {centre * 1e3:+.6f} mV "
-            f"(eps FS = {p.eps * p.full_scale * 1e6:.3f} uV)")
+    Returns the differences in steps and the decisions the model's comparator would have taken the
+    other way.
+    """
+    model = packet(p) if model is None else model
+    bits = np.asarray(run["bits"], dtype=float)
+    chops = np.asarray(run["chops"], dtype=float)
+    state = np.asarray(run["state_volts"], dtype=float) / p.step
+    if state.size != bits.size + 1 or chops.size != bits.size:
+        raise ValueError("track: the run's states, bits and chop phases do not line up")
+    start = state[0] - run["chop_before"] * model.d
+    loop_model = loop.Loop(model, v=start, previous=run["bit_before"], chop=run["chop_before"], held=1)
+    trace = np.zeros(bits.size)
+    loop_model.run(float(effective(p, run["vin_mv"] * 1e-3)), bits.size, chops=chops, decisions=bits, trace=trace)
+    return trace - state[1:], loop_model.misses
+
+
+def rms(values):
+    values = np.concatenate([np.ravel(value) for value in values])
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("rms: no values, or a value that is not a number")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def inl_figures(p, chopped, stress, log, label):
+    vin, output, (slope, intercept) = sweep(p, chopped, stress)
+    inl, at, deviation = worst_deviation(vin, output)
+    log(f"{label}: {inl:.2f} ppm at {at * 1e3:+.4f} mV over {vin.size} inputs; fitted full scale "
+        f"{1 / slope * 1e3:.4f} mV, zero at {-intercept / slope * 1e6:+.3f} uV")
+    return inl, vin, deviation, (slope, intercept)
+
+
+def deadzones(p, line, chopped, stress, log, label):
+    """Each p/q's dead zone width, logged; returns the widest in ppm of full scale and its name."""
+    slope, intercept = line
+    widest, widest_name = -1.0, ""
+    for name, centre in centres(slope, intercept).items():
+        if abs(centre) > RANGE:
+            log(f"  {label} dead zone {name}: about {centre * 1e3:+.4f} mV, outside the range, not searched")
+            continue
+        width = deadzone_width(p, centre, CENTRES[name], chopped, stress)
+        ppm = width / p.full_scale * 1e6
+        log(f"  {label} dead zone {name}: {width * 1e6:.3f} uV ({ppm:.1f} ppm) wide about {centre * 1e3:+.6f} mV")
+        if ppm > widest:
+            widest, widest_name = ppm, name
+    return widest, widest_name
+
+
+def figures(p, folder=None, log=print):
+    """Every figure of the model bench; with a folder, the curves for the datasheet too.
+
+    The chopped mode is the product's and its figures carry the rows; the plain mode's are printed
+    beside them.
+    """
+    terms = packet(p)
+    log(f"eps FS = {p.eps * p.full_scale * 1e6:.3f} uV ({p.eps * 1e6:.1f} ppm); terms in steps: eps {terms.eps:.4g}, "
+        f"w1 {terms.w1:.6f}, w0 {terms.w0:.6f}, constant {terms.constant:.3g}, transition {terms.transition:.3g}, "
+        f"vos {terms.vos:.3g}, d {terms.d:.3g}, leak {terms.leak:.3g}")
+    inl, vin, deviation, line = inl_figures(p, True, 0.0, log, "inl, chopped")
+    plain, _, _, plain_line = inl_figures(p, False, 0.0, log, "inl, plain (printed)")
+    results = {"inl_ppm": inl, "inl_plain_ppm": plain}
+
+    widest, name = deadzones(p, line, True, 0.0, log, "chopped")
+    results["deadzone_widest_ppm"] = widest
+    log(f"widest dead zone, chopped: {widest:.1f} ppm at {name}")
+
+    worst = 0.0
+    for sign, label in ((1, "p9"), (-1, "m9")):
+        stress = sign * VOS_STRESS
+        stressed, stress_vin, stress_deviation, stress_line = inl_figures(
+            p, True, stress, log, f"inl, chopped, {stress * 1e3:+.0f} mV of ota offset")
+        results[f"inl_vos_{label}_ppm"] = stressed
+        worst = max(worst, stressed)
+        zone, zone_name = deadzones(p, stress_line, True, stress, log, f"chopped {stress * 1e3:+.0f} mV")
+        results[f"deadzone_widest_{label}_ppm"] = zone
+        log(f"widest dead zone, chopped, {stress * 1e3:+.0f} mV: {zone:.1f} ppm at {zone_name}")
+        plain_stressed, _, _, _ = inl_figures(p, False, stress, log, f"inl, plain, {stress * 1e3:+.0f} mV of ota offset (printed)")
+        results[f"inl_plain_vos_{label}_ppm"] = plain_stressed
+        if folder is not None:
+            write_curve(Path(folder) / f"model_inl_vos_{label}.txt", stress_vin, stress_deviation)
+    results["inl_offset_ppm"] = worst
 
     spread, outputs = conversion_noise(p)
     results["noise_ppm"] = spread
-    log(f"noise: {spread:.2f} ppm rms over {outputs.size} windows of {WINDOW} clocks at "
-        f"{NOISE_INPUT * 1e3:.1f} mV, a .noise estimate (ngspice .noise, white and 1/f, seed {NOISE_SEED})")
-
-    for sign, label in ((1, "p9"), (-1, "m9")):
-        stress_vin, stress_output, _ = sweep(p, sign * VOS_STRESS)
-        stress, stress_at, stress_deviation = worst_deviation(stress_vin, stress_output)
-        results[f"inl_vos_{label}_ppm"] = stress
-        log(f"inl with {sign * VOS_STRESS * 1e3:+.0f} mV offset: {stress:.1f} ppm at {stress_at * 1e3:+.2f} mV")
-        inside = np.abs(stress_vin) <= p.full_scale - VOS_STRESS
-        linear, linear_at, _ = worst_deviation(stress_vin[inside], stress_output[inside])
-        log(f"  over the linear range +/-{(p.full_scale - VOS_STRESS) * 1e3:.2f} mV (FS - |Vos|) alone: "
-            f"{linear:.1f} ppm at {linear_at * 1e3:+.2f} mV")
-        if folder is not None:
-            write_curve(Path(folder) / f"model_inl_vos_{label}.txt", stress_vin, stress_deviation)
+    log(f"noise, chopped: {spread:.2f} ppm rms over {outputs.size} windows of {WINDOW} clocks at "
+        f"{NOISE_INPUT * 1e3:.1f} mV, a .noise estimate (ngspice .noise, white and 1/f, seeds {NOISE_SEED} and "
+        f"{NOISE_SEED + 1})")
+    plain_spread, _ = conversion_noise(p, chopped=False)
+    results["noise_plain_ppm"] = plain_spread
+    log(f"noise, plain (printed): {plain_spread:.2f} ppm rms, same windows and seeds")
 
     if folder is not None:
         write_curve(Path(folder) / "model_inl.txt", vin, deviation)
@@ -166,6 +257,9 @@ def write_noise(path, p):
     lines = ["frequency_hz input_noise_v_per_rthz"]
     lines += [f"{f:.6g} {d:.6g}" for f, d in zip(p.noise_frequency, p.noise_density)]
     Path(path).write_text("\n".join(lines) + "\n")
+    split = ["frequency_hz chopped_v_per_rthz unchopped_v_per_rthz"]
+    split += [f"{f:.6g} {c:.6g} {r:.6g}" for f, c, r in zip(p.noise_frequency, p.noise_chopped, p.noise_residue)]
+    Path(path).with_name("model_noise_split.txt").write_text("\n".join(split) + "\n")
 
 
 def main(argv):
@@ -181,7 +275,12 @@ def main(argv):
     folder = Path(argv[2]) if len(argv) == 3 else None
     if folder is not None:
         folder.mkdir(parents=True, exist_ok=True)
-    for name, value in figures(p, folder, log=lambda text: print(text, file=sys.stderr)).items():
+    try:
+        results = figures(p, folder, log=lambda text: print(text, file=sys.stderr))
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,10 +1,14 @@
 """The sampled-data loop, in units of the step, one line a clock:
 
-    y[n] = sign(v[n])
-    v[n+1] = (1 - eps) v[n] + x + noise[n] - p(y[n-1], y[n])
+    y[n]   = sign(v[n] + c[n-1] d)
+    v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n]) / 2 (vos + n_ota[n]) + n_res[n] + leak - p(y[n-1], y[n])
     p(a, b) = w1 a + w0 b + constant + transition (1 - a b)
 
-With w1 = w0 = 1/2 and no constant or transition term this is the plan's
+c[n] = +/-1 is the chopper's phase during packet n: it changes on the DAC edge, every 4 clocks in
+the chopped mode, and holds +1 (CH high, the uncrossed phase) in the plain mode. The offset vos and
+the first stage's noise n_ota take the chop sign; the residue's noise n_res and the summing-node
+leak do not. The comparator samples a quarter clock after the DAC edge, so it sees the OTA's output
+step c[n-1] d of the phase that edge set. With c = +1, d = 0 and w1 = w0 = 1/2 this is the plan's
 v[n+1] = (1 - eps) v[n] + x - (y[n-1] + y[n]) / 2.
 """
 
@@ -13,7 +17,8 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-NO_NOISE = np.zeros(0)
+NONE = np.zeros(0)
+CHOP_CLOCKS = 4              # clocks in each chop phase (f_chop = f_clk / 8)
 
 
 @dataclass
@@ -23,39 +28,92 @@ class Packet:
     w0: float = 0.5
     constant: float = 0.0
     transition: float = 0.0
+    vos: float = 0.0         # chopped offset, steps a clock, sign as it adds to v
+    d: float = 0.0           # chop step at the comparator, steps, for the same offset
+    leak: float = 0.0        # unchopped, steps a clock
+    chopped: bool = True
 
 
 @njit(cache=False)
-def _run(x, eps, w1, w0, constant, transition, v, previous, clocks, noise, start):
+def _run(x, eps, w1, w0, constant, transition, vos, d, leak, chopped,
+         v, previous, chop, held, clocks, chops, decisions, ota_noise, residue_noise, start, trace):
+    """One clock a pass; chops and decisions, when given, replace the chop sequence and the
+    comparator; trace, when given, records v[n+1] + c[n] d, what the comparator sees next."""
     ones = 0
+    misses = 0
     for n in range(clocks):
-        y = 1.0 if v > 0.0 else -1.0
+        own = 1.0 if v + chop * d > 0.0 else -1.0
+        y = own
+        if decisions.size:
+            y = decisions[n]
+            if y != own:
+                misses += 1
+        if chops.size:
+            following = chops[n]
+            held = 1
+        elif not chopped:
+            following = 1.0
+        elif held >= CHOP_CLOCKS:
+            following = -chop
+            held = 1
+        else:
+            following = chop
+            held += 1
+        share = (chop + following) / 2
+        drive = x + leak + share * vos
+        if ota_noise.size:
+            drive += share * ota_noise[start + n]
+        if residue_noise.size:
+            drive += residue_noise[start + n]
         feedback = w1 * previous + w0 * y + constant + transition * (1.0 - previous * y)
-        drive = x
-        if noise.size:
-            drive += noise[start + n]
         v = (1.0 - eps) * v + drive - feedback
+        if trace.size:
+            trace[n] = v + following * d
         if y > 0.0:
             ones += 1
         previous = y
-    return ones, v, previous
+        chop = following
+    return ones, misses, v, previous, chop, held
 
 
 class Loop:
-    """The loop's state carried from window to window, so windows follow with no clock lost."""
+    """The loop's state carried from window to window, so windows follow with no clock lost.
 
-    def __init__(self, packet, v=0.0, previous=-1):
+    chop is c[n-1], the phase of the packet in progress, and held the clocks it has lasted.
+    """
+
+    def __init__(self, packet, v=0.0, previous=-1, chop=1, held=CHOP_CLOCKS):
         self.packet = packet
         self.v = float(v)
         self.previous = float(previous)
+        self.chop = float(chop)
+        self.held = int(held)
+        self.misses = 0
 
-    def run(self, x, clocks, noise=NO_NOISE, start=0):
-        """Return M, the ones in the next clocks at input x (steps a clock); noise[start + n] is added."""
-        if noise.size and start + clocks > noise.size:
-            raise ValueError("noise sequence shorter than the run")
+    def run(self, x, clocks, ota_noise=NONE, residue_noise=NONE, start=0, chops=NONE, decisions=NONE,
+            trace=NONE):
+        """Return M, the ones in the next clocks at input x (steps a clock); noise[start + n] is added.
+
+        chops[n] and decisions[n] (+/-1), when given, are the chop phase and the decision of clock n;
+        trace[n] then gets v[n+1] + c[n] d. misses counts the given decisions the model's comparator
+        would have taken the other way.
+        """
+        for name, noise in (("ota", ota_noise), ("residue", residue_noise)):
+            if noise.size and start + clocks > noise.size:
+                raise ValueError(f"{name} noise sequence shorter than the run")
+        for name, given in (("chops", chops), ("decisions", decisions), ("trace", trace)):
+            if given.size and given.size < clocks:
+                raise ValueError(f"{name} shorter than the run")
+        for name, given in (("chops", chops), ("decisions", decisions)):
+            if given.size and not np.all(np.abs(np.asarray(given)[:clocks]) == 1):
+                raise ValueError(f"{name} hold a value other than +1 and -1")
         p = self.packet
-        ones, self.v, self.previous = _run(float(x), p.eps, p.w1, p.w0, p.constant, p.transition,
-                                           self.v, self.previous, int(clocks), noise, int(start))
+        ones, misses, self.v, self.previous, self.chop, self.held = _run(
+            float(x), p.eps, p.w1, p.w0, p.constant, p.transition, p.vos, p.d, p.leak, bool(p.chopped),
+            self.v, self.previous, self.chop, self.held, int(clocks),
+            np.asarray(chops, dtype=float), np.asarray(decisions, dtype=float),
+            ota_noise, residue_noise, int(start), trace)
+        self.misses += misses
         return ones
 
 

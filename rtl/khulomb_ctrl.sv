@@ -2,17 +2,19 @@
 
 module khulomb_ctrl #(
   parameter int BLANK = 64,
-  parameter int STILL = 1024
+  parameter int STILL = 4096
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        bit_i,
+  input  logic        chop_en_i,
   input  logic [18:0] n_i,
   output logic [18:0] m_o,
   output logic [19:0] q_o,
   output logic        valid_o,
   output logic        err_o,
-  output logic        ovr_o
+  output logic        ovr_o,
+  output logic        chop_o
 );
 
   localparam logic [18:0] N_MAX = 19'd262144;
@@ -31,8 +33,11 @@ module khulomb_ctrl #(
 
   // over range
   logic        bit_last;
-  logic [10:0] run_length;
-  logic [10:0] run_next;
+  logic [12:0] run_length;
+  logic [12:0] run_next;
+
+  // chopper phase
+  logic [1:0]  chop_count;
 
   logic        n_bad;
   logic        last_clock;
@@ -97,8 +102,8 @@ module khulomb_ctrl #(
   end
 
   // run of equal samples, 1 on the first sample after reset, saturating at STILL
-  assign run_next = (run_length == '0 || bit_i != bit_last) ? 11'd1 :
-                    (run_length == 11'(STILL)) ? run_length : run_length + 11'd1;
+  assign run_next = (run_length == '0 || bit_i != bit_last) ? 13'd1 :
+                    (run_length == 13'(STILL)) ? run_length : run_length + 13'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,7 +113,23 @@ module khulomb_ctrl #(
     end else begin
       bit_last   <= bit_i;
       run_length <= run_next;
-      ovr_o      <= (run_next == 11'(STILL));
+      ovr_o      <= (run_next == 13'(STILL));
+    end
+  end
+
+  // chop phase, 4 clocks each, free-running from reset release through the blank and the arming,
+  // so a loop held past full scale by the offset at power-up still starts chopping
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      chop_count <= '0;
+      chop_o     <= 1'b0;
+    end else if (!chop_en_i) begin
+      chop_count <= '0;
+      chop_o     <= 1'b0;
+    end else begin
+      chop_count <= chop_count + 2'd1;
+      if (chop_count == 2'd3)
+        chop_o <= ~chop_o;
     end
   end
 

@@ -6,19 +6,29 @@ import pytest
 from measure import bias_start, wrdata
 
 
-def grid():
+def grid(stop=81e-6):
     # uneven steps, as a simulator takes them
-    return np.unique(np.concatenate((np.linspace(0, 60e-6, 1201), np.linspace(10e-6, 12e-6, 400))))
+    time = np.unique(np.concatenate((np.linspace(0, stop, 1621), np.linspace(10e-6, 12e-6, 400),
+                                     np.linspace(61e-6, 62e-6, 101), np.linspace(71e-6, 72e-6, 101))))
+    return time[time <= stop]
 
 
-def table_for(current, time=None):
+def supply_for(time, step=0.025):
+    # the bench's supply: ramp to 1.2 V, then up by step at 61 us and down by step at 71 us
+    return np.interp(time, [0, 10e-6, 61e-6, 61.5e-6, 71e-6, 71.5e-6], [0, 1.2, 1.2, 1.2 + step, 1.2 + step, 1.2 - step])
+
+
+def table_for(current, time=None, line=0.26, step=0.025):
+    """current(t) at 1.2 V, moved by line (per volt, relative) with the supply's steps."""
     time = grid() if time is None else time
+    vdd = supply_for(time, step)
     return {
         "time": time,
-        "ibias": current(time),
+        "ibias": current(time) * (1 + line * np.where(time > 60.5e-6, vdd - 1.2, 0.0)),
         "istart": np.where(time < 12e-6, 1e-6, 2e-16),
         "v(outp)": 0.55 + 1e3 * (time - 20e-6),
         "v(outn)": np.full_like(time, 0.65),
+        "v(vdd)": vdd,
     }
 
 
@@ -62,6 +72,39 @@ def test_other_figures():
     assert figures["istart_ua"] == pytest.approx(2e-10, rel=1e-6)
 
 
+@pytest.mark.parametrize("line", [0.26, -0.13])
+def test_line_sensitivity_known_answer(line):
+    figures = bias_start.measure(table_for(first_order(1e-6), line=line))
+    assert figures["line_pct_per_v"] == pytest.approx(line * 100, rel=1e-3)
+    # the settled figure is read before the steps, so the line leaves it alone
+    assert figures["ibias_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(math.log(100), rel=0.02)
+
+
+def test_line_sensitivity_divides_by_the_step_it_reads():
+    figures = bias_start.measure(table_for(first_order(1e-6), line=0.26, step=0.05))
+    assert figures["line_pct_per_v"] == pytest.approx(26, rel=1e-3)
+
+
+def test_line_without_a_supply_step_fails():
+    with pytest.raises(bias_start.BadRun, match="no step"):
+        bias_start.measure(table_for(first_order(1e-6), step=0.0))
+
+
+def test_line_still_moving_fails():
+    # after the step up the current creeps on with a 20 us time constant
+    table = table_for(first_order(1e-6))
+    time = table["time"]
+    table["ibias"] = table["ibias"] + np.where(time > 61e-6, 0.1e-6 * (1 - np.exp(-(time - 61e-6) / 20e-6)), 0.0)
+    with pytest.raises(bias_start.BadRun, match="still moves"):
+        bias_start.measure(table)
+
+
+def test_line_needs_the_steps_in_the_run():
+    with pytest.raises(bias_start.BadRun, match="supply steps"):
+        bias_start.measure(table_for(first_order(1e-6), time=grid(65e-6)))
+
+
 def test_ringing_never_settles():
     ringing = lambda t: 5e-6 * (1 + 0.05 * np.sin(2 * np.pi * t / 3e-6))
     with pytest.raises(bias_start.BadRun):
@@ -89,9 +132,10 @@ def test_short_run_fails():
         bias_start.measure(table_for(first_order(1e-6), time))
 
 
-def test_missing_vector_fails():
+@pytest.mark.parametrize("name", ["ibias", "v(vdd)"])
+def test_missing_vector_fails(name):
     table = table_for(first_order(1e-6))
-    del table["ibias"]
+    del table[name]
     with pytest.raises(wrdata.BadData):
         bias_start.measure(table)
 
@@ -105,7 +149,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     table = table_for(first_order(1e-6))
-    names = ["time", "ibias", "istart", "v(outp)", "v(outn)"]
+    names = ["time", "ibias", "istart", "v(outp)", "v(outn)", "v(vdd)"]
     rows = np.column_stack([table[name] for name in names])
     (tmp_path / "bias_start.txt").write_text(
         " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")

@@ -69,7 +69,7 @@ def test_log_must_exist_and_be_clean(tmp_path):
 # comparator
 
 def comparator_run(settle_plus=1.0e-9, settle_minus=2.0e-9, inputs=(-10e-3, 1e-3, -1e-3, 1e-3, -1e-3, 1e-3),
-                   flip=False):
+                   flip=False, common_mode=0.55, current=2e-6):
     periods = len(inputs)
     rises = [100e-9 + k * PERIOD for k in range(periods)]
     falls = [350e-9 + k * PERIOD for k in range(periods)]
@@ -77,6 +77,8 @@ def comparator_run(settle_plus=1.0e-9, settle_minus=2.0e-9, inputs=(-10e-3, 1e-3
     table = {"time": time, "v(ck)": square(time, rises, falls)}
     # the input changes while the comparator resets
     table["v(diff)"] = steps(time, [k * PERIOD - 1e-9 for k in range(periods)], inputs, inputs[0], 1e-9)
+    table["v(inpsrc)"] = common_mode + table["v(diff)"] / 2
+    table["v(innsrc)"] = common_mode - table["v(diff)"] / 2
     # q ramps over 0.2 ns, so it enters its 10% band 0.18 ns after the ramp starts
     decisions = [int(value > 0) != flip for value in inputs]
     moments = [rise + (settle_plus if value > 0 else settle_minus) for rise, value in zip(rises, inputs)]
@@ -85,7 +87,7 @@ def comparator_run(settle_plus=1.0e-9, settle_minus=2.0e-9, inputs=(-10e-3, 1e-3
     table["v(vddcmp)"] = np.full_like(time, VDD)
     # 2 uA while ck is high, nothing while it is low: 1 uA over whole periods
     high = ((time % PERIOD) >= 100e-9) & ((time % PERIOD) < 350e-9)
-    table["i(vcmp)"] = np.where(high, -2e-6, 0.0)
+    table["i(vcmp)"] = np.where(high, -current, 0.0)
     return table
 
 
@@ -121,30 +123,77 @@ def test_comparator_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     assert comparator.main() == 1
-    (tmp_path / "comparator.txt").write_text("time v(ck) v(q)\n0 0 oops\n")
+    (tmp_path / "comparator_low.txt").write_text("time v(ck) v(q)\n0 0 oops\n")
     assert comparator.main() == 1
+
+
+def comparator_folder(path, low, high):
+    (path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    write(path / "comparator_low.txt", low)
+    write(path / "comparator_high.txt", high)
+
+
+def figures_printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
 def test_comparator_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
-    write(tmp_path / "comparator.txt", comparator_run())
+    comparator_folder(tmp_path, comparator_run(), comparator_run(common_mode=0.60))
     assert comparator.main() == 0
-    assert "resolve_ns = 2.18" in capsys.readouterr().out
+    figures = figures_printed(capsys.readouterr().out)
+    assert figures["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_low_cm_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_high_cm_ns"] == pytest.approx(2.18, abs=2e-3)
+
+
+@pytest.mark.parametrize("slow", ["low", "high"])
+def test_comparator_worst_common_mode_in_both_orders(tmp_path, monkeypatch, capsys, slow):
+    # one end resolves in 3 ns and draws 1.5 uA, the other in 1 ns and 1 uA
+    runs = {"low": 0.55, "high": 0.60}
+    tables = {name: comparator_run(*(3.0e-9, 3.0e-9) if name == slow else (1.0e-9, 1.0e-9), common_mode=level,
+                                   current=3e-6 if name == slow else 2e-6)
+              for name, level in runs.items()}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    comparator_folder(tmp_path, tables["low"], tables["high"])
+    assert comparator.main() == 0
+    figures = figures_printed(capsys.readouterr().out)
+    fast = "high" if slow == "low" else "low"
+    assert figures["resolve_ns"] == pytest.approx(3.18, abs=2e-3)
+    assert figures["idd_ua"] == pytest.approx(1.5, rel=2e-3)
+    assert figures[f"resolve_{slow}_cm_ns"] == pytest.approx(3.18, abs=2e-3)
+    assert figures[f"resolve_{fast}_cm_ns"] == pytest.approx(1.18, abs=2e-3)
+    assert figures[f"idd_{fast}_cm_ua"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_comparator_runs_swapped_or_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    comparator_folder(tmp_path, comparator_run(common_mode=0.60), comparator_run())
+    assert comparator.main() == 1
+    comparator_folder(tmp_path, comparator_run(), comparator_run(common_mode=0.60))
+    assert comparator.main() == 0
+    (tmp_path / "comparator_high.txt").unlink()
+    assert comparator.main() == 1
 
 
 # retime
 
-def retime_run(y_delays=(300e-12, 340e-12), yb_delays=(310e-12, 330e-12), invert=False, loads=5):
+def retime_run(y_delays=(300e-12, 340e-12), yb_delays=(310e-12, 330e-12), invert=False, loads=5,
+               ch_delays=(305e-12, 315e-12), chb_delays=(300e-12, 320e-12), invert_ch=False):
     rises = [350e-9 + k * PERIOD for k in range(loads)]
     falls = [600e-9 + k * PERIOD for k in range(loads)]
     time = grid(loads * PERIOD + 100e-9, rises)
     table = {"time": time, "v(ckb)": square(time, rises, falls)}
-    # d toggles each period, 5 ns after the comparator's clock rises
+    # d toggles each period, 5 ns after the comparator's clock rises; chop toggles opposite to it
     bits = [k % 2 == 0 for k in range(loads)]
-    table["v(d)"] = steps(time, [105e-9 + k * PERIOD for k in range(loads)], [VDD * b for b in bits], 0.0, 1e-9)
-    for name, delays, polarity in (("v(y)", y_delays, True), ("v(yb)", yb_delays, False)):
-        values = [(bit == polarity) != invert for bit in bits]
+    inputs = {"v(d)": bits, "v(chop)": [not bit for bit in bits]}
+    for name, values in inputs.items():
+        table[name] = steps(time, [105e-9 + k * PERIOD for k in range(loads)], [VDD * b for b in values],
+                            VDD * (not values[0]), 1e-9)
+    outputs = (("v(y)", "v(d)", y_delays, True, invert), ("v(yb)", "v(d)", yb_delays, False, invert),
+               ("v(ch)", "v(chop)", ch_delays, True, invert_ch), ("v(chb)", "v(chop)", chb_delays, False, invert_ch))
+    for name, source, delays, polarity, wrong in outputs:
+        values = [(bit == polarity) != wrong for bit in inputs[source]]
         # a linear edge of 20 ps that passes 50% at the given delay
         moments = [rise + (delays[0] if value else delays[1]) - 10e-12 for rise, value in zip(rises, values)]
         table[name] = steps(time, moments, [VDD * value for value in values], VDD * (not values[0]), 20e-12)
@@ -158,6 +207,10 @@ def test_retime_known_answer():
     # y rises at 300 ps as yb falls at 330 ps; y falls at 340 ps as yb rises at 310 ps
     assert figures["overlap_ps"] == pytest.approx(30.0, abs=0.1)
     assert figures["clk_to_y_ns"] == pytest.approx(0.34, abs=1e-4)
+    # ch rises at 305 ps as chb falls at 320 ps; ch falls at 315 ps as chb rises at 300 ps
+    assert figures["half_diff_ch_ps"] == pytest.approx(10.0, abs=0.1)
+    assert figures["overlap_ch_ps"] == pytest.approx(15.0, abs=0.1)
+    assert figures["clk_to_ch_ns"] == pytest.approx(0.32, abs=1e-4)
 
 
 def test_retime_worst_in_both_orders():
@@ -170,22 +223,47 @@ def test_retime_worst_in_both_orders():
     assert late["clk_to_y_ns"] == pytest.approx(0.36, abs=1e-4)
 
 
+def test_retime_worst_of_the_two_pairs_in_both_orders():
+    # the chopper pair the worse one: 50 ps apart, 25 ps of half difference
+    chop = retime.measure(retime_run((300e-12, 310e-12), (300e-12, 310e-12), ch_delays=(300e-12, 350e-12),
+                                     chb_delays=(300e-12, 300e-12)))
+    assert chop["overlap_ps"] == pytest.approx(50.0, abs=0.1)
+    assert chop["half_diff_ps"] == pytest.approx(25.0, abs=0.1)
+    assert chop["overlap_y_ps"] == pytest.approx(10.0, abs=0.1)
+    # and the other way round
+    bit = retime.measure(retime_run((300e-12, 350e-12), (300e-12, 300e-12), ch_delays=(300e-12, 310e-12),
+                                    chb_delays=(300e-12, 310e-12)))
+    assert bit["overlap_ps"] == pytest.approx(50.0, abs=0.1)
+    assert bit["half_diff_ps"] == pytest.approx(25.0, abs=0.1)
+    assert bit["overlap_ch_ps"] == pytest.approx(10.0, abs=0.1)
+
+
 def test_retime_wrong_polarity_fails():
     with pytest.raises(edges.BadRun):
         retime.measure(retime_run(invert=True))
+    with pytest.raises(edges.BadRun):
+        retime.measure(retime_run(invert_ch=True))
 
 
 def test_retime_missing_edge_fails():
-    table = retime_run()
-    table["v(yb)"] = np.full_like(table["time"], VDD)
-    with pytest.raises(edges.BadRun):
-        retime.measure(table)
+    for name in ("v(yb)", "v(chb)"):
+        table = retime_run()
+        table[name] = np.full_like(table["time"], VDD)
+        with pytest.raises(edges.BadRun):
+            retime.measure(table)
 
 
 def test_retime_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     assert retime.main() == 1
+
+
+def test_retime_missing_chopper_vectors_fail():
+    table = retime_run()
+    del table["v(ch)"]
+    with pytest.raises(wrdata.BadData):
+        retime.measure(table)
 
 
 # clock buffer

@@ -6,7 +6,7 @@ import pytest
 
 from datasheet import plots
 from datasheet.__main__ import controller_ports, row_figures, rows_table
-from datasheet.run import BadRun, bench_source, read_pending, read_report, read_values
+from datasheet.run import BadRun, bench_source, committed_pending, git, read_pending, read_report, read_values
 from measure import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -97,6 +97,22 @@ def test_pending_without_reason(tmp_path):
     path.write_text("khulomb:spec:inl        open\nkhulomb:spec:model_p40\n")
     with pytest.raises(BadRun, match="pending:2: item khulomb:spec:model_p40 has no reason"):
         read_pending(path, "khulomb")
+
+
+def test_pending_comes_from_the_commit(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    pending = tmp_path / "signoff" / "pending"
+    pending.write_text("khulomb:spec:inl        open at ff_hot\ncrossings       not run yet\n")
+    for arguments in (("init", "-q"), ("add", "."),
+                      ("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "pending")):
+        assert git(tmp_path, *arguments)[0] == 0
+    _, head = git(tmp_path, "rev-parse", "HEAD")
+    # a later, uncommitted edit is not the run's list
+    pending.write_text("crossings       run again\n")
+    rows, items = committed_pending(tmp_path, head.decode().strip(), "khulomb")
+    assert rows == {"inl": "open at ff_hot"} and items == {"crossings": "not run yet"}
+    with pytest.raises(BadRun, match="has no signoff/missing"):
+        committed_pending(tmp_path, head.decode().strip(), "khulomb", "signoff/missing")
 
 
 def test_controller_table_missing(tmp_path):

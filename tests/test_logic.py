@@ -51,11 +51,26 @@ def test_bench_catches_a_wrong_sign(tmp_path):
 
 
 def test_bench_catches_over_range_a_clock_late(tmp_path):
-    # the 1024-clock run and the streams near full scale: each late rise and late fall is a miss
+    # the 4096-clock run and the streams near full scale: each late rise and late fall is a miss
     result = run(project_copy(tmp_path, "ctrl_ovr_late.patch"), "logic_tb")
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") >= 2
-    assert "ovr_o low after 1024 equal clocks" in result.stdout
+    assert "ovr_o low after 4096 equal clocks" in result.stdout
+
+
+def test_bench_catches_over_range_inside_the_range(tmp_path):
+    # 1024 equal bits flag x = 0.999, inside the range; the model and the 4095-clock run both see it
+    result = run(project_copy(tmp_path, "ctrl_still_1024.patch"), "logic_tb")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 100
+    assert "ovr=1 chop=1, model m=" in result.stdout
+
+
+def test_bench_catches_a_chop_that_waits_for_arming(tmp_path):
+    result = run(project_copy(tmp_path, "ctrl_chop_armed.patch"), "logic_tb")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 100
+    assert "chop_o=0 after 4 enabled clocks" in result.stdout
 
 
 def test_bench_fails_without_the_controller(tmp_path):

@@ -1,5 +1,7 @@
 import subprocess
 import sys
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +17,10 @@ CASES = Path(__file__).parent / "cases"
 
 def params(**changes):
     frequency = np.logspace(-2, 6, 41)
-    values = dict(corner="tt", full_scale=0.150, offset=0.0, eps=0.0, gain_db=80.0, step=0.0234,
-                  w1=0.5, w0=0.5, transition=0.0, constant=0.0, fit_rms=0.0, leak=0.0, leak_difference=0.0,
-                  noise_frequency=frequency, noise_density=np.full_like(frequency, 100e-9))
+    values = dict(corner="tt", full_scale=0.150, offset=0.0, offset_chopped=0.0, eps=0.0, gain_db=80.0,
+                  step=0.0234, noise_gain=1.0, offset_gain=1.5, w1=0.5, w0=0.5, transition=0.0, constant=0.0,
+                  fit_rms=0.0, leak=0.0, leak_current=0.0, leak_node=0.0, noise_frequency=frequency,
+                  noise_chopped=np.full_like(frequency, 100e-9), noise_residue=np.full_like(frequency, 10e-9))
     values.update(changes)
     return Parameters(**values)
 
@@ -112,15 +115,14 @@ def test_dense_points_span_eps_about_the_centre():
 
 def test_white_noise_sequence_has_its_density():
     density = 200e-9
-    p = params(noise_density=np.full(41, density))
-    sequence = figures.noise_sequence(p, 2 ** 18)
+    p = params()
+    sequence = figures.noise_sequence(p.noise_frequency, np.full(41, density), 2 ** 18)
     assert np.std(sequence) == pytest.approx(density * np.sqrt(1 / (2 * figures.PERIOD)), rel=0.02)
 
 
 def test_flicker_noise_sequence_has_its_slope():
     frequency = np.logspace(-2, 6, 41)
-    p = params(noise_frequency=frequency, noise_density=10e-6 / np.sqrt(frequency))
-    sequence = figures.noise_sequence(p, 2 ** 20)
+    sequence = figures.noise_sequence(frequency, 10e-6 / np.sqrt(frequency), 2 ** 20)
     spectrum = np.abs(np.fft.rfft(sequence)) ** 2
     bins = np.fft.rfftfreq(sequence.size, figures.PERIOD)
     low = spectrum[(bins > 10) & (bins < 20)].mean()
@@ -132,10 +134,14 @@ def test_white_noise_spread_of_windows():
     # window mean of white noise: density sqrt(fclk / 2) / sqrt(N), well above the quantization here
     window = 2 ** 14
     expected = 20e-6 * np.sqrt(1 / (2 * figures.PERIOD)) / np.sqrt(window) / 0.150 * 1e6
-    spread, outputs = figures.conversion_noise(params(eps=1e-5, noise_density=np.full(41, 20e-6)), windows=32, window=window)
-    assert outputs.size == 32
-    assert spread == pytest.approx(expected, rel=0.3)
-    half, _ = figures.conversion_noise(params(eps=1e-5, noise_density=np.full(41, 10e-6)), windows=32, window=window)
+    for chopped, residue in ((20e-6, 0.0), (0.0, 20e-6)):
+        p = params(eps=1e-5, noise_chopped=np.full(41, chopped), noise_residue=np.full(41, residue))
+        spread, outputs = figures.conversion_noise(p, windows=32, window=window)
+        assert outputs.size == 32
+        # white noise sampled a clock: the chop sign leaves it white, less the transition clocks' half
+        assert spread == pytest.approx(expected * (np.sqrt(0.75) if chopped else 1), rel=0.3)
+    half, _ = figures.conversion_noise(params(eps=1e-5, noise_chopped=np.full(41, 0.0), noise_residue=np.full(41, 10e-6)),
+                                       windows=32, window=window)
     assert spread / half == pytest.approx(2, rel=0.3)
 
 
@@ -254,7 +260,9 @@ def test_cosim_image_is_linked_into_the_run_folder(tmp_path):
 
 
 def test_device_noise_shares():
-    totals = blocks.device_noise(CASES / "model_noise_devices.txt")
+    points = blocks.device_noise(CASES / "model_noise_devices.txt")
+    assert set(points) == {1.0, 1e5}
+    totals = points[1.0]
     assert set(totals) == {"n.xota.xpair.nsg13_lv_pmos", "n.xota.xsink.nsg13_lv_nmos", "n.xfrontend.xrinp1.nr1", "rck"}
     ota = {"xpair": ("pmos", "foldp", "inp", "tail"), "xsink": ("nmos", "foldp", "nbias", "vss")}
     shares = blocks.noise_groups(totals, ota)
@@ -272,3 +280,296 @@ def test_device_noise_that_does_not_add_up_fails(tmp_path):
     (tmp_path / "garbled.txt").write_text(text.replace("= 3.0000000000e-02", "= 3.0e-O2"))
     with pytest.raises(BadData):
         blocks.device_noise(tmp_path / "garbled.txt")
+
+
+def test_ratios_are_every_fraction_up_to_eighths():
+    ratios = figures.ratios()
+    assert len(ratios) == 43
+    assert ratios["m3_4"] == pytest.approx(-0.75)
+    assert ratios["p2_7"] == pytest.approx(2 / 7)
+    assert ratios["0"] == 0.0
+    assert "p2_4" not in ratios and "p1_1" not in ratios
+
+
+@pytest.mark.parametrize("vos", [0.05, -0.05])
+def test_chopped_offset_averages_out(vos):
+    # 5% of full scale of first-stage offset: gone over whole chop periods, all there in the plain mode
+    vin = np.array([-0.1, 0.013, 0.07])
+    p = params(offset_chopped=vos * 0.150)
+    chopped = figures.transfer(p, vin, window=2 ** 14, chopped=True)
+    plain = figures.transfer(p, vin, window=2 ** 14, chopped=False)
+    assert chopped == pytest.approx(vin / 0.150, abs=2.5 / 2 ** 14)
+    assert plain == pytest.approx(vin / 0.150 - vos, abs=2.5 / 2 ** 14)
+
+
+@pytest.mark.parametrize("chopped", [True, False])
+def test_leak_stays_in_both_modes(chopped):
+    # 1e-3 FS of summing-node leak equivalent, out of xp: it raises the null by itself in both modes
+    vin = np.array([-0.1, 0.013, 0.07])
+    p = params(leak=1e-3 * 0.150, offset_chopped=0.004)
+    output = figures.transfer(p, vin, window=2 ** 14, chopped=chopped)
+    expected = vin / 0.150 - 1e-3 - (0 if chopped else 0.004 / 0.150)
+    assert output == pytest.approx(expected, abs=2.5 / 2 ** 14)
+
+
+def reference(x, v, previous, chops, vos, d, clocks, comparator="before", share="mean"):
+    """The chopped equation by hand, with w1 = w0 = 1/2 and no leak; chops[0] is c[-1]."""
+    states, bits = [], []
+    for n in range(clocks):
+        before, now = chops[n], chops[n + 1]
+        seen = before if comparator == "before" else now
+        y = 1 if v + seen * d > 0 else -1
+        offset = (before + now) / 2 if share == "mean" else now
+        v = v + x + offset * vos - (previous + y) / 2
+        states.append(v + now * d)
+        bits.append(y)
+        previous = y
+    return np.array(states), np.array(bits)
+
+
+def test_chop_takes_the_dac_edge_and_the_comparator_the_phase_before():
+    # chop edges after clocks 3 and 7; at x = 0.31 from 0.2 a decision follows c[n-1], not c[n]
+    model = loop.Packet(vos=0.2, d=0.3)
+    chops = np.array([1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1])
+    runner = loop.Loop(model, v=0.2, previous=-1, chop=1, held=1)
+    trace = np.zeros(11)
+    runner.run(0.31, 11, chops=chops[1:], trace=trace)
+    states, _ = reference(0.31, 0.2, -1, chops, 0.2, 0.3, 11)
+    assert trace == pytest.approx(states, abs=1e-12)
+    for variant in ({"comparator": "after"}, {"share": "now"}):
+        wrong, _ = reference(0.31, 0.2, -1, chops, 0.2, 0.3, 11, **variant)
+        assert np.max(np.abs(wrong - states)) > 0.1
+    # the free-running sequence is the same one: four clocks a phase
+    free = loop.Loop(model, v=0.2, previous=-1, chop=1, held=1)
+    free_trace = np.zeros(11)
+    free.run(0.31, 11, trace=free_trace)
+    assert free_trace == pytest.approx(states, abs=1e-12)
+
+
+def test_plain_mode_holds_one_phase():
+    model = loop.Packet(vos=0.2, d=0.3, chopped=False)
+    runner = loop.Loop(model, v=0.2, previous=-1, chop=1, held=1)
+    trace = np.zeros(11)
+    runner.run(0.31, 11, trace=trace)
+    states, _ = reference(0.31, 0.2, -1, np.ones(12), 0.2, 0.3, 11)
+    assert trace == pytest.approx(states, abs=1e-12)
+
+
+def test_chopped_flicker_noise_moves_out_of_the_window():
+    # the same 1/f density, once in the first stage and once in the residue; 61 ppm is quantization
+    frequency = np.logspace(-2, 6, 41)
+    flicker = 200e-6 / np.sqrt(frequency)
+    floor = np.full(41, 1e-12)
+    first, residue = params(eps=1e-5, noise_chopped=flicker, noise_residue=floor), params(eps=1e-5, noise_chopped=floor, noise_residue=flicker)
+    noise = {(name, chopped): figures.conversion_noise(p, windows=16, window=2 ** 14, chopped=chopped)[0]
+             for name, p in (("first", first), ("residue", residue)) for chopped in (True, False)}
+    assert noise["first", True] < 100
+    assert noise["first", False] > 1000
+    assert noise["residue", True] > 1000
+    assert noise["residue", True] == pytest.approx(noise["residue", False], rel=0.1)
+
+
+def test_chopped_devices_are_the_first_stage():
+    ota = {"xinp": ("pmos", "foldp", "gatep", "tail"), "xsinkn": ("nmos", "foldn", "nbias", "vss"),
+           "xcaspp": ("pmos", "firstp", "pcas", "topp"), "xinpass1": ("nmos", "gatep", "ch", "inp"),
+           "xoutpassnp": ("nmos", "stagep", "ch", "firstp"), "xcsp": ("nmos", "outp", "stagep", "vss"),
+           "xcmsensep": ("nmos", "cmo", "outp", "cmtaila"), "xnbias": ("nmos", "nbias", "nbias", "vss")}
+    inside = {name for name in ota if blocks.chopped(f"n.xota.{name}.nsg13_lv_nmos", ota)}
+    assert inside == {"xinp", "xsinkn", "xcaspp", "xinpass1"}
+    assert not blocks.chopped("n.xfrontend.xrinp1.nr1", ota)
+
+
+def test_chopped_share_of_the_noise():
+    points = blocks.device_noise(CASES / "model_noise_devices.txt")
+    ota = {"xpair": ("pmos", "foldp", "gatep", "tail"), "xsink": ("nmos", "foldp", "nbias", "vss"),
+           "xsecond": ("nmos", "outp", "stagep", "vss")}
+    share = blocks.chopped_share(points, ota, np.array([0.1, 1.0, np.sqrt(1e5), 1e5, 1e6]))
+    assert share == pytest.approx([0.999996, 0.999996, 0.749998, 0.5, 0.5], abs=1e-5)
+    with pytest.raises(BadData):
+        blocks.chopped_share({1.0: points[1.0]}, ota, np.array([1.0]))
+
+
+def test_chop_gains_from_the_series_source():
+    # 1 + Cx/Cint = 1.1 and 1 + Rin/Rref = 1.5; f |Vod/Vin| from the input is 1 / (2 pi Rin Cint)
+    input_gain = 1 / (2 * np.pi * 200e3 * 16e-12)
+    ramp = 1.5 * input_gain / 100e3
+    for sign in (1, -1):
+        table = {"frequency": np.array([100e3]), "v(outp)": np.array([sign * (0.55 - 0.5j * ramp)]),
+                 "v(outn)": np.array([sign * (-0.55 + 0.5j * ramp)])}
+        noise_gain, offset_gain = blocks.chop_gains(table, input_gain)
+        assert noise_gain == pytest.approx(1.1)
+        assert offset_gain == pytest.approx(1.5)
+    table["v(outp)"] = np.conj(table["v(outp)"])
+    table["v(outn)"] = np.conj(table["v(outn)"])
+    with pytest.raises(BadData):
+        blocks.chop_gains(table, input_gain)
+
+
+def null_table(offset, full_scale, leakp, leakn, vx=0.06, current=0.75e-6):
+    """Two servo nulls of one chopper phase, with the input current through the 100 Ohm pins."""
+    rows = {"v-sweep": [0.0, 1.0], "v(outp)": [0.56, 0.56], "v(outn)": [0.56, 0.56], "v(xp)": [vx, vx],
+            "v(xn)": [vx, vx], "i(vleakp)": [leakp, leakp], "i(vleakn)": [leakn, leakn]}
+    nulls = [offset - full_scale, offset + full_scale]
+    drop = [-current * 100 / 2, current * 100 / 2]
+    rows["v(sigp)"] = [0.025 + null / 2 for null in nulls]
+    rows["v(sign)"] = [0.025 - null / 2 for null in nulls]
+    rows["v(inp)"] = [sigp - d for sigp, d in zip(rows["v(sigp)"], drop)]
+    rows["v(inn)"] = [sign + d for sign, d in zip(rows["v(sign)"], drop)]
+    return {name: np.array(values) for name, values in rows.items()}
+
+
+def test_nulls_of_both_phases_split_offset_and_leak():
+    # 200 kOhm seen at the y = 1 nulls; 0.5 nA of leak difference on average is 100 uV at the input
+    full_scale = 0.150
+    for first, second in ((0.0012, -0.0008), (-0.0008, 0.0012)):
+        uncrossed = blocks.chopper_phase(null_table(first, full_scale, 1.2e-9, 0.2e-9, current=(full_scale + first) / 200e3))
+        crossed = blocks.chopper_phase(null_table(second, full_scale, 0.7e-9, 0.7e-9, current=(full_scale + second) / 200e3))
+        split = blocks.combine_phases(uncrossed, crossed)
+        assert split["leak_current"] == pytest.approx(0.5e-9)
+        assert split["leak"] == pytest.approx(100e-6)
+        assert split["offset_chopped"] == pytest.approx((first - second) / 2)
+        assert split["offset"] == pytest.approx(0.0001)
+        assert split["full_scale"] == pytest.approx(full_scale)
+        assert split["leak_node"] == pytest.approx(1.2e-9)
+
+
+def test_null_of_one_phase_refuses_nulls_on_one_side():
+    with pytest.raises(BadData):
+        blocks.chopper_phase(null_table(0.2, 0.15, 0.0, 0.0))
+
+
+def model_run(p, vin, start, chop_phase, clocks=128, model=None):
+    """A count run made by the model itself: its states at every edge, bits and chop phases."""
+    model = figures.packet(p) if model is None else model
+    chops = np.array([1 if ((k + chop_phase) // 4) % 2 == 0 else -1 for k in range(clocks + 1)])
+    runner = loop.Loop(model, v=start, previous=1, chop=chops[0], held=1)
+    trace = np.zeros(clocks)
+    decisions = []
+    state = start
+    for k in range(clocks):
+        decisions.append(1 if state + chops[k] * model.d > 0 else -1)
+        runner.run(float(figures.effective(p, vin)), 1, chops=chops[k + 1:k + 2], decisions=np.array(decisions[-1:]), trace=trace[k:k + 1])
+        state = runner.v
+    states = np.concatenate(([start + chops[0] * model.d], trace)) * p.step
+    bits = np.array(decisions)
+    return {"vin_mv": vin * 1e3, "count": int(np.sum(bits > 0)), "bit_before": 1, "chop_before": int(chops[0]),
+            "state_volts": states, "bits": bits, "chops": chops[1:]}
+
+
+def track_limit():
+    config = tomllib.loads((ROOT / "signoff/khulomb.toml").read_text())
+    rows = [row for row in config["spec"] if row["name"] == "model_track"]
+    assert len(rows) == 1
+    return rows[0]["max"]
+
+
+TRACK_PARAMETERS = dict(eps=2e-5, w1=0.53, w0=0.47, transition=-2e-7, offset_chopped=0.5e-3, noise_gain=1.1)
+
+
+def test_track_of_the_model_itself_is_exact():
+    p = params(**TRACK_PARAMETERS)
+    for vin, start, phase in ((-0.135, 0.4, 0), (0.04, -0.8, 2), (0.135, 1.3, 3)):
+        run = model_run(p, vin, start, phase)
+        difference, misses = figures.track(p, run)
+        assert figures.rms([difference]) < 1e-9
+        assert misses == 0
+
+
+@pytest.mark.parametrize("error", ["packet weight 0.9", "full scale 2% high", "full scale 2% low"])
+def test_track_limit_fails_a_packet_weight_or_a_full_scale_error(error):
+    p = params(**TRACK_PARAMETERS)
+    runs = [model_run(p, vin, start, phase) for vin, start, phase in ((-0.135, 0.4, 0), (0.04, -0.8, 2), (0.135, 1.3, 3))]
+    copy = {"packet weight 0.9": replace(p, w1=0.9, w0=0.1), "full scale 2% high": replace(p, full_scale=0.150 * 1.02),
+            "full scale 2% low": replace(p, full_scale=0.150 * 0.98)}[error]
+    rms = figures.rms([figures.track(copy, run)[0] for run in runs])
+    assert rms > track_limit()
+
+
+def test_run_record_round_trip_and_garbles(tmp_path):
+    run = model_run(params(**TRACK_PARAMETERS), 0.04, -0.8, 2)
+    blocks.write_run(tmp_path / "run.txt", run)
+    again = blocks.read_run(tmp_path / "run.txt")
+    assert np.array_equal(again["bits"], run["bits"]) and np.array_equal(again["chops"], run["chops"])
+    assert again["state_volts"] == pytest.approx(run["state_volts"], rel=1e-8)
+    assert again["count"] == run["count"]
+    text = (tmp_path / "run.txt").read_text()
+    for garble in (text.replace("chop_before", "chop_after"), text.replace(" 1 -1\n", " 2 -1\n", 1),
+                   text.replace("\n5 ", "\n7 ", 1), text.replace("e-0", "e-O", 1)):
+        (tmp_path / "bad.txt").write_text(garble)
+        with pytest.raises(BadData):
+            blocks.read_run(tmp_path / "bad.txt")
+    with pytest.raises(BadData):
+        blocks.read_run(tmp_path / "none.txt")
+
+
+def count_table(run, period=500e-9, supply=1.2):
+    """A count deck's wrdata table for a run: CLK rising at 100 ns + k T, BIT and CH changing at the
+    falling edges, VALID rising 2 ns after the edge that samples the window's last bit."""
+    clocks = len(run["bits"])
+    first = 20                             # the deciding edge's index
+    time = np.arange(0, (first + clocks + 4) * period, 1e-9)
+    edge = 100e-9 + first * period
+    clock = np.where(((time - 100e-9) % period) < period / 2, supply, 0.0)
+    index = np.floor((time - edge - period / 2) / period).astype(int)
+    bits = np.concatenate(([run["bit_before"]], run["bits"], [1] * 4))
+    chops = np.concatenate(([run["chop_before"]], run["chops"], [1] * 4))
+    level = np.clip(index + 1, 0, clocks + 4)
+    state = np.interp(time, edge + period * np.arange(clocks + 1), run["state_volts"])
+    table = {"time": time, "v(clk)": clock, "v(bit)": supply * (bits[level] > 0), "v(xmod.ch)": supply * (chops[level] > 0),
+             "v(xmod.outn)": 0.56 + state / 2, "v(xmod.outp)": 0.56 - state / 2,
+             "v(valid)": np.where(time > edge + clocks * period + 2e-9, 1.0, 0.0)}
+    return table
+
+
+def test_count_edges_read_a_run_back():
+    run = model_run(params(**TRACK_PARAMETERS), 0.04, -0.8, 2)
+    read = blocks.count_edges(count_table(run))
+    assert np.array_equal(read["bits"], run["bits"])
+    assert np.array_equal(read["chops"], run["chops"])
+    assert read["bit_before"] == run["bit_before"] and read["chop_before"] == run["chop_before"]
+    # the table's 1 ns grid places each edge within half a nanosecond: 3e-5 V of a 23 mV step
+    assert read["state_volts"] == pytest.approx(run["state_volts"], abs=1e-4)
+
+
+def test_count_edges_refuse_a_run_without_ch():
+    table = count_table(model_run(params(**TRACK_PARAMETERS), 0.04, -0.8, 2))
+    del table["v(xmod.ch)"]
+    with pytest.raises(BadData):
+        blocks.count_edges(table)
+    table = count_table(model_run(params(**TRACK_PARAMETERS), 0.04, -0.8, 2))
+    table["v(xmod.ch)"] = table["v(xmod.ch)"] * 0.5
+    with pytest.raises(BadData):
+        blocks.count_edges(table)
+
+
+RECORDED_RUNS = ("m135", "p40", "p135")
+
+
+def recorded():
+    p = parameters.read(CASES / "model_parameters.txt")
+    return p, [blocks.read_run(CASES / f"model_run_{name}.txt") for name in RECORDED_RUNS]
+
+
+def test_track_of_the_recorded_transistor_runs_meets_its_limit():
+    p, runs = recorded()
+    differences = [figures.track(p, run)[0] for run in runs]
+    assert figures.rms(differences) < track_limit() / 4
+    for run in runs:
+        assert int(np.sum(run["bits"] > 0)) == run["count"]
+
+
+@pytest.mark.parametrize("error", ["packet weight 0.9", "full scale 2% high", "full scale 2% low"])
+def test_track_of_the_recorded_runs_fails_a_packet_weight_or_a_full_scale_error(error):
+    # the errors applied to a copy of the parameters; the runs are the transistors' own
+    p, runs = recorded()
+    copy = {"packet weight 0.9": replace(p, w1=0.9, w0=0.1), "full scale 2% high": replace(p, full_scale=p.full_scale * 1.02),
+            "full scale 2% low": replace(p, full_scale=p.full_scale * 0.98)}[error]
+    assert figures.rms([figures.track(copy, run)[0] for run in runs]) > track_limit()
+
+
+def test_rms_refuses_nothing_and_not_a_number():
+    assert figures.rms([np.array([3.0, -4.0]), np.array([0.0])]) == pytest.approx(np.sqrt(25 / 3))
+    with pytest.raises(ValueError):
+        figures.rms([np.array([])])
+    with pytest.raises(ValueError):
+        figures.rms([np.array([1.0, np.nan])])

@@ -19,9 +19,14 @@ def integrator(time, peak, t_peak, t_back, rate):
     return state
 
 
-def run(m=122, vin=0.135, t_valid=250e-6, peak=30.0, t_peak=15e-6, rate=0.2 / count.PERIOD, strobe=True):
+def run(m=122, vin=0.135, t_valid=250e-6, peak=30.0, t_peak=15e-6, rate=0.2 / count.PERIOD, strobe=True,
+        offset=2.4e-3):
     # uneven steps, as a simulator takes them
     time = np.sort(np.concatenate((np.linspace(0, 300e-6, 60001), np.linspace(100e-6, 101e-6, 400))))
+    # the simulator steps finely at each chop edge
+    t_back = t_peak + (abs(peak) - 1) / rate
+    edges = t_back + 4 * count.PERIOD * np.arange(1, int((300e-6 - t_back) / (4 * count.PERIOD)))
+    time = np.unique(np.concatenate((time, edges - 1e-12, edges + 1e-12)))
     table = {"time": time}
     if strobe:
         # one clock long, so a falling edge would read 500 ns late; the 5 ns grid puts the crossing within 5 ns
@@ -32,6 +37,12 @@ def run(m=122, vin=0.135, t_valid=250e-6, peak=30.0, t_peak=15e-6, rate=0.2 / co
         table[name] = np.full_like(time, float((m >> k) & 1))
     t_back = t_peak + (abs(peak) - 1) / rate
     state = integrator(time, peak, t_peak, t_back, rate) * count.STEP
+    # ch toggles every 4 clocks on the sawtooth's corners; the output is 2 Vos higher while ch is low,
+    # Vos the ota's share (offset / 1.5) of an offset that adds to the input in the plain mode
+    phase = np.floor((time - t_back) / (4 * count.PERIOD)).astype(int) % 2
+    ch_high = (time < t_back) | (phase == 0)
+    table["v(xmod.ch)"] = np.where(ch_high, 1.2, 0.0)
+    state = state + np.where(ch_high, 0.0, 2 * offset / (1 + count.RIN / powerup.RREF))
     table["v(xmod.outn)"] = 0.6 + state / 2
     table["v(xmod.outp)"] = 0.6 - state / 2
     table["v(sigp)"] = np.full_like(time, vin / 2)
@@ -92,6 +103,7 @@ def test_peak_keeps_the_larger_side_and_its_sign():
 
     table, _ = run(peak=12.0)
     state = (table["v(xmod.outn)"] - table["v(xmod.outp)"]) / count.STEP
+    early = (table["time"] > 10.5e-6) & (table["time"] < 11e-6)
     state[early] = -26.0
     table["v(xmod.outn)"] = 0.6 + state * count.STEP / 2
     table["v(xmod.outp)"] = 0.6 - state * count.STEP / 2
@@ -130,3 +142,25 @@ def test_garbled_or_missing_table_fails(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "powerup_garbled.txt", tmp_path / "count.txt")
     assert powerup.main() == 1
     assert "count.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offset", [2.4e-3, -0.7e-3])
+def test_offset_from_the_chop_steps(offset):
+    figures = powerup.measure(run(offset=offset)[0])
+    assert figures["offset_in_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+def test_chop_steps_the_other_way_give_the_other_sign():
+    table, _ = run(offset=2.4e-3)
+    table["v(xmod.ch)"] = 1.2 - table["v(xmod.ch)"]
+    assert powerup.measure(table)["offset_in_mv"] == pytest.approx(-2.4, abs=0.01)
+
+
+def test_no_chop_fails():
+    table, _ = run()
+    table["v(xmod.ch)"] = np.zeros_like(table["time"])
+    with pytest.raises(powerup.BadRun, match="chopper"):
+        powerup.measure(table)
+    del table["v(xmod.ch)"]
+    with pytest.raises(wrdata.BadData):
+        powerup.measure(table)

@@ -6,10 +6,11 @@ module ctrl_arming_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        bit_i = 1'b0;
+  logic        chop_en_i = 1'b1;
   logic [18:0] n_i = 19'd16;
   logic [18:0] m_o;
   logic [19:0] q_o;
-  logic        valid_o, err_o, ovr_o;
+  logic        valid_o, err_o, ovr_o, chop_o;
   integer      edge_count = 0;
   integer      first_valid = -1;
 

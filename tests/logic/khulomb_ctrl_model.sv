@@ -4,30 +4,44 @@ module khulomb_ctrl_model (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        bit_i,
+  input  logic        chop_en_i,
   input  logic [18:0] n_i,
   output logic [18:0] m_o,
   output logic [19:0] q_o,
   output logic        valid_o,
   output logic        err_o,
-  output logic        ovr_o
+  output logic        ovr_o,
+  output logic        chop_o
 );
 
-  integer blank, run, window, left, ones;
+  integer blank, run, window, left, ones, phase;
   logic   seen_zero, seen_one, armed, counting, last;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      blank = 0; run = 0; window = 0; left = 0; ones = 0;
+      blank = 0; run = 0; window = 0; left = 0; ones = 0; phase = 0;
       seen_zero = 0; seen_one = 0; armed = 0; counting = 0; last = 0;
-      m_o = 0; q_o = 0; valid_o = 0; err_o = 0; ovr_o = 0;
+      m_o = 0; q_o = 0; valid_o = 0; err_o = 0; ovr_o = 0; chop_o = 0;
     end else begin
       valid_o = 0;
 
       // over range
       if (run == 0 || bit_i != last) run = 1;
-      else if (run < 1024) run = run + 1;
+      else if (run < 4096) run = run + 1;
       last  = bit_i;
-      ovr_o = (run == 1024);
+      ovr_o = (run == 4096);
+
+      // chop phase: 4 clocks each from reset release, whatever the arming; low while disabled
+      if (!chop_en_i) begin
+        phase = 0;
+        chop_o = 0;
+      end else begin
+        phase = phase + 1;
+        if (phase == 4) begin
+          phase = 0;
+          chop_o = !chop_o;
+        end
+      end
 
       // counting: the bit of the edge that ends a window belongs to it
       if (counting) begin

@@ -4,17 +4,19 @@ module khulomb_ctrl_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        bit_i = 1'b0;
+  logic        chop_en_i = 1'b1;
   logic [18:0] n_i = 19'd16;
   logic [18:0] m_o, model_m;
   logic [19:0] q_o, model_q;
-  logic        valid_o, err_o, ovr_o;
-  logic        model_valid, model_err, model_ovr;
+  logic        valid_o, err_o, ovr_o, chop_o;
+  logic        model_valid, model_err, model_ovr, model_chop;
 
   khulomb_ctrl dut (.*);
 
   khulomb_ctrl_model model (
-    .clk, .rst_n, .bit_i, .n_i,
-    .m_o(model_m), .q_o(model_q), .valid_o(model_valid), .err_o(model_err), .ovr_o(model_ovr)
+    .clk, .rst_n, .bit_i, .chop_en_i, .n_i,
+    .m_o(model_m), .q_o(model_q), .valid_o(model_valid), .err_o(model_err), .ovr_o(model_ovr),
+    .chop_o(model_chop)
   );
 
   always #250 clk = ~clk;
@@ -47,12 +49,29 @@ module khulomb_ctrl_tb;
 
   always @(negedge rst_n) chain = 1'b0;
 
+  // chop record from the stream itself: clocks with chop_en_i high since reset release or enable
+  integer chop_clocks = 0;
+  integer chop_toggles = 0;
+  logic   chop_last = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n || !chop_en_i) chop_clocks = 0;
+    else chop_clocks = chop_clocks + 1;
+  end
+
+  always @(negedge clk) begin
+    if (chop_o !== ((chop_clocks / 4) % 2 == 1))
+      fail($sformatf("chop_o=%b after %0d enabled clocks", chop_o, chop_clocks));
+    if (chop_o !== chop_last) chop_toggles = chop_toggles + 1;
+    chop_last = chop_o;
+  end
+
   // outputs settle after the rising edge and are compared on the falling one
   always @(negedge clk) begin
-    if ({m_o, q_o, valid_o, err_o, ovr_o} !== {model_m, model_q, model_valid, model_err, model_ovr})
-      fail($sformatf("dut m=%0d q=%0d valid=%b err=%b ovr=%b, model m=%0d q=%0d valid=%b err=%b ovr=%b",
-                     m_o, $signed(q_o), valid_o, err_o, ovr_o,
-                     model_m, $signed(model_q), model_valid, model_err, model_ovr));
+    if ({m_o, q_o, valid_o, err_o, ovr_o, chop_o} !== {model_m, model_q, model_valid, model_err, model_ovr, model_chop})
+      fail($sformatf("dut m=%0d q=%0d valid=%b err=%b ovr=%b chop=%b, model m=%0d q=%0d valid=%b err=%b ovr=%b chop=%b",
+                     m_o, $signed(q_o), valid_o, err_o, ovr_o, chop_o,
+                     model_m, $signed(model_q), model_valid, model_err, model_ovr, model_chop));
     if (valid_o || model_valid) checks = checks + 1;
 
     // back to back: each window holds the ones since the last one ended, over the N taken then
@@ -132,10 +151,14 @@ module khulomb_ctrl_tb;
       @(negedge clk);
       bit_i = $random(seed);
       if ($urandom(seed) % 23 == 0) n_i = 1 + $urandom(seed) % 40;
+      if ($urandom(seed) % 37 == 0) chop_en_i = ~chop_en_i;
     end
+    chop_en_i = 1'b1;
     for (k = 0; k < 8; k = k + 1) begin
       n_i = 1 + $urandom(seed) % 200;
-      modulator(($urandom(seed) % 1999 - 999) / 1000.0, 600);
+      // $urandom is unsigned: the difference is taken as an integer, or it wraps to 4e9
+      interval = $urandom(seed) % 1999;
+      modulator((interval - 999) / 1000.0, 600);
     end
 
     // N changed mid-window takes effect at the next window
@@ -206,27 +229,58 @@ module khulomb_ctrl_tb;
       random_bits(100);
     end
 
-    // unchanged for 1023 clocks: no over range; for 1024: over range until the bit changes
+    // unchanged for 4095 clocks: no over range; for 4096: over range until the bit changes
     saw = 1'b0;
     steady(1'b0, 1);
-    for (k = 0; k < 1023; k = k + 1) begin
+    for (k = 0; k < 4095; k = k + 1) begin
       steady(1'b1, 1);
       if (ovr_o) saw = 1'b1;
     end
     steady(1'b0, 1);
-    if (ovr_o || saw) fail("ovr_o rose on a run of 1023 clocks");
-    for (k = 1; k < 1024; k = k + 1) begin
+    if (ovr_o || saw) fail("ovr_o rose on a run of 4095 clocks");
+    for (k = 1; k < 4096; k = k + 1) begin
       steady(1'b0, 1);
       if (ovr_o) saw = 1'b1;
     end
-    if (saw) fail("ovr_o rose before the 1024th clock");
+    if (saw) fail("ovr_o rose before the 4096th clock");
     @(negedge clk);
-    if (!ovr_o) fail("ovr_o low after 1024 equal clocks");
+    if (!ovr_o) fail("ovr_o low after 4096 equal clocks");
     bit_i = 1'b1;
     @(negedge clk);
     if (ovr_o) fail("ovr_o high after the bit changed");
+    // 149.85 mV of a 150.14 mV full scale is inside the range: runs of about 2000
+    saw = 1'b0;
+    for (k = 0; k < 12000; k = k + 1) begin
+      modulator(0.998, 1);
+      if (ovr_o) saw = 1'b1;
+    end
+    if (saw) fail("ovr_o rose at x = 0.998");
     modulator(0.9995, 5000);
+    saw = 1'b0;
+    for (k = 0; k < 25000; k = k + 1) begin
+      modulator(-0.9999, 1);
+      if (ovr_o) saw = 1'b1;
+    end
+    if (!saw) fail("ovr_o never rose at x = -0.9999");
     modulator(0.2, 500);
+
+    // chop disabled: held low, then the first toggle 4 clocks after the enable, in mid-window
+    n_i = 50;
+    chop_en_i = 1'b0;
+    saw = 1'b0;
+    for (k = 0; k < 150; k = k + 1) begin
+      modulator(0.1, 1);
+      if (chop_o) saw = 1'b1;
+    end
+    if (saw) fail("chop_o high with chop_en_i low");
+    @(negedge clk);
+    chop_en_i = 1'b1;
+    count = chop_toggles;
+    modulator(0.1, 3);
+    if (chop_toggles != count) fail("chop_o toggled before the 4th clock after the enable");
+    modulator(0.1, 1);
+    if (chop_toggles != count + 1 || !chop_o) fail("chop_o did not rise on the 4th clock after the enable");
+    modulator(0.1, 400);
 
     // reset in mid-window, between edges
     n_i = 100;
@@ -234,16 +288,22 @@ module khulomb_ctrl_tb;
     random_bits(50);
     #120 rst_n = 1'b0;
     #1;
-    if ({m_o, q_o, valid_o, err_o, ovr_o} !== '0) fail("outputs not cleared by reset");
+    if ({m_o, q_o, valid_o, err_o, ovr_o, chop_o} !== '0) fail("outputs not cleared by reset");
     #1000 rst_n = 1'b1;
+    // chop_o runs free from reset release: 15 toggles in the first 63 clocks of the blank,
+    // 50 more while the bit sticks at 1 and the controller waits to arm
+    count = chop_toggles;
     random_bits(63);
     if (valid_o || m_o != 0) fail("window before the blank ended");
+    if (chop_toggles - count != 15) fail($sformatf("chop_o toggled %0d times in the blank, not 15", chop_toggles - count));
+    count = chop_toggles;
     saw = 1'b0;
     for (k = 0; k < 200; k = k + 1) begin
       steady(1'b1, 1);
       if (valid_o) saw = 1'b1;
     end
     if (saw) fail("window opened before the bit showed both values after the blank");
+    if (chop_toggles - count != 50) fail($sformatf("chop_o toggled %0d times while arming, not 50", chop_toggles - count));
     n_i = 9;
     modulator(-0.4, 400);
 
@@ -257,6 +317,7 @@ module khulomb_ctrl_tb;
       @(negedge clk);
       bit_i = $random(seed);
       if ($urandom(seed) % 50 == 0) n_i = $urandom(seed) % 70;
+      if ($urandom(seed) % 41 == 0) chop_en_i = ~chop_en_i;
     end
 
     $display("windows = %0d", valids);

@@ -186,14 +186,16 @@ not built yet, which CI prints.
 ## Use
 
 ```
-make            # builds the controller and the OTA layout, and runs count_p40 at tt, printing the count
+make            # makes build/venv, builds the controller and the OTA layout, and runs count_p40 at tt, printing the count
 make test       # runs the tests and signoff run on every configuration in signoff/, failing unless each ends PASS or OPEN
 make layout     # writes build/layout/ota.gds
 make crossings  # the crossings outside CI, rendered into doc/crossings.md
 make datasheet  # doc/datasheet.md and its curves, from the last signoff run of each configuration
 ```
 
-`.ci/run` installs the pinned Python packages into `build/venv` and calls `make test`. It needs
+Every target that runs Python first makes `build/venv` from `requirements.txt` (the pinned packages) and puts it
+first on PATH, so the benches' post scripts and the model run in it. `.ci/run` installs the Debian packages
+it uses, then calls `make` and `make test`. It needs
 ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ihp-sg13g2 kit under
 `$PDK_ROOT`.
 

@@ -8,10 +8,12 @@ layout/render.py. `make layout` writes that GDS from layout/ota.py, which places
 script computes from its size table. The table repeats the sizes of ip/ota.spice and must be edited
 with it; LVS fails when they differ.
 
-The cell is 66.2 um wide and 136.6 um tall (9042 um2). Seven transistor rows are stacked under one
+The cell is 66.1 um wide and 161.8 um tall (10,701 um2). Seven transistor rows are stacked under one
 another, five PMOS rows in one n-well at the top and two NMOS rows below, with the Miller caps and
 zero resistors at the foot. The axis of the input pair is the axis of the whole cell, and every
-P-side device, track and column has its N-side copy mirrored about it.
+P-side device, track and column has its N-side copy mirrored about it. The two choppers follow the
+same rule: each is split into the half that drives the P-side node and the half that drives the
+N-side node, and the two halves stand mirrored about the axis.
 
 | row | devices | arrangement |
 |---|---|---|
@@ -19,39 +21,73 @@ P-side device, track and column has its N-side copy mirrored about it.
 | 2 | xcaspp, xcaspn | four fingers each, mirrored |
 | 3 | xsrcp, xsrcn, xdiode, xmirn, xmirc, xmirr | second-stage sources mirrored, bias copies between them |
 | 4 | xinp, xinn | one diffusion, AABBBBAA (ABBA of two-finger units), a dummy at each end |
-| 5 | xtail | ten fingers on the axis |
-| 6 | xcasnp, xcasnn, xcsp, xcsn, CMFB pairs, xncas, xvref | CMFB pairs as one diffusion, sense, reference, reference, sense |
-| 7 | xsinkp, xsinkn, xcmtaila, xcmtailb, xnbias, xpcassink | fold sinks interdigitated ABBAAB, all 5 um fingers at l = 4 um |
+| 5 | xtail; output chopper, PMOS | ten tail fingers on the axis; beside them xoutpasspp and xoutcrosspp (left), xoutcrosspn and xoutpasspn (right) |
+| 6 | output chopper, NMOS; xcasnp, xcasnn, xcsp, xcsn, CMFB pairs, xncas, xvref | chopper halves next to the axis, xoutpassnp and xoutcrossnp (left), xoutcrossnn and xoutpassnn (right); CMFB pairs as one diffusion, sense, reference, reference, sense |
+| 7 | input chopper; xsinkp, xsinkn, xcmtaila, xcmtailb, xnbias, xpcassink | chopper halves next to the fold sinks, xinpass1 and xincross2 (left), xincross1 and xinpass2 (right); fold sinks interdigitated ABBAAB, all 5 um fingers at l = 4 um |
+
+Each chopper half is one diffusion of two fingers whose shared middle strip is the node it drives
+on its own side: the pair's gate (gatep, gaten) for the input chopper, the cascodes' drain (firstp,
+firstn) for the output chopper. The stage nodes sit on the outer strips, where the Miller caps make
+the extra junction capacitance harmless; the cascodes' drains see only the small middle strips,
+since their capacitance with the output chopper's resistance is a pole inside the Miller loop. For
+the same reason the firstp and firstn columns stand away from the pair's gates (capacitance between
+them would be multiplied by the first stage's gain), and in rows 5 and 6 the tracks of the cascodes'
+drains do not run beside the stage nodes' tracks. CH and CHB have columns of their own at the edge
+of the signal path, mirrored, and reach the three chopper rows only.
 
 Every gate points the same way and is contacted below its active, and source and drain strips are
 strapped above it, so each row has its gate tracks under it and its strip tracks over it, in metal2.
-Metal3 columns join a net's tracks across rows. The nets of the signal path (tail, fold, top and
-stage nodes, outputs and CMO) have columns inside the cell next to their devices, because their wire
-capacitance costs phase margin. The other nets' columns stand at the two sides. Well and substrate
-ties stand at both ends of every row, so the pair has one on each side, and run across the cell
-above, between and below the two blocks. The pair's dummies have gate, drain and source on the tail,
-which holds them off, and LVS drops them.
+The choppers' 0.13 um gates are narrower than a contact's poly enclosure, so each gets a poly pad
+under its contact. Metal3 columns join a net's tracks across rows. The nets of the signal path (tail,
+the pair's gates, fold, top, cascode drain and stage nodes, outputs and CMO) have columns inside the
+cell next to their devices, because their wire capacitance costs phase margin. The other nets'
+columns stand at the two sides. Well and substrate ties stand at both ends of every row, so the pair
+has one on each side, and run across the cell above, between and below the two blocks. The pair's
+dummies have gate, drain and source on the tail, which holds them off, and LVS drops them.
 
-Every port is labelled on metal2 in the top cell, CMO and CMI as separate nets. The inner nets are
-labelled too, so benches can probe them on the extracted netlist (v(xota.tail), v(xota.foldp)).
+Every port, CH and CHB included, is labelled on metal2 in the top cell, CMO and CMI as separate
+nets. The inner nets are labelled too, so benches can probe them on the extracted netlist
+(v(xota.tail), v(xota.foldp)).
+
+The zero resistors are 46 um long, longer than the 23.1 um caps beside them, so they set the cell's
+height; they are drawn as one strip each, as in ip/ota.spice.
+
+## Two floating nets in the extracted netlist
+
+The extracted netlist holds two nets that no device touches, net_2_n158_78 and net_n3_n158_78, each
+tied to ground through 1e15 Ohm, with 8.66 fF each (7.94 fF of it to VSS, 0.36 fF to the Miller
+node beside it). They are the bodies of the two zero resistors: Magic extracts each rppd strip as a resistor
+between its two heads and gives the capacitance of the poly body to a net of its own, named after the
+body's lower-left corner (x = 2 and x = -3 um, the resistors' origins). Their capacitance grows with
+the strip's length, 0.173 fF per um: 5.35 fF at the earlier 31 um, 8.66 fF at 46 um. In the circuit
+that capacitance sits spread along each 12 kOhm resistor between its Miller node and its output; the
+extracted netlist leaves it out. Spread along the resistor it would make a pole near
+1/(2 pi 12 kOhm 8.7 fF / 2) = 3 GHz, a hundred times the loop's crossover, so leaving it out does
+not move the phase margin.
 
 ## Checks
 
-`signoff run signoff/ota.toml` (build/runs/layout/full4) passed DRC with the kit's KLayout deck
-(density and antenna rules are not run for the block) and LVS, and the extracted OTA alone, biased
-with 5 uA from the bench, had a DC gain of 81.7 dB at tt, 84.0 dB at ss_cold and 78.4 dB at ff_hot.
-Its planted fault, the top-plate via of the Miller caps left out, is caught by LVS.
+`make layout`, then `signoff run signoff/ota.toml` on the tree of this commit: SIGNOFF PASS. DRC
+is clean with the kit's KLayout deck (density and antenna rules are not run for the block), LVS
+matches ip/ota.spice, and the extracted OTA alone in bench ota_alone, biased with 5 uA from the bench
+and its chopper held in the CH phase, has a DC gain of 82.8 dB at tt, 84.7 dB at ss_cold and 79.7 dB
+at ff_hot. Its planted fault, the top-plate via of the Miller caps left out, is caught by LVS.
 
-The OTA in its integrator, extracted (`signoff sim signoff/khulomb.toml ota_ac cmfb_ac`, run
-build/runs/layout/ext_final2, the other blocks as schematics):
+The OTA in its integrator (`signoff sim signoff/khulomb.toml ota_ac` and `cmfb_ac`, the other blocks
+as schematics), with the chopper held in the CH phase as the benches hold it, and again in the CHB
+phase (the bench's chsel source altered to 0, run by hand outside the configuration):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain (dB) | 81.7 | 85.1 | 77.8 |
-| unity-gain frequency (MHz) | 27.7 | 22.2 | 33.8 |
-| phase margin (deg) | 77.1 | 77.7 | 72.9 |
-| CMFB phase margin (deg) | 68.8 | 71.1 | 65.3 |
-| least Vds - Vdsat (mV) | 86 | 101 | 67 |
+| DC gain (dB), extracted | 82.8 | 85.9 | 79.0 |
+| unity-gain frequency (MHz), extracted | 33.1 | 26.5 | 38.1 |
+| phase margin (deg), extracted, CH phase | 74.0 | 73.7 | 67.5 |
+| phase margin (deg), extracted, CHB phase | 72.4 | 71.8 | 65.8 |
+| CMFB phase margin (deg), extracted | 73.2 | 74.9 | 69.0 |
+| least Vds - Vdsat (mV), extracted | 86.7 | 101.1 | 68.6 |
+| phase margin (deg), schematic, either phase | 80.4 | 80.6 | 73.5 |
+| CMFB phase margin (deg), schematic | 75.3 | 76.9 | 71.2 |
 
-On the schematic the same run gave phase margins of 79.4, 80.0 and 75.2 degrees and CMFB phase
-margins of 70.5, 72.8 and 67.2 degrees (run build/runs/layout/sch_ac).
+The two phases differ on the extracted netlist only: the coupling between a cascode drain and the
+stage node on its own side is shorted by the chopper in the CH phase and sits across the full
+differential swing in the CHB phase.
