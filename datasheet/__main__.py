@@ -7,7 +7,7 @@ from pathlib import Path
 
 from datasheet import plots
 from datasheet.run import (SOURCES, BadRun, bench_source, commit_state, committed_pending, load_config,
-                           read_report, read_values, spec_status)
+                           printed_figures, read_report, read_values, spec_status)
 
 TITLE = "khulomb"
 PINS = [
@@ -16,6 +16,7 @@ PINS = [
     ("INP, INN", "input", "shunt voltage, each pin through Rin (200 kOhm) to its summing node"),
     ("REFP, REFN", "input", "reference from the bench, 0.30 V and 0 V, each loaded by one Rref at all times"),
     ("CLK", "input", "2 MHz clock from the bench"),
+    ("CHOP", "input", "chop phase from the controller's chop_o, loaded on the falling clock edge; held for the plain mode"),
     ("BIT", "output", "the retimed decision Y, changes on the falling clock edge; drives the controller's bit_i"),
 ]
 CONDITIONS = [
@@ -114,6 +115,45 @@ def controller_ports(readme):
     return table
 
 
+MODES = [
+    ("INL over +/-150 mV, 2^18 clocks", "inl_ppm", "inl_plain_ppm", "ppm"),
+    ("INL with +9 and -9 mV of OTA offset, the worse", "inl_offset_ppm", "inl_plain_offset_ppm", "ppm"),
+    ("conversion noise, rms of 2^18-clock windows (.noise estimate)", "noise_ppm", "noise_plain_ppm", "ppm"),
+]
+
+
+def mode_figures(run, corners):
+    """Per corner, the model's chopped and plain figures; the plain offset INL is the worse sign."""
+    found = {}
+    for corner in corners:
+        figures = printed_figures(run, "model", corner)
+        plain = [figures.get("inl_plain_vos_p9_ppm"), figures.get("inl_plain_vos_m9_ppm")]
+        if None not in plain:
+            figures["inl_plain_offset_ppm"] = max(plain)
+        for _, chopped, plain_name, _ in MODES:
+            for name in (chopped, plain_name):
+                if name not in figures:
+                    raise BadRun(f"model at {corner}: no figure {name}")
+        found[corner] = figures
+    return found
+
+
+def modes_table(run, corners, values):
+    """The chopped mode beside the plain one: offset from the rows, INL and noise from the model."""
+    figures = mode_figures(run, corners)
+    lines = ["| quantity | chopped | plain | unit | source |", "|---|---|---|---|---|"]
+    chopped = values_of(values, "chop_offset")
+    plain = values_of(values, "offset")
+    lines.append(f"| input offset, mean - 3 sigma to mean + 3 sigma, 30 samples at tt | {min(chopped):.1f} to "
+                 f"{max(chopped):.1f} | {min(plain) * 1e3:.0f} to {max(plain) * 1e3:.0f} | uV | "
+                 "rows chop_offset and offset, transistors |")
+    where = " / ".join(corners)
+    for label, chopped_name, plain_name, unit in MODES:
+        both = [" / ".join(number(figures[corner][name]) for corner in corners) for name in (chopped_name, plain_name)]
+        lines.append(f"| {label}, {where} | {both[0]} | {both[1]} | {unit} | model |")
+    return lines
+
+
 def values_of(values, name):
     if name not in values:
         raise BadRun(f"row {name}: no value in the run")
@@ -190,14 +230,22 @@ def render(args):
 
     text += ["## Transfer and linear range", "",
              f"Full scale is set by the reference, Rin and Rref with the DAC gate in series: FS = (REFP - REFN) Rin / "
-             f"(Rref + Ron). The front-end null gives FS of {full_scale:.2f} mV or more at every corner (row full_scale). "
-             f"The untrimmed input offset lies within +/-{offset:.2f} mV (rows offset and offset_extremes, mean +/- 3 "
-             "sigma of 30 mismatch samples). An offset shifts the input that the loop balances, so the linear range "
-             f"is +/-(FS - abs(Vos)), at least +/-{full_scale - offset:.2f} mV from these figures; an input beyond it on "
-             "the side of the offset overloads the loop, and the controller raises ovr_o.", "",
-             "Zero-current calibration removes the offset: with no current in the shunt, the product counts one "
-             "window and subtracts that count, scaled to the window length, from every later one. It does not "
-             "widen the linear range.", ""]
+             f"(Rref + Ron). The front-end null gives FS of {full_scale:.2f} mV or more at every corner (row full_scale).", "",
+             "In the chopped mode, the product's, the OTA's first stage is chopped at an eighth of the clock, so its "
+             "offset and 1/f noise average out over each chop period and the whole +/-150 mV range converts. What "
+             "stays is the static residue outside the chopper (row chop_offset) and the chopper's own switching "
+             "(row chop_dynamic).", "",
+             f"In the plain mode (chop_en_i low, CH held) the untrimmed input offset lies within +/-{offset:.2f} mV "
+             "(rows offset and offset_extremes, mean +/- 3 sigma of 30 mismatch samples). An offset shifts the input "
+             f"that the loop balances, so the linear range is +/-(FS - abs(Vos)), at least +/-{full_scale - offset:.2f} mV "
+             "from these figures; an input beyond it on the side of the offset overloads the loop, and the controller "
+             "raises ovr_o. Zero-current calibration removes the offset in either mode: with no current in the shunt, "
+             "the product counts one window and subtracts that count, scaled to the window length, from every later one.", ""]
+
+    text += ["## Chopped and plain modes", "",
+             "The two modes side by side, from the same run. The model's figures are at each corner's block "
+             "parameters.", ""]
+    text += modes_table(args.run, [corner["name"] for corner in config["corner"]], values) + [""]
 
     text += ["## Results", "",
              "Each row of the specification and the project's own rows, over the corners that the row holds. "

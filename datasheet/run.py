@@ -177,3 +177,29 @@ def committed_pending(root, commit, name, path="signoff/pending"):
     if code != 0:
         raise BadRun(f"commit {commit} has no {path}")
     return read_pending(f"{commit}:{path}", name, content.decode())
+
+
+FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
+
+
+def printed_figures(run, bench, corner):
+    """The 'name = value' figures that a command bench printed at one corner, from its log."""
+    path = Path(run) / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise BadRun(f"{path}: no log of bench {bench} at {corner}")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BadRun(f"{path}:{number}: figure {name} is not a number: '{text}'") from None
+        if not math.isfinite(value):
+            raise BadRun(f"{path}:{number}: figure {name} is not finite")
+        figures[name] = value
+    if not figures:
+        raise BadRun(f"{path}: no figures")
+    return figures

@@ -84,8 +84,9 @@ def dense_points(p, centre):
     return centre + np.arange(-4, 5) * p.eps * p.full_scale / 4
 
 
-def deadzone_width(p, centre, ratio, chopped=True, stress=0.0, widenings=3):
-    """Width in volts of the inputs about centre where the output holds the ratio exactly.
+def deadzone_width(p, centre, ratio, chopped=True, stress=0.0, widenings=8):
+    """Width in volts of the inputs about centre where the output holds the ratio exactly, and whether
+    the zone was bounded: one that still fills the span after the widenings gives the span, a floor.
 
     A window of 2^21 clocks resolves the output to 1e-6 of full scale, a twentieth of eps at 72 dB.
     A zone that reaches either end of the span is searched again over twice the span.
@@ -96,9 +97,9 @@ def deadzone_width(p, centre, ratio, chopped=True, stress=0.0, widenings=3):
         output = transfer(p, vin, DEADZONE_WINDOW, chopped, stress)
         locked = np.abs(output - ratio) <= 2.0 / DEADZONE_WINDOW
         if not (locked[0] or locked[-1]):
-            return locked.sum() * (vin[1] - vin[0])
+            return locked.sum() * (vin[1] - vin[0]), True
         span *= 2
-    raise ValueError(f"dead zone at {ratio:+.4f} wider than {span * 1e6:.1f} uV")
+    return locked.sum() * (vin[1] - vin[0]), False
 
 
 def sweep(p, chopped=True, stress=0.0):
@@ -190,9 +191,10 @@ def deadzones(p, line, chopped, stress, log, label):
         if abs(centre) > RANGE:
             log(f"  {label} dead zone {name}: about {centre * 1e3:+.4f} mV, outside the range, not searched")
             continue
-        width = deadzone_width(p, centre, CENTRES[name], chopped, stress)
+        width, bounded = deadzone_width(p, centre, CENTRES[name], chopped, stress)
         ppm = width / p.full_scale * 1e6
-        log(f"  {label} dead zone {name}: {width * 1e6:.3f} uV ({ppm:.1f} ppm) wide about {centre * 1e3:+.6f} mV")
+        floor = "" if bounded else "at least "
+        log(f"  {label} dead zone {name}: {floor}{width * 1e6:.3f} uV ({floor}{ppm:.1f} ppm) wide about {centre * 1e3:+.6f} mV")
         if ppm > widest:
             widest, widest_name = ppm, name
     return widest, widest_name

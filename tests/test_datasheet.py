@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from datasheet import plots
-from datasheet.__main__ import controller_ports, row_figures, rows_table
-from datasheet.run import BadRun, bench_source, committed_pending, git, read_pending, read_report, read_values
+from datasheet.__main__ import controller_ports, modes_table, row_figures, rows_table
+from datasheet.run import (BadRun, bench_source, committed_pending, git, printed_figures, read_pending, read_report,
+                           read_values)
 from measure import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -186,3 +187,54 @@ def test_report_garbled(tmp_path):
     (tmp_path / "report.json").write_text('{"verdict": "OPEN", "checks": {}}')
     with pytest.raises(BadRun, match="no 'inputs'"):
         read_report(tmp_path)
+
+
+MODEL_LOG = """parameters at tt, from the block simulations of this run:
+  full_scale: 0.15 V; model_frontend.sp
+eps FS = 2.556 uV (17.0 ppm); terms in steps
+inl_ppm = {inl}
+inl_plain_ppm = 13.2
+inl_vos_p9_ppm = 11.0
+inl_plain_vos_p9_ppm = {plain_p9}
+inl_vos_m9_ppm = 12.1
+inl_plain_vos_m9_ppm = {plain_m9}
+inl_offset_ppm = 12.1
+noise_ppm = 5.4
+noise_plain_ppm = 139.6
+"""
+
+
+def model_log(run, corner, **figures):
+    folder = run / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    values = dict(inl=13.1, plain_p9=56902.5, plain_m9=56900.9)
+    values.update(figures)
+    (folder / "command.log").write_text(MODEL_LOG.format(**values))
+
+
+def test_printed_figures_known(tmp_path):
+    model_log(tmp_path, "tt")
+    figures = printed_figures(tmp_path, "model", "tt")
+    assert figures["inl_ppm"] == 13.1 and figures["noise_plain_ppm"] == 139.6
+    # the log's other lines with an equals sign are not figures
+    assert "eps_fs" not in figures and len(figures) == 9
+
+
+def test_printed_figures_garbled_and_missing(tmp_path):
+    model_log(tmp_path, "tt", inl="13.1.2")
+    with pytest.raises(BadRun, match="figure inl_ppm is not a number"):
+        printed_figures(tmp_path, "model", "tt")
+    with pytest.raises(BadRun, match="no log of bench model at ff_hot"):
+        printed_figures(tmp_path, "model", "ff_hot")
+
+
+def test_modes_table_takes_the_worse_plain_offset_in_both_orders(tmp_path):
+    model_log(tmp_path, "tt", plain_p9=500.0, plain_m9=60000.0)
+    model_log(tmp_path, "ff_hot", plain_p9=70000.0, plain_m9=400.0)
+    values = {"chop_offset": [("tt", -152.7, "uV"), ("tt", 140.1, "uV")],
+              "offset": [("tt", -4.1, "mV"), ("tt", 3.9, "mV")]}
+    lines = modes_table(tmp_path, ["tt", "ff_hot"], values)
+    assert "| -152.7 to 140.1 | -4100 to 3900 | uV |" in lines[2]
+    offset_line = next(line for line in lines if line.startswith("| INL with"))
+    assert "| 12.1 / 12.1 | 60000 / 70000 |" in offset_line
+    assert lines[3].startswith("| INL over") and "| 13.1 / 13.1 | 13.2 / 13.2 |" in lines[3]

@@ -47,13 +47,14 @@ def test_ideal_loop_keeps_its_charge(x, start, previous):
 def test_leaky_loop_dead_zone_is_eps_wide():
     eps = 1e-3
     p = params(eps=eps)
-    width = figures.deadzone_width(p, 0.0, 0.0) / p.full_scale
-    assert width == pytest.approx(eps, rel=0.15)
+    width, bounded = figures.deadzone_width(p, 0.0, 0.0)
+    assert bounded
+    assert width / p.full_scale == pytest.approx(eps, rel=0.15)
 
 
 def test_dead_zone_follows_eps():
-    narrow = figures.deadzone_width(params(eps=5e-4), 0.0, 0.0)
-    wide = figures.deadzone_width(params(eps=1e-3), 0.0, 0.0)
+    narrow, _ = figures.deadzone_width(params(eps=5e-4), 0.0, 0.0)
+    wide, _ = figures.deadzone_width(params(eps=1e-3), 0.0, 0.0)
     assert wide / narrow == pytest.approx(2, rel=0.2)
 
 
@@ -103,6 +104,18 @@ def test_worst_deviation_refuses_bad_input():
         figures.worst_deviation([0.0, 0.1], [0.0, 0.1])
     with pytest.raises(ValueError):
         figures.worst_deviation([0.0, 0.1, 0.2], [0.0, np.nan, 0.2])
+
+
+def test_dead_zone_at_the_end_of_the_search_widens_it():
+    # the eps-wide zone at 0 searched about 1.2 eps: it reaches the span's lower end at -1.5 eps
+    eps = 1e-3
+    p = params(eps=eps)
+    floor, bounded = figures.deadzone_width(p, 1.2 * eps * 0.150, 0.0, widenings=0)
+    assert not bounded
+    assert floor / 0.150 == pytest.approx(0.8 * eps, abs=0.15 * eps)
+    width, bounded = figures.deadzone_width(p, 1.2 * eps * 0.150, 0.0, widenings=1)
+    assert bounded
+    assert width / 0.150 == pytest.approx(eps, rel=0.2)
 
 
 def test_dense_points_span_eps_about_the_centre():

@@ -8,6 +8,11 @@ reference current held for exactly one clock period: a flip-flop retimes the com
 the falling clock edge, so the packet neither depends on an RC one-shot nor moves with the
 comparator's delay. After N clocks with M ones, (2M - N)/N = Vin / 150 mV.
 
+The OTA's first stage is chopped in the product's normal mode. Its offset and 1/f noise become a
+square wave at an eighth of the clock, which the integrator averages out over each chop period, so the
+loop balances the input alone and the whole +/-150 mV range converts whatever the OTA's offset. The
+plain mode, with the chopper held in one phase, is kept for test and characterisation.
+
 ## Block diagram
 
 ```
@@ -20,11 +25,12 @@ comparator's delay. After N clocks with M ones, (2M - N)/N = Vin / 150 mV.
  TN   ----/\/\----+        |   +--+---+---+-+          |     StrongARM + SR latch, on CK
  INN  ----/\/\----+--------+------|---|---|--||--------+           | Q, QB
            Rin 200k        XN     IB CMO-CMI  Cint 16p             v
-                                  ^                      retime: flip-flop on CKB rising
-                        bias -----'                      (CLK falling), Y = BIT and YB
+                                  ^                      retime: flip-flops on CKB rising
+                        bias -----'                      (CLK falling), Y = BIT and YB; CH, CHB
  REFP 0.30 V --+
  REFN 0 V    --+--> dac: Y = 1 ties TP to REFN and TN to REFP; Y = 0 the reverse  <-- Y, YB
  CLK --> clkbuf --> CK (comparator), CKB (retime)         BIT --> khulomb_ctrl
+ CHOP (khulomb_ctrl chop_o) --> retime --> CH, CHB --> the OTA's input and output choppers
 ```
 
 A positive input puts more current into XP, which drives OUTP down. The comparator sees OUTN on its
@@ -32,15 +38,23 @@ INP and decides Q = 1, the retime makes Y = 1 on the next falling clock edge, an
 full-scale current Vref/Rref out of I(XP) - I(XN) for exactly one period. Both sides switch at the same
 instant, so the summing-node common mode and the reference load do not move with the bit.
 
+The OTA holds two choppers. The input chopper (NMOS switches) sits at the pair's gates, and the
+output chopper (transmission gates) between the first stage's differential output, where the
+cascode drains meet, and the stage nodes that drive the second stage and the Miller capacitors. Every
+device of the first stage is inside the chopped region and neither chopper carries DC current. The
+controller's chop_o toggles every 4 clocks, and the retime loads it on the falling clock edge with
+the bit, so the chop changes on the DAC's edge, 250 ns before the comparator samples. CH and CHB come
+from one flip-flop with complementary outputs.
+
 | cell | file | what it holds |
 |---|---|---|
 | bias | `ip/bias.spice` | beta multiplier with an rppd resistor and a start-up device; a cascoded output copy sinks 5 uA from the OTA's PMOS diode |
-| ota | `ip/ota.spice`, drawn by `layout/ota.py` | PMOS pair folded into NMOS cascodes, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
+| ota | `ip/ota.spice`, drawn by `layout/ota.py` | PMOS pair folded into NMOS cascodes, input and output choppers on CH and CHB, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
 | comparator | `ip/comparator.spice` | StrongARM, buffers and a NAND SR latch |
-| retime | `ip/retime.spice` | two static master-slave flip-flops on CKB rising, for Y and YB |
+| retime | `ip/retime.spice` | static master-slave flip-flops on CKB rising: two alike for Y and YB, and one with complementary outputs CH and CHB for CHOP |
 | dac | `ip/dac.spice` | four transmission gates steering TP and TN between REFP and REFN |
 | clkbuf | `ip/clkbuf.spice` | clock receiver and phase splitter |
-| modulator | `ip/modulator.spice` | Rin and Rref (rppd), Cint (cap_cmim), the six cells, CMO joined to CMI, wire loads |
+| modulator | `ip/modulator.spice` | ports VDD VSS INP INN REFP REFN CLK CHOP BIT: Rin and Rref (rppd), Cint (cap_cmim), the six cells, CMO joined to CMI, wire loads |
 
 The bias cell's start-up device carries no current once the core runs (0.2 fA at tt in bias_start),
 but the weak pull-up that drives its gate draws a steady 0.1 uA at tt and 0.18 uA at ff_hot, read in a
@@ -75,18 +89,23 @@ d_cosim (Icarus).
 | clk | in | 1 | modulator clock; BIT is sampled on the rising edge, 250 ns from any DAC edge |
 | rst_n | in | 1 | asynchronous reset, low active |
 | bit_i | in | 1 | BIT from the modulator |
+| chop_en_i | in | 1 | high for the chopped mode (the product's), low for the plain mode |
 | n_i | in | 19 | window length N, 1 to 2^18, taken at each window's start |
 | m_o | out | 19 | ones counted in the last window |
 | q_o | out | 20 | up/down count 2M - N, two's complement |
 | valid_o | out | 1 | one-clock strobe with each new m_o and q_o |
 | err_o | out | 1 | N was 0 or above 2^18 at a window's start; outputs held |
-| ovr_o | out | 1 | bit_i has not changed for 1024 clocks (over range) |
+| ovr_o | out | 1 | bit_i has not changed for 4096 clocks (over range) |
+| chop_o | out | 1 | chop phase to the modulator's CHOP pin, toggling every 4 clocks while chop_en_i is high, low otherwise |
 
 After reset the controller ignores bit_i for 64 clocks, longer than the bias takes to settle, then
 arms once bit_i has shown both values. Windows then follow back to back with no clock lost between
 them, so counts add up to charge. Reset must be released only with VDD valid and CLK running.
-ovr_o rises on the clock at which bit_i has held one value for 1024 samples and falls at its next
-change.
+ovr_o rises on the clock at which bit_i has held one value for 4096 samples (abs(x) above 0.9995)
+and falls at its next change. chop_o runs from reset release, free, through the blank and the
+arming, so a loop that an offset holds past full scale at power-up still starts chopping. Any 8k
+consecutive clocks hold whole chop periods, and a window whose N is not a multiple of 8 keeps at most
+4 clocks of offset, whose sign alternates from window to window.
 
 The controller has three checks of its own, each a command bench of signoff/khulomb.toml that no
 corner bears on. logic_tb (`tests/logic/khulomb_ctrl_tb.sv`) compares every output on every clock
@@ -99,29 +118,45 @@ and reads route violations and slack from the routed database, one corner at a t
 
 ## Model
 
-`model/` is the loop model (numpy, numba). In units of the integrator's step, with x = Vin/FS:
+`model/` is the loop model (numpy, numba). In units of the integrator's step, with x = Vin/FS and the
+chop phase c[n] = +/-1 of packet n (held at +1 in the plain mode):
 
 ```
-y[n]   = sign(v[n])
-v[n+1] = (1 - eps) v[n] + x + noise[n] - p(y[n-1], y[n])
+y[n]   = sign(v[n] + c[n-1] d)
+v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n])/2 (vos + n_ota[n]) + n_res[n] + leak - p(y[n-1], y[n])
 p(a,b) = w1 a + w0 b + constant + transition (1 - a b)
 ```
 
-Each parameter comes from block simulations that the model bench runs itself at the corner, through
-signoff's header and netlist: eps, offset, full scale and summing-node leakage from the front end's
-servo nulls (`benches/model_frontend.sp`, with the extracted OTA), the packet weights w1 and w0 (the
-delay of both edges through Rref's distributed capacitance) and the rise-fall charge from a transient
-of the real clkbuf, comparator, retime, dac and front end (`benches/model_edges.sp`), and the
-input-referred noise, white and 1/f, from .noise, turned into a fixed-seed sequence a clock. The
-model's log names each parameter, its value and the simulation it came from. Its noise figure is an
-estimate from .noise, since ngspice's devices are silent in transient.
+The chop changes on the DAC's edge, so a packet that straddles a chop edge carries half of each
+phase's offset, and the comparator sees the OTA's output step c[n-1] d of the phase that edge set,
+with d = Vos (1 + Cx/Cint)/s. The first stage's offset vos and noise n_ota take the chop sign. The
+unchopped residue (the second stage, the chopper's charge), its noise n_res and the summing-node leak
+do not.
 
-The bench `model` prints inl_ppm over windows of 2^18 clocks at 41 evenly spaced inputs plus dense
-points eps/4 apart around the inputs where the effective x is 0, +/-1/2 and +/-1/3, the width of each
-dead zone, noise_ppm (the spread of 64 fixed-seed windows), and the INL with +9 and -9 mV of offset.
-The bench `model_agree` runs the three 128-clock count decks again at tt and the model from each run's
-input and start state, and prints the model's count less the transistors'. `make model-tt` runs the
-model alone at tt.
+Each parameter comes from block simulations that the model bench runs itself at the corner, through
+signoff's header and netlist. The front end's servo nulls in both chopper phases
+(`benches/model_frontend.sp`, with the extracted OTA) give full scale, eps, the first stage's offset
+(half their difference), the unchopped residue (their mean less the leak) and the summing-node
+leakage, with 1 + Cx/Cint and 1 + Rin/Rref from a 100 kHz run. A transient of the real clkbuf,
+comparator, retime, dac and front end (`benches/model_edges.sp`) gives the packet weights w1 and w0
+(the delay of both edges through Rref's distributed capacitance) and the rise-fall charge. .noise
+gives the input-referred noise, white and 1/f, split by device into the chopped first stage and the
+unchopped rest, and turned into fixed-seed sequences a clock. The model's log names each parameter,
+its value and the simulation it came from. Its noise figure is an estimate from .noise, since
+ngspice's devices are silent in transient.
+
+The bench `model` prints, for the chopped mode, inl_ppm over windows of 2^18 clocks at 41 evenly
+spaced inputs plus dense points eps/4 apart across +/-eps around every effective x = p/q with q <= 8,
+the widest dead zone (each zone's width is in its log), noise_ppm (the spread of 64 fixed-seed
+windows) and inl_offset_ppm, the INL over +/-150 mV with +9 and with -9 mV of OTA offset. The plain
+mode's INL, noise and INL with offset are printed beside them (inl_plain_ppm, noise_plain_ppm,
+inl_plain_vos_*). The bench `model_agree` runs the three 128-clock count decks again at tt and the
+model from each run's input, start state and chop sequence, and prints the model's count less the
+transistors'. It also drives the model with each run's own decisions and chop phases and prints
+track_rms_steps, the rms of the model's integrator state less the transistors' (OUTN - OUTP)/s at
+each comparator edge. A packet weight of 0.9 gives 0.28 steps and a 2% full-scale error 1.1 steps on
+the recorded runs (tests/test_model.py), against the row's 0.1. `make model-tt` runs the model alone
+at tt.
 
 ## Results
 

@@ -180,3 +180,92 @@ halved with the transitions, but the model at ss_cold read inl_ppm = 69.3 (trans
 steps, run build/runs/sheet/fault_w40), under the row's 100. At 80u the transition term is -2.08e-4
 steps and inl_ppm is 148.0 at ss_cold (run build/runs/sheet/fault_w80), so the planted patch
 tests/faults/dac_pmos_width.patch draws it 80u wide.
+
+## The upsized second stage cost phase margin or cascode margin
+The second stage was made larger so that its offset, divided by the first stage's gain, stays within
+its 45 uV share at the input. At 4u/2u the phase margin fell to 54.9 deg at ff_hot, from the lower
+gm/ID and the larger gate capacitance on the stage node. At 3u/1u the stage node's Vgs fell by 25 mV
+and the NMOS cascodes kept only 29 mV out of triode at ff_hot. The stage is now 2u/1u, and the Miller
+zero resistors were raised from 8 to 12 kOhm (l = 46u) to restore the margin. The second stage's
+share is about 32 uV at 3 sigma, from the first stage's gain of about 600 at tt.
+
+## The output chopper was off at ss_cold
+Transmission gates of 0.5u/1u between the cascode drains and the stage nodes measured 160 to
+275 kOhm at ss_cold, since at 0.5 to 0.55 V and 1.08 V neither device is far above threshold. They
+are now 4u NMOS and 8u PMOS at l = 0.13u, sized after extraction, which puts their pole far above
+the loop's crossover.
+
+## The chop flip-flop slowed the Y and YB edges
+The chop stage first shared the retime's local clock phases ckp and ckn with the Y and YB stages.
+The extra load raised the Y/YB overlap to 40.5 ps at ss_cold against the 30 ps row. The chop stage
+now has its own clock inverters.
+
+## CH and CHB overlapped by 108 ps
+The chop stage's second slave node was written from the master node m, which only a weak keeper
+holds, so one of CH and CHB moved late. A driven copy of m now writes it, and the slave's PMOS pass
+devices were widened to 1u to balance rise and fall. The CH/CHB overlap is 15.7 ps at ss_cold.
+
+## CH and CHB sat together at power-up
+With CKB low through the supply ramp the chop stage's slave is not written, and at ss_cold CH stayed
+within VDD/2 of CHB until VDD reached 0.84 V. Equal preset capacitors on both slave nodes, one to
+VSS and one to VDD, now start CH and CHB apart from about 0.5 V of supply.
+
+## The first drawn chopper cut the phase margin to 61.8 deg
+The extracted OTA with its first chopper layout gave 61.8 deg at ss_cold in the CHB phase. The
+cascode-drain column stood beside the pair's gate column (1.66 fF, multiplied by the first stage's
+gain), the drain and stage-node tracks ran side by side across the axis, and the driven nodes sat on
+the outer diffusion strips. The columns were moved, the driven nodes put on the middle strips, the
+tracks reordered and the transmission gates doubled. The worst extracted phase margin is now
+65.8 deg (ff_hot, CHB phase). The two phases still differ by 1.6 to 1.8 deg, because a coupling from a
+cascode drain to its own stage node is shorted by the chopper in one phase and sees the differential
+swing in the other.
+
+## The controller bench never ran near full scale
+The bench drew its inputs as ($urandom % 1999 - 999), which Verilog evaluates unsigned, so the
+"random inputs" wrapped to about 4e9 and its loop state reached 1.3e10. Only the new case at
+x = 0.998 showed it, by raising ovr_o. The difference is now taken as a signed integer.
+
+## Controller cases that stopped building
+The arming bench (tests/cases/ctrl_arming_tb.sv) binds its ports with .*, which found no chop_en_i
+once the controller gained it, and the planted patch ctrl_ovr_late no longer applied after the run
+counter grew from 11 to 13 bits for 4096 equal bits. The bench now declares chop_en_i (held high)
+and chop_o, and the patch follows the wider counter.
+
+## A wide dead zone stopped the model bench
+With the planted DAC fault at ss_cold, the dead zone at -1/3 filled its whole search span and the
+model bench raised an error, so the inl row read "not measured" instead of failing. The search span
+now doubles up to eight times, and a zone still unbounded is reported as a floor. The fault then
+gives 146 ppm and fails the inl row.
+
+## The chopped second stage squeezed the PMOS cascodes at sf, 85 C
+The larger second stage raised the stage nodes, and with them the cascode drains. At the crossing
+sf, 1.08 V, 85 C, vcm 0 the PMOS cascodes kept 39.2 mV out of triode against the 50 mV budget
+(65.5 mV before the chopper). The stage node has no room to move (see the second stage above), so
+the cascode gate diode xpcas went from 2u/2u to 2.5u/2u. That raises the cascode gates by about
+34 mV and gives the cascodes room taken from the top sources: 73.4 mV at that crossing, and 80.8 mV
+for the top sources at ss_cold, on the extracted OTA. A 5u diode left the top sources 27 mV at
+ss_cold.
+
+## The front end's resistors set the chopped offset
+The first chopped OTA gave a static residue of -152.7 uV (mean - 3 sigma of 30 samples at tt)
+against the 100 uV row, though the same bench without mismatch reads -0.001 uV. With ideal resistors
+in place of the rppd units it reads 30.8 uV. The Rin and Rref units sit outside the chopper, and
+their ratio error acts on the difference between the input's common mode and the reference's
+mid-level. Not mended yet: the row is listed with its attempt record (doc/attempts/chop_offset-1.md).
+
+## The chopper's switching adds 13 uV without mismatch
+chop_dynamic reads 13.4 uV with no mismatch and 40.3 uV at 3 sigma over three samples, against the
+15 uV budget. It does not move with reltol, so it is charge injection or feedthrough of the
+choppers. Not mended yet: listed with its attempt record (doc/attempts/chop_dynamic-1.md).
+
+## The power-up run at +149 mV needs about 1400 clocks
+At 700 clocks all four power-up samples at +149 mV ended with no valid strobe. The integrator leaves
+the supply ramp about 9 steps out, and near full scale it recovers at only 1 - abs(x), 0.0075 to
+0.0091 steps a clock, so BIT first shows a zero, and the controller arms, after 1000 to 1300 clocks.
+The bench now runs 1700 clocks, and the first windows come 592 and 696 us after the ramp's start on
+the two samples run by hand. This is the slow recovery of the power-up review case, not the hang
+that chopping from reset release prevents.
+
+## The comparator bench ran below the OTA's output common mode
+The comparator bench ran only at 0.55 V, below the OTA's 0.56 to 0.59 V. It now runs at 0.55 and
+0.60 V in one deck and reports the worse of the two to the comparator rows.
