@@ -22,9 +22,11 @@ xncas ncas ncas VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
 xvref vref vref VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
 
 * pmos cascode gate
-* vsg 0.70 V at 2.7 uA/um, l=2u, pmos_tt.csv: leaves 0.27 V across the top sources
+* vsg 0.66 V at 2 uA/um, l=2u, pmos_tt.csv: leaves 0.24 V across the top sources
+* it splits the room between cascodes and top sources: 73 mV and 81 mV left at sf_hot and ss_cold;
+* at w=2u the second stage's higher stage nodes left the cascodes 39 mV at sf_hot
 xpcassink pcas nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
-xpcas pcas pcas VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xpcas pcas pcas VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1
 
 * input chopper: ch passes INP to gatep and INN to gaten, chb crosses them
 * nmos alone, since the gates sit at 50 to 83 mV: 2.2 kOhm at ss_cold, with the pair's 0.3 pF a pole near 240 MHz
@@ -53,7 +55,7 @@ xcasnp firstp ncas foldp VSS sg13_lv_nmos w=8u l=1u ng=2
 xcasnn firstn ncas foldn VSS sg13_lv_nmos w=8u l=1u ng=2
 
 * pmos cascodes
-* 5 uA at 0.25 uA/um, gm/id 22 at l=0.5u, pmos_tt.csv; wide for a low vdsat, since ff at 1.08 V leaves them the least room
+* 5 uA at 0.25 uA/um, gm/id 22 at l=0.5u, pmos_tt.csv; wide for a low vdsat, since sf at 1.08 V and 85 C leaves them the least room
 xcaspp firstp pcas topp VDD sg13_lv_pmos w=20u l=0.5u ng=4
 xcaspn firstn pcas topn VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
@@ -86,10 +88,11 @@ xsrcp OUTP IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 xsrcn OUTN IB VDD VDD sg13_lv_pmos w=25u l=1u ng=5
 
 * miller compensation
-* 0.8 pF: about 28 MHz in the integrator with the pair's 170 uS; 12 kOhm, above 1/gm2 (about 6 kOhm), puts the zero in the left half plane
+* 1 pF: about 22 MHz in the integrator with the pair's 170 uS; 12 kOhm, above 1/gm2 (about 6 kOhm), puts the zero in the left half plane
 * at 8 kOhm the longer second stage left 59 deg at ff_hot, and at 10.4 kOhm the drawn choppers left 62 deg
-xccp stagep millerp cap_cmim w=23.1u l=23.1u
-xccn stagen millern cap_cmim w=23.1u l=23.1u
+* at 0.8 pF the output chopper's resistance left 58 deg at ss with bcs passives, whose smaller caps raise the crossover
+xccp stagep millerp cap_cmim w=25.8u l=25.8u
+xccn stagen millern cap_cmim w=25.8u l=25.8u
 xrzp millerp OUTP VSS rppd w=1u l=46u b=0
 xrzn millern OUTN VSS rppd w=1u l=46u b=0
 

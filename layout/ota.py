@@ -17,7 +17,7 @@ DEVICES = {
     "xncas": ("nmos", 0.2, 0.5, 1, "ncas", "ncas", "VSS"),
     "xvref": ("nmos", 0.2, 0.5, 1, "vref", "vref", "VSS"),
     "xpcassink": ("nmos", 5, 4, 1, "pcas", "nbias", "VSS"),
-    "xpcas": ("pmos", 2, 2, 1, "pcas", "pcas", "VDD"),
+    "xpcas": ("pmos", 2.5, 2, 1, "pcas", "pcas", "VDD"),
     "xinpass1": ("nmos", 0.5, 0.13, 1, "gatep", "CH", "INP"),
     "xinpass2": ("nmos", 0.5, 0.13, 1, "gaten", "CH", "INN"),
     "xincross1": ("nmos", 0.5, 0.13, 1, "gaten", "CHB", "INP"),
@@ -54,7 +54,7 @@ DEVICES = {
     "xcmload": ("pmos", 30, 1, 4, "cmref", "cmref", "VDD"),
 }
 # miller caps (cap_cmim) and zero resistors (rppd, b = 0)
-CAP = 23.1
+CAP = 25.8
 RESISTOR = (1, 46)
 
 # dummy fingers: gate, drain and source on one net, so lvs drops them

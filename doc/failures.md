@@ -269,3 +269,14 @@ that chopping from reset release prevents.
 ## The comparator bench ran below the OTA's output common mode
 The comparator bench ran only at 0.55 V, below the OTA's 0.56 to 0.59 V. It now runs at 0.55 and
 0.60 V in one deck and reports the worse of the two to the comparator rows.
+
+## The output chopper cost 11 deg of phase margin with bcs passives
+After the OTA was chopped, the extracted OTA gave 58.1 deg at the crossing of ss transistors with
+bcs passives (69.3 deg before the chopper). The output chopper's transmission gates, about 30 kOhm
+at ss and -40 C, make a pole with the cascode drains' capacitance, and the smaller bcs capacitors
+raise the crossover to 32.6 MHz, close to it. Edits of the extracted netlist in a scratch folder put
+9 deg on the gates' resistance and 3 deg on their capacitance. A longer zero resistor raised the
+crossover further (53.4 deg at l = 58u), and gates twice as wide gained only 1.7 deg because their
+capacitance grew with them. The Miller capacitors went from 0.8 to 1 pF, which moves the crossover
+to 28.6 MHz. That crossing now gives 68.4 deg (66.4 deg with the chopper crossed), and the three
+corners and the other crossings 66.4 deg or more.

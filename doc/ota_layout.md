@@ -8,7 +8,7 @@ layout/render.py. `make layout` writes that GDS from layout/ota.py, which places
 script computes from its size table. The table repeats the sizes of ip/ota.spice and must be edited
 with it; LVS fails when they differ.
 
-The cell is 66.1 um wide and 161.8 um tall (10,701 um2). Seven transistor rows are stacked under one
+The cell is 70.4 um wide and 161.8 um tall (11,390 um2). Seven transistor rows are stacked under one
 another, five PMOS rows in one n-well at the top and two NMOS rows below, with the Miller caps and
 zero resistors at the foot. The axis of the input pair is the axis of the whole cell, and every
 P-side device, track and column has its N-side copy mirrored about it. The two choppers follow the
@@ -49,7 +49,7 @@ Every port, CH and CHB included, is labelled on metal2 in the top cell, CMO and 
 nets. The inner nets are labelled too, so benches can probe them on the extracted netlist
 (v(xota.tail), v(xota.foldp)).
 
-The zero resistors are 46 um long, longer than the 23.1 um caps beside them, so they set the cell's
+The zero resistors are 46 um long, longer than the 25.8 um caps beside them, so they set the cell's
 height; they are drawn as one strip each, as in ip/ota.spice.
 
 ## Two floating nets in the extracted netlist
@@ -70,7 +70,7 @@ not move the phase margin.
 `make layout`, then `signoff run signoff/ota.toml` on the tree of this commit: SIGNOFF PASS. DRC
 is clean with the kit's KLayout deck (density and antenna rules are not run for the block), LVS
 matches ip/ota.spice, and the extracted OTA alone in bench ota_alone, biased with 5 uA from the bench
-and its chopper held in the CH phase, has a DC gain of 82.8 dB at tt, 84.7 dB at ss_cold and 79.7 dB
+and its chopper held in the CH phase, has a DC gain of 82.8 dB at tt, 84.6 dB at ss_cold and 79.7 dB
 at ff_hot. Its planted fault, the top-plate via of the Miller caps left out, is caught by LVS.
 
 The OTA in its integrator (`signoff sim signoff/khulomb.toml ota_ac` and `cmfb_ac`, the other blocks
@@ -80,14 +80,19 @@ phase (the bench's chsel source altered to 0, run by hand outside the configurat
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DC gain (dB), extracted | 82.8 | 85.9 | 79.0 |
-| unity-gain frequency (MHz), extracted | 33.1 | 26.5 | 38.1 |
-| phase margin (deg), extracted, CH phase | 74.0 | 73.7 | 67.5 |
-| phase margin (deg), extracted, CHB phase | 72.4 | 71.8 | 65.8 |
-| CMFB phase margin (deg), extracted | 73.2 | 74.9 | 69.0 |
-| least Vds - Vdsat (mV), extracted | 86.7 | 101.1 | 68.6 |
-| phase margin (deg), schematic, either phase | 80.4 | 80.6 | 73.5 |
-| CMFB phase margin (deg), schematic | 75.3 | 76.9 | 71.2 |
+| unity-gain frequency (MHz), extracted | 29.4 | 23.3 | 34.0 |
+| phase margin (deg), extracted, CH phase | 83.4 | 83.2 | 77.0 |
+| phase margin (deg), extracted, CHB phase | 81.9 | 81.7 | 75.6 |
+| CMFB phase margin (deg), extracted | 80.0 | 81.1 | 76.5 |
+| least Vds - Vdsat (mV), extracted | 86.7 | 80.8 | 68.6 |
+| phase margin (deg), schematic, either phase | 89.4 | 89.6 | 82.8 |
+| CMFB phase margin (deg), schematic | 81.5 | 82.5 | 78.1 |
 
 The two phases differ on the extracted netlist only: the coupling between a cascode drain and the
 stage node on its own side is shorted by the chopper in the CH phase and sits across the full
 differential swing in the CHB phase.
+
+The Miller caps are 1 pF. At 0.8 pF the crossing of ss transistors at -40 C with bcs passives left
+58.1 deg (CH phase, extracted): the smaller bcs caps raise the crossover to 32.6 MHz, and the output
+chopper's on-resistance, about 30 kOhm there, costs about 9 deg of it. With 1 pF that crossing gives
+68.4 deg in the CH phase and 66.4 deg in the CHB phase at 28.6 MHz (crossings/crossings.toml).
