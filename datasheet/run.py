@@ -59,14 +59,19 @@ def read_values(run):
         if len(fields) != len(COLUMNS):
             raise BadRun(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
         row, where, text, unit, _ = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise BadRun(f"{path}:{number}: value '{text}' of row {row} is not a number") from None
-        if not math.isfinite(value):
-            raise BadRun(f"{path}:{number}: value '{text}' of row {row} is not finite")
+        value = finite(text, f"{path}:{number}: value '{text}' of row {row}")
         values.setdefault(row, []).append((where, value, unit))
     return values
+
+
+def finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BadRun(f"{what} is not a number") from None
+    if not math.isfinite(value):
+        raise BadRun(f"{what} is not finite")
+    return value
 
 
 def read_pending(path, name, text=None):
@@ -193,13 +198,7 @@ def printed_figures(run, bench, corner):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BadRun(f"{path}:{number}: figure {name} is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise BadRun(f"{path}:{number}: figure {name} is not finite")
-        figures[name] = value
+        figures[name] = finite(text, f"{path}:{number}: figure {name} ('{text}')")
     if not figures:
         raise BadRun(f"{path}: no figures")
     return figures

@@ -222,7 +222,7 @@ def test_printed_figures_known(tmp_path):
 
 def test_printed_figures_garbled_and_missing(tmp_path):
     model_log(tmp_path, "tt", inl="13.1.2")
-    with pytest.raises(BadRun, match="figure inl_ppm is not a number"):
+    with pytest.raises(BadRun, match=r"figure inl_ppm \('13.1.2'\) is not a number"):
         printed_figures(tmp_path, "model", "tt")
     with pytest.raises(BadRun, match="no log of bench model at ff_hot"):
         printed_figures(tmp_path, "model", "ff_hot")

@@ -43,34 +43,23 @@ def test_reset_test_counts_an_unreset_register(tmp_path):
     assert figure(result.stdout, "unknown_outputs") == 19
 
 
-def test_bench_catches_a_wrong_sign(tmp_path):
-    result = run(project_copy(tmp_path, "ctrl_q_sign.patch"), "logic_tb")
+# planted controller slips, each with the fewest failures the bench must count and a line it must print:
+# a wrong sign of q; ovr_o a clock late (each late rise and late fall of the 4096-clock run and the streams
+# near full scale is a miss); 1024 equal bits flagging x = 0.999 inside the range; a chop that waits for arming
+PLANTED = [
+    ("ctrl_q_sign.patch", 101, "q="),
+    ("ctrl_ovr_late.patch", 2, "ovr_o low after 4096 equal clocks"),
+    ("ctrl_still_1024.patch", 101, "ovr=1 chop=1, model m="),
+    ("ctrl_chop_armed.patch", 101, "chop_o=0 after 4 enabled clocks"),
+]
+
+
+@pytest.mark.parametrize("patch, least, line", PLANTED)
+def test_bench_catches_a_planted_slip(tmp_path, patch, least, line):
+    result = run(project_copy(tmp_path, patch), "logic_tb")
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") > 100
-    assert "q=" in result.stdout
-
-
-def test_bench_catches_over_range_a_clock_late(tmp_path):
-    # the 4096-clock run and the streams near full scale: each late rise and late fall is a miss
-    result = run(project_copy(tmp_path, "ctrl_ovr_late.patch"), "logic_tb")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") >= 2
-    assert "ovr_o low after 4096 equal clocks" in result.stdout
-
-
-def test_bench_catches_over_range_inside_the_range(tmp_path):
-    # 1024 equal bits flag x = 0.999, inside the range; the model and the 4095-clock run both see it
-    result = run(project_copy(tmp_path, "ctrl_still_1024.patch"), "logic_tb")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") > 100
-    assert "ovr=1 chop=1, model m=" in result.stdout
-
-
-def test_bench_catches_a_chop_that_waits_for_arming(tmp_path):
-    result = run(project_copy(tmp_path, "ctrl_chop_armed.patch"), "logic_tb")
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") > 100
-    assert "chop_o=0 after 4 enabled clocks" in result.stdout
+    assert figure(result.stdout, "failures") >= least
+    assert line in result.stdout
 
 
 def test_bench_fails_without_the_controller(tmp_path):

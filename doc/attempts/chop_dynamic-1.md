@@ -12,3 +12,6 @@ Figure: mean +/- 3 sigma = 40.3 uV against +/-15 uV (samples 12.1 to 26.2 uV). W
 Reading: a steady part of about 13 uV that does not depend on mismatch points at charge injection or
 clock feedthrough of the choppers, most likely the output chopper's transmission gates or the skew
 of CH against CHB. Not yet separated by switch.
+
+The CI run on a clean clone of commit 40ef7ea (Miller caps 1 pF, extracted OTA) gave mean + 3 sigma
+= 42.8 uV (samples 22.6, 26.0 and 32.9 uV, mean 27.2 uV).

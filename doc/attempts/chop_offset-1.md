@@ -16,3 +16,6 @@ chopper. Their ratio error acts on the difference between the input's common mod
 reference's mid-level (0.15 V). The plan's residue budget has no line for it. Next: larger or
 common-centroid Rin and Rref units (the front end drawn as a matched array), or the reference
 mid-level moved nearer the input's common mode.
+
+The CI run on a clean clone of commit 40ef7ea (Miller caps 1 pF, extracted OTA) gave mean - 3 sigma
+= -163.7 uV (mean -9.5 uV, sigma 51.4 uV, samples from -134.1 to +75.2 uV).
