@@ -68,8 +68,8 @@ Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` 
 The OTA with its CMFB is drawn. `make layout` runs `layout/ota.py`, which has KLayout make the kit's
 PCells one at a time and places and wires them with gdstk into `build/layout/ota.gds` (never
 committed). The input pair is a common centroid with a dummy at each end, the fold sinks and top
-sources are interdigitated, the two CMFB pairs share one diffusion, and the Miller caps and zero
-resistors are mirrored about the pair's axis. Every port and every inner net that a bench probes is
+sources are interdigitated, the two CMFB pairs share one diffusion, and the Miller caps, zero
+resistors and the two chopper switch groups are mirrored about the pair's axis. Every port and every inner net that a bench probes is
 labelled on metal in the top cell. `doc/ota_layout.md` describes the rows and shows the generated
 picture `doc/ota_layout.png` (`make doc/ota_layout.png`).
 
