@@ -215,11 +215,12 @@ from a finished run and was last generated from the run on commit 764e495, befor
 The plain mode, printed beside the chopped one by the same run: INL 13.2 / 12.5 / 15.6 ppm at tt /
 ss_cold / ff_hot, 56,750 to 57,534 ppm with +/-9 mV of offset (the loop overloads past
 FS - abs(Vos)), and conversion noise 139.9 / 118.4 / 156.1 ppm, almost all the OTA's 1/f noise. The
-chopped mode removes both. The count at +135 mV in the plain mode (count_plain_p135) and the
-power-up rows (powerup_count at every corner, powerup_edge at +149 mV on four fixed-seed samples) were
-still running when this was written; on earlier commits (schematic OTA, scratch runs) the plain count
-read +0.40 and two of the four power-up samples at +149 mV read +0.43 counts, the first window 592 and
-696 us after the ramp's start.
+chopped mode removes both. In the same run the plain mode's count at +135 mV (count_plain_p135,
+project row) read +0.40 (M = 122) at tt, and the first window at +135 mV present from power-up
+(powerup_count, project row) read +0.40 at every corner, 113 to 133.5 us after the ramp's start.
+powerup_edge (+149 mV from power-up, chopped, four fixed-seed samples at tt) was still running when
+this was written; on commit 3025850 (schematic OTA, scratch runs) two of its four samples read
++0.43 counts, the first window 592 and 696 us after the ramp's start.
 
 The crossings between those corners are run outside CI by `make crossings` and recorded in
 `doc/crossings.md`. On commit 40ef7ea it ran two of the eight in full (every row met) before it was
