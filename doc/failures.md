@@ -251,7 +251,11 @@ The first chopped OTA gave a static residue of -152.7 uV (mean - 3 sigma of 30 s
 against the 100 uV row, though the same bench without mismatch reads -0.001 uV. With ideal resistors
 in place of the rppd units it reads 30.8 uV. The Rin and Rref units sit outside the chopper, and
 their ratio error acts on the difference between the input's common mode and the reference's
-mid-level. Not mended yet: the row is listed with its attempt record (doc/attempts/chop_offset-1.md).
+mid-level, 41.7 mV of lever for each of Rin and Rref at tt. Mended by units of w=2u at the same
+resistance (four times the area, 0.060% sigma a unit against 0.129%): -85.1 uV (mean - 3 sigma of the
+30 samples at tt, extracted OTA, scratch run on 102930b with the change). Units of w=3u gave -62.3 uV
+for 2.25 times the area again and twice the body capacitance on Rref, so w=2u was kept
+(doc/attempts/chop_offset-2.md and chop_offset-3.md).
 
 ## The chopper's switching adds 13 uV without mismatch
 chop_dynamic reads 13.4 uV with no mismatch and 40.3 uV at 3 sigma over three samples, against the
@@ -280,3 +284,16 @@ crossover further (53.4 deg at l = 58u), and gates twice as wide gained only 1.7
 capacitance grew with them. The Miller capacitors went from 0.8 to 1 pF, which moves the crossover
 to 28.6 MHz. That crossing now gives 68.4 deg (66.4 deg with the chopper crossed), and the three
 corners and the other crossings 66.4 deg or more.
+
+## count_p135 ran over its 20 minutes on a loaded machine
+Beside the chopped-mode benches, at a load of 5 to 6 on 8 cores, count_p135 at tt did not finish in
+its 20 minutes; alone it took 18 to 21 minutes, against the plan's 4 minutes a whole-modulator run.
+The time is in the transient itself, not in a slow corner.
+
+## A fresh archive tree has no controller image
+count_p135 in a tree made by git archive failed with "no file build/khulomb_ctrl.vvp": signoff sim
+does not build it. make (or make build/khulomb_ctrl.vvp) comes first, as in .ci/run.
+
+## The model bench needs the venv's python first on PATH
+signoff sim of the model bench outside make failed with "No module named 'numba'": the bench's post
+script runs python3 from PATH. The Makefile puts build/venv/bin first; by hand, do the same.
