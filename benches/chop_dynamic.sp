@@ -61,20 +61,22 @@ cwchb CHB 0 20f
 * the integrator starts near its middle; from the operating point the dac's held packet would rail it
 .ic v(OUTP)=0.56 v(OUTN)=0.56
 
-* three runs of one mismatch draw: chopped, then each phase held
+* three runs of one mismatch draw: chopped, then each phase held. Steps up to 5 ns: with the 1 ns that
+* '1n' alone sets, sample 1 of commit 90ae271 with the 16u/0.5u pair stopped at 6.12 us (timestep too small,
+* CH held); 5 ns ran it, moved samples 2 and 3 by 0.44 and 0.13 uV, and takes a third of the time
 .control
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
-tran 1n 20.4u
+tran 1n 20.4u 0 5n
 wrdata chop_dynamic_chopped.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam chopmode=1
 reset
-tran 1n 20.4u
+tran 1n 20.4u 0 5n
 wrdata chop_dynamic_ch.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam chopmode=0
 reset
-tran 1n 20.4u
+tran 1n 20.4u 0 5n
 wrdata chop_dynamic_chb.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 .endc
 .end

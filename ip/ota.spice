@@ -29,7 +29,7 @@ xpcassink pcas nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
 xpcas pcas pcas VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1
 
 * input chopper: ch passes INP to gatep and INN to gaten, chb crosses them
-* nmos alone, since the gates sit at 50 to 83 mV: 2.2 kOhm at ss_cold, with the pair's 0.3 pF a pole near 240 MHz
+* nmos alone, since the gates sit at 50 to 83 mV: 2.2 kOhm at ss_cold, with the pair's 0.1 pF a pole near 700 MHz
 * small, for little channel charge, 0.56 fC at tt: its mismatch enters at 2 f_chop rin, 0.1 uV a 0.001 fC,
 * so the 15 uV share allows 0.15 fC at 3 sigma, a quarter of the charge
 xinpass1 gatep CH INP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -38,10 +38,15 @@ xincross1 gaten CHB INP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xincross2 gatep CHB INN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * input pair
-* 10 uA each, 32 um2 each for 0.64 mV sigma (mismatch.csv, 3.6 mV um); gm/id 17 at l=1u, pmos_tt.csv
+* 10 uA each at 0.62 uA/um: gm/id 17 at l=0.5u, pmos_tt.csv, the gm of the earlier 32u/1u pair
+* small gates, since the chop recharges them: each chop edge swaps the gates between the summing nodes, which
+* carry the ota's input that drives the integrator's ramp (cc/cint times the dac's current over gm1, about 0.3 mV),
+* and the summing nodes give 2 cg times it an edge, whose sign follows the bit at the edge, not the chop;
+* 32 um2 made 17 uV of chop_dynamic without mismatch (schematic), 8 um2 makes 6.6 uV
+* 8 um2 for 1.3 mV sigma (mismatch.csv, 3.6 mV um): the chop removes it from the null, and the plain offset keeps 6.8 mV at 3 sigma
 * the well sits at vdd: body effect raises vsg, which keeps vsd above 0.2 V at ff_hot with the gates at 50 mV
-xinp foldp gatep tail VDD sg13_lv_pmos w=32u l=1u ng=4
-xinn foldn gaten tail VDD sg13_lv_pmos w=32u l=1u ng=4
+xinp foldp gatep tail VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xinn foldn gaten tail VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
 * fold sinks
 * 15 uA each, 60 um2 for 0.69 mV at the input (mismatch.csv, 6 mV um); 1 uA/um, gm/id 11.5 at l=4u, nmos_tt.csv

@@ -22,8 +22,8 @@ DEVICES = {
     "xinpass2": ("nmos", 0.5, 0.13, 1, "gaten", "CH", "INN"),
     "xincross1": ("nmos", 0.5, 0.13, 1, "gaten", "CHB", "INP"),
     "xincross2": ("nmos", 0.5, 0.13, 1, "gatep", "CHB", "INN"),
-    "xinp": ("pmos", 32, 1, 4, "foldp", "gatep", "tail"),
-    "xinn": ("pmos", 32, 1, 4, "foldn", "gaten", "tail"),
+    "xinp": ("pmos", 16, 0.5, 4, "foldp", "gatep", "tail"),
+    "xinn": ("pmos", 16, 0.5, 4, "foldn", "gaten", "tail"),
     "xsinkp": ("nmos", 15, 4, 3, "foldp", "nbias", "VSS"),
     "xsinkn": ("nmos", 15, 4, 3, "foldn", "nbias", "VSS"),
     "xcasnp": ("nmos", 8, 1, 2, "firstp", "ncas", "foldp"),
@@ -92,15 +92,20 @@ ROWS = [
 ]
 
 # vertical metal3 between rows, from the axis outwards; p-side nets left, n-side nets mirrored right
-COLUMNS_LEFT = ["VDD", "VSS", "nbias", "IB", "cmtaila", "vref", "CMI"]
-COLUMNS_RIGHT = ["VDD2", "VSS2", "ncas", "pcas", "cmtailb", "cmref"]
+# CH and CHB stand at the sides, outside every track: a column inside crosses the tracks of its own side's
+# chopped nodes only (CH the gatep and foldp tracks, CHB the gaten and foldn ones), and each chop edge then
+# lands a charge on the chopped nodes whose sign follows the chop, so it does not average; there the pair's
+# gates took 0.08 fF more from CH than from CHB, against the other gate. From the sides every CH and CHB
+# track crosses both sides' columns alike, which took 6 to 7.5 uV off chop_dynamic (extracted, 3 samples)
+COLUMNS_LEFT = ["CH", "VDD", "VSS", "nbias", "IB", "cmtaila", "vref", "CMI"]
+COLUMNS_RIGHT = ["CHB", "VDD2", "VSS2", "ncas", "pcas", "cmtailb", "cmref"]
 # the signal path's columns stand inside the block, close to their devices, because their wire
-# capacitance costs phase margin; the tail between pair and tail rows, the stage nodes over their caps
-# the chopper's nets too; the cascodes' drains stand away from the pair's gates, since capacitance
-# between them is multiplied by the first stage's gain
+# capacitance costs phase margin; the tail between pair and tail rows, the stage nodes over their caps;
+# the cascodes' drains stand away from the pair's gates, since capacitance between them is multiplied
+# by the first stage's gain
 COLUMNS_INNER = {"tail": 0.0, "gatep": -1.0, "gaten": 1.0, "topp": -3.0, "topn": 3.0, "CMO": 2.0,
                  "firstp": -4.6, "firstn": 4.6, "stagep": -5.6, "stagen": 5.6, "foldp": -6.8, "foldn": 6.8,
-                 "OUTP": -8.0, "OUTN": 8.0, "CH": -9.2, "CHB": 9.2}
+                 "OUTP": -8.0, "OUTN": 8.0}
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IB", "CMO", "CMI", "CH", "CHB"]
 
 # layers

@@ -42,7 +42,8 @@ def bench(log):
 
 def agree(log):
     folder, corner, header, netlist = blocks.environment()
-    runs = [(name, f"benches/count_{name}.sp", folder / f"count_{name}", 20) for name in COUNT_RUNS]
+    # a 128-clock count run takes 15 to 21 minutes on one thread (commit 102930b): 45, as its own bench
+    runs = [(name, f"benches/count_{name}.sp", folder / f"count_{name}", 45) for name in COUNT_RUNS]
     p, folders, groups = blocks.simulate(folder, corner, header, netlist, extra=runs, workers=jobs())
     p.check()
     p.write(folder / "parameters.txt")

@@ -259,8 +259,13 @@ for 2.25 times the area again and twice the body capacitance on Rref, so w=2u wa
 
 ## The chopper's switching adds 13 uV without mismatch
 chop_dynamic reads 13.4 uV with no mismatch and 40.3 uV at 3 sigma over three samples, against the
-15 uV budget. It does not move with reltol, so it is charge injection or feedthrough of the
-choppers. Not mended yet: listed with its attempt record (doc/attempts/chop_dynamic-1.md).
+15 uV budget. It does not move with reltol. It was taken for the switches' charge injection, but
+ideal switches in either chopper, or ideal CH and CHB, leave it within 1 uV (17.35 uV on the
+schematic of 102930b). It is the pair's gate capacitance: at each chop edge the summing nodes recharge
+the swapped gates by 2 Cg times the OTA's input voltage, whose sign follows the bit before the edge,
+not the chop, and at a zero input every chop edge meets the same bit. Partly mended by an input pair
+of 16u/0.5u in place of 32u/1u (a quarter of the gate area at the same W/L): 6.6 uV on the schematic
+(doc/attempts/chop_dynamic-2.md). Still listed.
 
 ## The power-up run at +149 mV needs about 1400 clocks
 At 700 clocks all four power-up samples at +149 mV ended with no valid strobe. The integrator leaves
@@ -297,3 +302,30 @@ does not build it. make (or make build/khulomb_ctrl.vvp) comes first, as in .ci/
 ## The model bench needs the venv's python first on PATH
 signoff sim of the model bench outside make failed with "No module named 'numba'": the bench's post
 script runs python3 from PATH. The Makefile puts build/venv/bin first; by hand, do the same.
+
+## The chop lines coupled to one side each
+In the drawn OTA the CH column ran beside the P side's gate and fold tracks only, and CHB beside the
+N side's. CH and CHB move opposite ways at a chop edge, so the chopped nodes took a charge whose sign
+turned with the chop: 0.079 fF of unbalanced coupling at the gates and 0.30 fF at the fold nodes.
+Mended by moving the two columns to the cell's sides, still mirrored: -0.001 and 0.06 fF, and 6 to
+7.5 uV less chop_dynamic a sample on the extracted OTA (doc/attempts/chop_dynamic-3.md).
+
+## Taking a device out of a mismatch sample changes the others
+Replacing a chopper's switches by ideal ones in a mismatch run changed the OTA's offset, because each
+device's random draw follows the order of the devices in the deck. The separation runs keep the
+switches in place on dead nodes beside the ideal ones.
+
+## Loose tolerances stop the whole-modulator transients
+To shorten CI, count_p135 and the power-up bench were run with reltol 1e-3, chgtol 1e-13 or 1e-12, or
+a largest step of 20 to 50 ns. Seven of those runs stopped with "Timestep too small" at a clock,
+reset or controller edge; a threshold band on the controller's input bridges or a 100 ps delay on its
+outputs cured one case each but not the others. The decks keep reltol 1e-4 and the 5 ns step. A
+largest step of 20 ns kept every figure (states at each edge within 2e-5 steps rms) but gained only
+15%: about 130 timepoints of some 12 ps follow each clock edge, and between edges the steps already
+reach their cap. trtol of 7, 35 or 100 gave identical timepoints.
+
+## The benches' time limits were set on a faster run
+count_powerup_edge had 90 minutes from a run of 28 minutes for 1700 clocks. On the extracted OTA a
+clock takes about 4.3 s on one core (a 200-clock slice took 852 s), so a sample takes about two hours,
+and the count runs 15 to 21 minutes against their 20. The limits now follow the measured times: 45
+minutes a count run, 90 for count_powerup, 240 for count_powerup_edge.

@@ -8,7 +8,7 @@ layout/render.py. `make layout` writes that GDS from layout/ota.py, which places
 script computes from its size table. The table repeats the sizes of ip/ota.spice and must be edited
 with it; LVS fails when they differ.
 
-The cell is 70.4 um wide and 161.8 um tall (11,390 um2). Seven transistor rows are stacked under one
+The cell is 71.6 um wide and 157.8 um tall (11,298 um2). Seven transistor rows are stacked under one
 another, five PMOS rows in one n-well at the top and two NMOS rows below, with the Miller caps and
 zero resistors at the foot. The axis of the input pair is the axis of the whole cell, and every
 P-side device, track and column has its N-side copy mirrored about it. The two choppers follow the
@@ -32,8 +32,15 @@ the extra junction capacitance harmless; the cascodes' drains see only the small
 since their capacitance with the output chopper's resistance is a pole inside the Miller loop. For
 the same reason the firstp and firstn columns stand away from the pair's gates (capacitance between
 them would be multiplied by the first stage's gain), and in rows 5 and 6 the tracks of the cascodes'
-drains do not run beside the stage nodes' tracks. CH and CHB have columns of their own at the edge
-of the signal path, mirrored, and reach the three chopper rows only.
+drains do not run beside the stage nodes' tracks. CH and CHB have columns of their own at the two
+sides of the cell, outside every row, and reach the three chopper rows only. Inside, next to the signal
+path, each of them crossed the tracks of its own side's chopped nodes only (CH the gatep and foldp
+tracks, CHB the gaten and foldn ones), so each chop edge put a charge on the chopped nodes that turned
+with the chop and did not average out: the pair's gates took 0.08 fF more from CH than from CHB, against
+the other gate, and the fold nodes 0.30 fF. From the sides every CH and CHB track crosses both sides'
+columns alike: 0.001 fF at the gates, 0.06 fF at the fold nodes and 0.003 fF at the cascode drains in
+the extracted netlist, and chop_dynamic fell by 6 to 7.5 uV in each of its 3 samples
+(doc/attempts/chop_dynamic-3.md).
 
 Every gate points the same way and is contacted below its active, and source and drain strips are
 strapped above it, so each row has its gate tracks under it and its strip tracks over it, in metal2.
@@ -54,7 +61,7 @@ height; they are drawn as one strip each, as in ip/ota.spice.
 
 ## Two floating nets in the extracted netlist
 
-The extracted netlist holds two nets that no device touches, net_2_n158_78 and net_n3_n158_78, each
+The extracted netlist holds two nets that no device touches, net_2_n154_78 and net_n3_n154_78, each
 tied to ground through 1e15 Ohm, with 8.66 fF each (7.94 fF of it to VSS, 0.36 fF to the Miller
 node beside it). They are the bodies of the two zero resistors: Magic extracts each rppd strip as a resistor
 between its two heads and gives the capacitance of the poly body to a net of its own, named after the
@@ -67,32 +74,37 @@ not move the phase margin.
 
 ## Checks
 
-`make layout`, then `signoff run signoff/ota.toml` on the tree of this commit: SIGNOFF PASS. DRC
-is clean with the kit's KLayout deck (density and antenna rules are not run for the block), LVS
-matches ip/ota.spice, and the extracted OTA alone in bench ota_alone, biased with 5 uA from the bench
-and its chopper held in the CH phase, has a DC gain of 82.8 dB at tt, 84.6 dB at ss_cold and 79.7 dB
-at ff_hot. Its planted fault, the top-plate via of the Miller caps left out, is caught by LVS.
+`make layout`, then `signoff run signoff/ota.toml`, on a scratch tree of commit 102930b with the
+input pair of 16u/0.5u and the CH and CHB columns at the sides: SIGNOFF PASS. DRC is clean with the
+kit's KLayout deck (density and antenna rules are not run for the block), LVS matches ip/ota.spice,
+and the extracted OTA alone in bench ota_alone, biased with 5 uA from the bench and its chopper held
+in the CH phase, has a DC gain of 81.7 dB at tt, 83.5 dB at ss_cold and 78.6 dB at ff_hot. Its planted
+fault, the top-plate via of the Miller caps left out, is caught by LVS.
 
 The OTA in its integrator (`signoff sim signoff/khulomb.toml ota_ac` and `cmfb_ac`, the other blocks
 as schematics), with the chopper held in the CH phase as the benches hold it, and again in the CHB
-phase (the bench's chsel source altered to 0, run by hand outside the configuration):
+phase (the bench's chsel source altered to 0, run by hand outside the configuration), on the same
+scratch tree; the schematic rows are from the earlier drawing (32u/1u pair, commit 40ef7ea) and were
+not rerun:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain (dB), extracted | 82.8 | 85.9 | 79.0 |
-| unity-gain frequency (MHz), extracted | 29.4 | 23.3 | 34.0 |
-| phase margin (deg), extracted, CH phase | 83.4 | 83.2 | 77.0 |
-| phase margin (deg), extracted, CHB phase | 81.9 | 81.7 | 75.6 |
-| CMFB phase margin (deg), extracted | 80.0 | 81.1 | 76.5 |
-| least Vds - Vdsat (mV), extracted | 86.7 | 80.8 | 68.6 |
-| phase margin (deg), schematic, either phase | 89.4 | 89.6 | 82.8 |
-| CMFB phase margin (deg), schematic | 81.5 | 82.5 | 78.1 |
+| DC gain (dB), extracted | 81.7 | 84.9 | 77.7 |
+| unity-gain frequency (MHz), extracted | 33.4 | 25.7 | 39.3 |
+| phase margin (deg), extracted, CH phase | 97.0 | 95.9 | 91.5 |
+| phase margin (deg), extracted, CHB phase | 95.3 | 94.2 | 89.8 |
+| CMFB phase margin (deg), extracted | 81.0 | 81.9 | 77.7 |
+| least Vds - Vdsat (mV), extracted | 86.7 | 80.7 | 68.5 |
+| pair source-drain voltage (mV), extracted | 331.6 | 399.0 | 250.5 |
+| phase margin (deg), schematic, either phase (32u/1u pair) | 89.4 | 89.6 | 82.8 |
+| CMFB phase margin (deg), schematic (32u/1u pair) | 81.5 | 82.5 | 78.1 |
 
 The two phases differ on the extracted netlist only: the coupling between a cascode drain and the
 stage node on its own side is shorted by the chopper in the CH phase and sits across the full
 differential swing in the CHB phase.
 
-The Miller caps are 1 pF. At 0.8 pF the crossing of ss transistors at -40 C with bcs passives left
-58.1 deg (CH phase, extracted): the smaller bcs caps raise the crossover to 32.6 MHz, and the output
-chopper's on-resistance, about 30 kOhm there, costs about 9 deg of it. With 1 pF that crossing gives
-68.4 deg in the CH phase and 66.4 deg in the CHB phase at 28.6 MHz (crossings/crossings.toml).
+The Miller caps are 1 pF. With the 32u/1u pair, at 0.8 pF the crossing of ss transistors at -40 C
+with bcs passives left 58.1 deg (CH phase, extracted): the smaller bcs caps raise the crossover to
+32.6 MHz, and the output chopper's on-resistance, about 30 kOhm there, costs about 9 deg of it. With
+1 pF that crossing gives 68.4 deg in the CH phase and 66.4 deg in the CHB phase at 28.6 MHz
+(crossings/crossings.toml); the crossings were not rerun with the 16u/0.5u pair.
