@@ -44,7 +44,11 @@ cascode drains meet, and the stage nodes that drive the second stage and the Mil
 device of the first stage is inside the chopped region and neither chopper carries DC current. The
 controller's chop_o toggles every 4 clocks, and the retime loads it on the falling clock edge with
 the bit, so the chop changes on the DAC's edge, 250 ns before the comparator samples. CH and CHB come
-from one flip-flop with complementary outputs.
+from one flip-flop with complementary outputs. The input pair is 16u/0.5u: at each chop edge the
+summing nodes recharge the swapped gates, with the sign of the bit before the edge, so the pair's gate
+area is a residue that chopping does not remove (doc/attempts/chop_dynamic-2.md). The front end's Rin
+and Rref units are rppd strips 2 um wide: their mismatch sits outside the chopper and sets most of the
+chopped offset's static residue (doc/attempts/chop_offset-2.md).
 
 | cell | file | what it holds |
 |---|---|---|
@@ -69,7 +73,8 @@ The OTA with its CMFB is drawn. `make layout` runs `layout/ota.py`, which has KL
 PCells one at a time and places and wires them with gdstk into `build/layout/ota.gds` (never
 committed). The input pair is a common centroid with a dummy at each end, the fold sinks and top
 sources are interdigitated, the two CMFB pairs share one diffusion, and the Miller caps, zero
-resistors and the two chopper switch groups are mirrored about the pair's axis. Every port and every inner net that a bench probes is
+resistors and the two chopper switch groups are mirrored about the pair's axis. The CH and CHB
+columns run at the cell's two sides, so that each couples alike to both sides' chopped nodes. Every port and every inner net that a bench probes is
 labelled on metal in the top cell. `doc/ota_layout.md` describes the rows and shows the generated
 picture `doc/ota_layout.png` (`make doc/ota_layout.png`).
 
@@ -160,11 +165,15 @@ at tt.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 40ef7ea (2026-12-23),
-which ran `make` and then `signoff run` on signoff/khulomb.toml and signoff/ota.toml at the corners tt
-(1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V,
-85 C, bcs passives, vcm 0). They were read from that run's bench folders as each bench finished; the
-run had not reached its verdict when this table was written, and rows still running then say so.
+Rows whose source names f7e7f12 were run on that commit (input pair 16u/0.5u, front-end rppd units
+at w=2u) by `signoff sim signoff/khulomb.toml BENCH --corner C` at tt (1.2 V, 27 C, vcm 25 mV),
+ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V, 85 C, bcs passives,
+vcm 0), each bench by itself; offset, offset_extremes, chop_offset and chop_dynamic ran on the same
+tree before it was committed. The other rows come from the run of `.ci/run` on a clean clone of commit
+40ef7ea (2026-12-23, input pair 32u/1u, rppd units at w=1u), read from its bench folders as each
+bench finished; that run had not reached its verdict, and no `.ci/run` has finished on the chopped
+circuit (see ci_time in `signoff/pending`). The cells those rows measure (dac, comparator, retime,
+clkbuf, the controller) did not change since; the crossings ran them on f7e7f12 (`doc/crossings.md`).
 Source "extracted" means the bench held the OTA's extracted layout (capacitance only) with the other
 cells as schematics; "schematic" means no drawn cell took part. signoff's table says "met on the
 schematic" for both, and its notes name the cells that were simulated from their SPICE netlists. The
@@ -175,27 +184,27 @@ from a finished run and was last generated from the run on commit 764e495, befor
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | extracted |
-| count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | -0.07, every corner | extracted |
-| count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted |
-| integrator start state, v0_steps (design aim +/-2.5) | none | -1.74 / +0.03 / +1.73 | +/-2.10 at ff_hot | extracted |
-| supply current while converting (idd) | <= 300 uA | 122.5 uA | tt only | extracted |
-| OTA DC gain (ota_gain) | >= 60 dB | 82.8 dB | 79.0 dB at ff_hot | extracted |
-| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 29.4 MHz | 23.3 MHz at ss_cold | extracted |
-| OTA phase margin in the integrator (ota_pm), CH high | >= 60 deg | 83.4 deg | 77.0 deg at ff_hot | extracted |
-| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 80.0 deg | 76.5 deg at ff_hot | extracted |
-| untrimmed input offset, plain mode, abs(mean) + 3 sigma (offset) | <= 9 mV | 4.47 mV (30 samples) | tt only | extracted |
-| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 4.54 mV at ff_hot, 4.34 mV at ss_cold (30 samples each) | extracted |
-| chopped offset, static residue, mean +/- 3 sigma (chop_offset, project row) | +/-100 uV | -163.7 to +144.7 uV (30 samples), not met | tt only | extracted |
-| chopper switching offset, mean +/- 3 sigma (chop_dynamic, project row) | +/-15 uV | 11.5 to 42.8 uV (3 samples), not met | tt only | extracted |
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | extracted, f7e7f12 |
+| count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | +0.93 at ss_cold (M = 82) | extracted, f7e7f12 |
+| count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted, f7e7f12 |
+| integrator start state, v0_steps (design aim +/-2.5) | none | -1.68 / +0.09 / +1.68 | +2.15 at ff_hot | extracted, f7e7f12 |
+| supply current while converting (idd) | <= 300 uA | 122.5 uA | 186.7 uA at ff_hot | extracted, f7e7f12 |
+| OTA DC gain (ota_gain) | >= 60 dB | 81.7 dB | 77.7 dB at ff_hot | extracted, f7e7f12 |
+| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 29.1 MHz | 22.7 MHz at ss_cold | extracted, f7e7f12 |
+| OTA phase margin in the integrator (ota_pm), CH high | >= 60 deg | 95.8 deg | 90.7 deg at ff_hot | extracted, f7e7f12 |
+| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 79.1 deg | 75.7 deg at ff_hot | extracted, f7e7f12 |
+| untrimmed input offset, plain mode, abs(mean) + 3 sigma (offset) | <= 9 mV | 6.79 mV (30 samples) | tt only | extracted, f7e7f12 |
+| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.93 mV at ff_hot, 6.62 mV at ss_cold (30 samples each) | extracted, f7e7f12 |
+| chopped offset, static residue, mean +/- 3 sigma (chop_offset, project row) | +/-100 uV | -79.3 to +74.6 uV (30 samples) | tt only | extracted, f7e7f12 |
+| chopper switching offset, mean +/- 3 sigma (chop_dynamic, project row) | +/-15 uV | 23.7 uV (3 samples: 15.5, 8.0, 7.8 uV), not met | tt only | extracted, f7e7f12 |
 | chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | 11.1 ps | 12.6 ps at ff_hot | schematic |
-| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | extracted |
-| bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted |
-| bias current line sensitivity (bias_start line_pct_per_v, printed) | none | 32.8 %/V | 48.5 %/V at ss_cold | extracted |
-| least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 86.7 mV (fold sinks) | 68.6 mV at ff_hot (fold sinks) | extracted |
-| full scale from the front-end null (full_scale, project row) | 150.0 to 150.5 mV | 150.26 mV | 150.18 to 150.28 mV | extracted |
+| bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | extracted, f7e7f12 |
+| bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted, f7e7f12 |
+| bias current line sensitivity (bias_start line_pct_per_v, printed) | none | 32.8 %/V | 48.5 %/V at ss_cold | extracted, f7e7f12 |
+| least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 86.7 mV | 68.5 mV at ff_hot | extracted, f7e7f12 |
+| full scale from the front-end null (full_scale, project row) | 150.0 to 150.5 mV | 150.27 mV | 150.18 to 150.28 mV | extracted, f7e7f12 |
 | DAC gate on-resistance (dac_ron, project row) | <= 1 kOhm | 0.32 kOhm | 0.68 kOhm at ss_cold | schematic |
-| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 323 mV | 242 mV at ff_hot | extracted |
+| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 331.6 mV | 250.5 mV at ff_hot | extracted, f7e7f12 |
 | comparator decision, 1 mV, worse of 0.55 and 0.60 V common mode (comparator_resolve, project row) | <= 50 ns | 1.09 ns | 2.17 ns at ss_cold | schematic |
 | comparator supply current (comparator_idd, project row) | <= 5 uA | 0.14 uA | 0.20 uA at ff_hot | schematic |
 | retime rise/fall half difference, worse of Y/YB and CH/CHB (retime_edges, project row) | <= 20 ps | 3.0 ps | 6.8 ps at ss_cold | schematic |
@@ -204,29 +213,33 @@ from a finished run and was last generated from the run on commit 764e495, befor
 | clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.18 uA | 0.24 uA at ff_hot | schematic |
 | model against transistors, three runs (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
 | model's integrator state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.012 steps | tt only | model and extracted |
-| INL, 2^18 clocks, chopped (inl) | <= 100 ppm | 13.3 ppm | 15.7 ppm at ff_hot | model |
-| INL, stretch (inl_stretch) | <= 30 ppm | 13.3 ppm | 15.7 ppm at ff_hot | model |
-| INL with +9 and -9 mV of OTA offset, chopped (inl_offset, project row) | <= 100 ppm | 12.2 ppm | 18.3 ppm at ff_hot | model |
-| conversion noise, chopped, stretch (noise_stretch), .noise estimate | <= 10 ppm | 5.2 ppm | 5.5 ppm at ff_hot | model |
+| INL, 2^18 clocks, chopped (inl) | <= 100 ppm | 15.3 ppm | 21.2 ppm at ff_hot | model, f7e7f12 |
+| INL, stretch (inl_stretch) | <= 30 ppm | 15.3 ppm | 21.2 ppm at ff_hot | model, f7e7f12 |
+| INL with +9 and -9 mV of OTA offset, chopped (inl_offset, project row) | <= 100 ppm | 14.1 ppm | 20.2 ppm at ff_hot | model, f7e7f12 |
+| conversion noise, chopped, stretch (noise_stretch), .noise estimate | <= 10 ppm | 5.9 ppm | 5.9 ppm at tt | model, f7e7f12 |
 | controller bench (logic_bench, logic_checks) | 0 failures, >= 100 windows | 0 failures, 3376 windows | no corner | RTL |
 | reset test (logic_reset) | 0 unknown outputs | 0 of 4544 samples | no corner | RTL |
 | stock flow (flow_*) | 0 violations, slack >= 0 | 0 violations | setup 245.7 / 248.1 ns, hold 0.360 / 0.121 ns at slow / fast | routed netlist |
 
-The plain mode, printed beside the chopped one by the same run: INL 13.2 / 12.5 / 15.6 ppm at tt /
-ss_cold / ff_hot, 56,750 to 57,534 ppm with +/-9 mV of offset (the loop overloads past
-FS - abs(Vos)), and conversion noise 139.9 / 118.4 / 156.1 ppm, almost all the OTA's 1/f noise. The
-chopped mode removes both. In the same run the plain mode's count at +135 mV (count_plain_p135,
-project row) read +0.40 (M = 122) at tt, and the first window at +135 mV present from power-up
-(powerup_count, project row) read +0.40 at every corner, 113 to 133.5 us after the ramp's start.
-powerup_edge (+149 mV from power-up, chopped, four fixed-seed samples at tt) was still running when
-this was written; on commit 3025850 (schematic OTA, scratch runs) two of its four samples read
-+0.43 counts, the first window 592 and 696 us after the ramp's start.
+The plain mode, printed beside the chopped one by the model bench on f7e7f12: INL 15.3 / 12.1 / 21.1
+ppm at tt / ss_cold / ff_hot, 56,729 to 57,521 ppm with +/-9 mV of offset (the loop overloads past
+FS - abs(Vos)), and conversion noise 233 / 200 / 259 ppm, almost all the OTA's 1/f noise, which the
+smaller 16u/0.5u pair raised from 118 to 156 ppm. The chopped mode removes both. On the same tree,
+before it was committed, the plain mode's count at +135 mV (count_plain_p135, project row) read
++0.40 (M = 122) at tt. From the CI run on 40ef7ea (32u/1u pair), the first window at +135 mV present
+from power-up (powerup_count, project row) read +0.40 at every corner, 113 to 133.5 us after the
+ramp's start; powerup_count has not run on f7e7f12. powerup_edge (+149 mV from power-up, chopped, four
+fixed-seed samples at tt) has not finished in any run: a sample takes about two hours on one thread.
+On commit 3025850 (schematic OTA, scratch runs) two of its four samples read +0.43 counts, the first
+window 592 and 696 us after the ramp's start. With the 16u/0.5u pair its samples 2, 3 and 4 carry
++2.07, +2.61 and +2.86 mV of offset (the chop steps of a 70-clock copy of the bench on f7e7f12), the
+case that the design review's C1 asks for.
 
 The crossings between those corners are run outside CI by `make crossings` and recorded in
-`doc/crossings.md`. On commit 40ef7ea it ran two of the eight in full (every row met) before it was
-stopped to leave the cores to CI; ota_ac alone ran at all eight on the extracted final OTA, with a
-phase margin of 66.4 deg or more in both chopper phases and 52.6 mV or more out of triode. The input
-pair's Vsd at sf, 85 C, 1.08 V, vcm 0 is 197.4 mV against its 200 mV budget, which stays listed.
+`doc/crossings.md`. On commit f7e7f12, with no uncommitted change, `make -j 8 crossings` ran all eight
+in 31 minutes and every row was met at each, the input pair's Vsd at sf, 85 C, 1.08 V, vcm 0 at
+206.0 mV against its 200 mV budget, the least Vds - Vdsat 52.6 mV (ff_wcs), and the phase margin
+81.0 deg or more in the CH phase.
 
 ## Sign-off
 
