@@ -197,7 +197,7 @@ from a finished run and was last generated from the run on commit 764e495, befor
 | offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.93 mV at ff_hot, 6.62 mV at ss_cold (30 samples each) | extracted, f7e7f12 |
 | chopped offset, static residue, mean +/- 3 sigma (chop_offset, project row) | +/-100 uV | -79.3 to +74.6 uV (30 samples) | tt only | extracted, f7e7f12 |
 | chopper switching offset, mean +/- 3 sigma (chop_dynamic, project row) | +/-15 uV | 23.7 uV (3 samples: 15.5, 8.0, 7.8 uV), not met | tt only | extracted, f7e7f12 |
-| chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | 11.1 ps | 12.6 ps at ff_hot | schematic |
+| chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | 11.1 ps (f7e7f12) | 12.6 ps at ff_hot | schematic |
 | bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0 us, every corner | extracted, f7e7f12 |
 | bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted, f7e7f12 |
 | bias current line sensitivity (bias_start line_pct_per_v, printed) | none | 32.8 %/V | 48.5 %/V at ss_cold | extracted, f7e7f12 |
@@ -211,8 +211,8 @@ from a finished run and was last generated from the run on commit 764e495, befor
 | retime overlap, worse of Y/YB and CH/CHB (retime_overlap, project row) | <= 30 ps | 9.0 ps | 15.7 ps at ss_cold | schematic |
 | clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 6.2 ps | 6.2 ps at tt | schematic |
 | clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.18 uA | 0.24 uA at ff_hot | schematic |
-| model against transistors, three runs (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
-| model's integrator state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.012 steps | tt only | model and extracted |
+| model against transistors, three runs (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted, f7e7f12 |
+| model's integrator state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.011 steps | tt only | model and extracted, f7e7f12 |
 | INL, 2^18 clocks, chopped (inl) | <= 100 ppm | 15.3 ppm | 21.2 ppm at ff_hot | model, f7e7f12 |
 | INL, stretch (inl_stretch) | <= 30 ppm | 15.3 ppm | 21.2 ppm at ff_hot | model, f7e7f12 |
 | INL with +9 and -9 mV of OTA offset, chopped (inl_offset, project row) | <= 100 ppm | 14.1 ppm | 20.2 ppm at ff_hot | model, f7e7f12 |
