@@ -1,6 +1,6 @@
 # khulomb datasheet
 
-Generated with its curves by `make datasheet` (datasheet/) from the sign-off run in /tmp/cleanci/p/build/signoff/khulomb; edit the generator, not this page.
+Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on a clean clone of commit 764e495; edit the generator, not this page.
 
 khulomb is the current-sense front end of a battery fuel-gauge channel on IHP SG13G2. It converts a low-side shunt voltage of +/-150 mV, at a common mode of 0 to 50 mV, into a bit stream and an up/down count. The circuit is a clock-synchronized charge-balance modulator, a first-order continuous-time delta-sigma loop. Each feedback packet is the reference current held for exactly one clock period, switched by a flip-flop on the falling clock edge, so neither an RC one-shot nor the comparator's delay sets the packet. After N clocks with M ones, (2M - N)/N = Vin / FS, with FS = 150 mV.
 
@@ -105,7 +105,7 @@ Each row of the specification and the project's own rows, over the corners that 
 | count error of the first window at +135 mV present from power-up, reset two clocks after the ramp (powerup_count, project row) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt, ss_cold, ff_hot | extracted | met |
 | untrimmed input offset, mean +/- 3 sigma, 30 fixed-seed samples at the slow-cold and fast-hot corners (offset_extremes, project row) | -9 to 9 | -4.933 | -0.2109 | 4.489 | mV | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples (typ is the mean) | extracted | met |
 
-The drawn OTA alone (signoff/ota.toml, run /tmp/cleanci/p/build/signoff/ota):
+The drawn OTA alone (signoff/ota.toml, run on a clean clone of commit 764e495):
 
 | row | limit | min | typ | max | unit | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The drawn OTA alone (signoff/ota.toml, run /tmp/cleanci/p/build/signoff/ota):
 
 ![Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain](ota_loop.png)
 
-Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, /tmp/cleanci/p/build/signoff/khulomb).
+Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, signoff/khulomb.toml on commit 764e495).
 
 ![Bias current through and after a 10 us supply ramp](bias_start.png)
 
