@@ -123,19 +123,19 @@ Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gai
 
 ![Bias current through and after a 10 us supply ramp](bias_start.png)
 
-Bias current through and after a 10 us supply ramp (bench bias_start, /tmp/cleanci/p/build/signoff/khulomb).
+Bias current through and after a 10 us supply ramp (bench bias_start, signoff/khulomb.toml on commit 764e495).
 
 ![Integrator output and BIT at +135 mV, with the counted window](count_p135.png)
 
-Integrator output and BIT at +135 mV, with the counted window (bench count_p135, /tmp/cleanci/p/build/signoff/khulomb).
+Integrator output and BIT at +135 mV, with the counted window (bench count_p135, signoff/khulomb.toml on commit 764e495).
 
 ![INL against input, model](inl.png)
 
-INL against input, model (bench model, /tmp/cleanci/p/build/signoff/khulomb).
+INL against input, model (bench model, signoff/khulomb.toml on commit 764e495).
 
 ![Input-referred noise density used by the model (.noise estimate)](noise.png)
 
-Input-referred noise density used by the model (.noise estimate) (bench model, /tmp/cleanci/p/build/signoff/khulomb).
+Input-referred noise density used by the model (.noise estimate) (bench model, signoff/khulomb.toml on commit 764e495).
 
 ![OTA layout](ota_layout.png)
 
@@ -143,7 +143,7 @@ The drawn OTA with its common-mode feedback (doc/ota_layout.md).
 
 ## Run
 
-signoff run left /tmp/cleanci/p/build/signoff/khulomb with the verdict SIGNOFF PASS, and /tmp/cleanci/p/build/signoff/ota with SIGNOFF PASS. Every committed input of the run is as in commit 764e495608600aa101f7470a824ad0fc32d0725e.
+signoff run of signoff/khulomb.toml ended SIGNOFF PASS, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit 764e495608600aa101f7470a824ad0fc32d0725e.
 
 
 Planted faults in that run:
