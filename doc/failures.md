@@ -329,3 +329,10 @@ count_powerup_edge had 90 minutes from a run of 28 minutes for 1700 clocks. On t
 clock takes about 4.3 s on one core (a 200-clock slice took 852 s), so a sample takes about two hours,
 and the count runs 15 to 21 minutes against their 20. The limits now follow the measured times: 45
 minutes a count run, 90 for count_powerup, 240 for count_powerup_edge.
+
+## chop_dynamic stopped at one sample with the w=2u front end and the smaller pair
+With both changes, sample 1 of chop_dynamic stopped at 6.12 us in its run with CH held ("timestep too
+small" at node refp), though each change alone had run all three samples. The deck's tran step of 1n
+had also capped the largest step at 1 ns. A cap of 5 ns ran the sample, moved samples 2 and 3 by 0.44
+and 0.13 uV and took a third of the time; a cap of 2 ns stopped at 20.1 us instead. The deck now caps
+the step at 5 ns.
