@@ -62,8 +62,9 @@ cwchb CHB 0 20f
 .ic v(OUTP)=0.56 v(OUTN)=0.56
 
 * three runs of one mismatch draw: chopped, then each phase held. Steps up to 5 ns: with the 1 ns that
-* '1n' alone sets, sample 1 of commit 90ae271 with the 16u/0.5u pair stopped at 6.12 us (timestep too small,
-* CH held); 5 ns ran it, moved samples 2 and 3 by 0.44 and 0.13 uV, and takes a third of the time
+* '1n' alone sets, sample 1 of the tree committed as f7e7f12 (w=2u units, 16u/0.5u pair) stopped at
+* 6.12 us (timestep too small, CH held); 5 ns ran it, moved samples 2 and 3 by 0.44 and 0.13 uV, and
+* takes a third of the time
 .control
 set wr_singlescale
 set wr_vecnames
