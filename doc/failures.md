@@ -322,7 +322,9 @@ reset or controller edge; a threshold band on the controller's input bridges or 
 outputs cured one case each but not the others. The decks keep reltol 1e-4 and the 5 ns step. A
 largest step of 20 ns kept every figure (states at each edge within 2e-5 steps rms) but gained only
 15%: about 130 timepoints of some 12 ps follow each clock edge, and between edges the steps already
-reach their cap. trtol of 7, 35 or 100 gave identical timepoints.
+reach their cap. trtol of 7, 35 or 100 gave identical timepoints, because ngspice sets trtol to 1
+for the whole circuit when any XSPICE device is in it (the controller's bridges), and only the
+control variable xtrtol overrides that.
 
 ## The benches' time limits were set on a faster run
 count_powerup_edge had 90 minutes from a run of 28 minutes for 1700 clocks. On the extracted OTA a
@@ -336,3 +338,23 @@ small" at node refp), though each change alone had run all three samples. The de
 had also capped the largest step at 1 ns. A cap of 5 ns ran the sample, moved samples 2 and 3 by 0.44
 and 0.13 uV and took a third of the time; a cap of 2 ns stopped at 20.1 us instead. The deck now caps
 the step at 5 ns.
+
+## CI ran past its two hours
+The CI run of d86e725 stopped after 7200 s, in `signoff run`. In the clean-clone run of 5b45a60 on
+the design machine, the count runs of the chopped circuit took 16 to 17.5 minutes each, eight at a
+time, and the configuration still held the power-up benches (600 and 1700 clocks, about 43 minutes a
+corner and two hours a sample). Three changes followed. The
+count decks set xtrtol to 7, the default trtol that ngspice had lowered to 1 for the controller's
+bridges: count_p40 at tt gave the same count and v0 (0.02957 steps either way) in 65,610 timepoints
+instead of 100,879, 548 s instead of 813 s. The power-up benches moved to `powerup/powerup.toml`,
+run by `make powerup` outside CI and recorded in `doc/powerup.md`. `.ci/run` makes the prerequisites
+once and runs make's count beside `make test` on the other cores, and the longest benches come first
+in signoff/khulomb.toml.
+
+## trtol 7 stopped three count runs
+The clean-clone CI run of 1cf7335, with xtrtol 7 in the count decks, lost count_m135 and count_p135 at
+ss_cold and count_p135 at ff_hot to "Timestep too small" (at 71.0005 us in count_m135, half a
+nanosecond into a clock edge, where the controller's input bridge switches). With xtrtol 3 the same
+three decks ran through with the counts of trtol 1 on f7e7f12 (-0.40, +0.40, +0.40), v0 at -1.443,
++1.459 and +2.147 steps (2.15 at ff_hot with trtol 1), in 75,000 to 77,000 timepoints against about
+100,000. The count decks take 3.
