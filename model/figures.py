@@ -1,6 +1,7 @@
 """INL, dead zones, conversion noise and trajectory of the loop model at one corner's parameters."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
 from pathlib import Path
 
@@ -200,6 +201,11 @@ def deadzones(p, line, chopped, stress, log, label):
     return widest, widest_name
 
 
+def buffered_deadzones(p, stress, line, label):
+    lines = []
+    return lines, deadzones(p, line, True, stress, lines.append, label)
+
+
 def figures(p, folder=None, log=print):
     """Every figure of the model bench; with a folder, the curves for the datasheet too.
 
@@ -214,18 +220,29 @@ def figures(p, folder=None, log=print):
     plain, _, _, plain_line = inl_figures(p, False, 0.0, log, "inl, plain (printed)")
     results = {"inl_ppm": inl, "inl_plain_ppm": plain}
 
-    widest, name = deadzones(p, line, True, 0.0, log, "chopped")
+    stressed = {}
+    for sign, label in ((1, "p9"), (-1, "m9")):
+        stress = sign * VOS_STRESS
+        stressed[label] = (stress, inl_figures(p, True, stress, log, f"inl, chopped, {stress * 1e3:+.0f} mV of ota offset"))
+
+    # the three dead-zone searches side by side, each logging into its own list, printed in order
+    searches = [(0.0, line, "chopped")] + [(stress, stressed_figures[3], f"chopped {stress * 1e3:+.0f} mV")
+                                         for stress, stressed_figures in stressed.values()]
+    with ThreadPoolExecutor(max_workers=len(searches)) as pool:
+        zones = list(pool.map(lambda search: buffered_deadzones(p, *search), searches))
+    for lines, _ in zones:
+        for text in lines:
+            log(text)
+
+    widest, name = zones[0][1]
     results["deadzone_widest_ppm"] = widest
     log(f"widest dead zone, chopped: {widest:.1f} ppm at {name}")
 
     worst = 0.0
-    for sign, label in ((1, "p9"), (-1, "m9")):
-        stress = sign * VOS_STRESS
-        stressed, stress_vin, stress_deviation, stress_line = inl_figures(
-            p, True, stress, log, f"inl, chopped, {stress * 1e3:+.0f} mV of ota offset")
-        results[f"inl_vos_{label}_ppm"] = stressed
-        worst = max(worst, stressed)
-        zone, zone_name = deadzones(p, stress_line, True, stress, log, f"chopped {stress * 1e3:+.0f} mV")
+    for (label, (stress, (inl_stressed, stress_vin, stress_deviation, _))), (_, (zone, zone_name)) in zip(
+            stressed.items(), zones[1:]):
+        results[f"inl_vos_{label}_ppm"] = inl_stressed
+        worst = max(worst, inl_stressed)
         results[f"deadzone_widest_{label}_ppm"] = zone
         log(f"widest dead zone, chopped, {stress * 1e3:+.0f} mV: {zone:.1f} ppm at {zone_name}")
         plain_stressed, _, _, _ = inl_figures(p, False, stress, log, f"inl, plain, {stress * 1e3:+.0f} mV of ota offset (printed)")

@@ -34,7 +34,8 @@ class Packet:
     chopped: bool = True
 
 
-@njit(cache=False)
+# nogil: the dead-zone searches of the model bench run side by side in threads
+@njit(cache=False, nogil=True)
 def _run(x, eps, w1, w0, constant, transition, vos, d, leak, chopped,
          v, previous, chop, held, clocks, chops, decisions, ota_noise, residue_noise, start, trace):
     """One clock a pass; chops and decisions, when given, replace the chop sequence and the
