@@ -62,7 +62,7 @@ First review
      - major
      - The count benches hold the input at zero until the bias is good plus 32 clocks. The controller
        arms only after BIT has shown both values. Each count bench prints v0_steps.
-     - count benches (v0_steps); the power-up run with +135 mV from t = 0
+     - count benches (v0_steps); count_powerup, +135 mV from t = 0 (`make powerup`, outside CI)
    * - R8
      - A design at 7.25 mV of offset against 9 mV had little margin for a 30-sample estimate.
      - minor
@@ -226,8 +226,9 @@ with the chop added.
      - fatal
      - chop_o runs from reset release whenever chop_en_i is high, through the blank and the arming.
        CH and CHB come from one flip-flop with complementary outputs.
-     - logic_tb (chop through the blank and the arming); row powerup_edge, +149 mV from power-up on
-       four fixed-seed samples, of which samples 2 to 4 carry +2.07 to +2.86 mV of offset
+     - logic_tb (chop through the blank and the arming); row powerup_edge (`make powerup`, outside CI),
+       +149 mV from power-up on four fixed-seed samples, of which samples 2 to 4 carry +2.07 to +2.86 mV
+       of offset
    * - C2
      - A chopper at the cascodes' sources leaves the cascodes' mismatch outside the chopped region,
        about 0.3 mV at the input against the 100 uV row.

@@ -27,8 +27,8 @@ extracted from its layout and the other cells are schematics.
 | S3 dense points after offset | model bench | the dense points centre on the effective x of 0, +/-1/2 and +/-1/3 after offset, edge error and fitted full scale; INL as in R5 |
 | R14 model agreement cannot fail | row model_track (model_agree track_rms_steps) at tt; tests/test_model.py applies a packet weight of 0.9 and a full-scale error of +/-2% to copies | 0.011 steps against 0.1, model_m135/p40/p135 0 / 0 / 0 counts (f7e7f12); the copies give 0.28 and 1.09 / 1.14 steps on the recorded runs (commit 3025850) |
 | R15 leakage in the loop | the model's log (leak, its value and bench) and the chopped INL at ff_hot | leak printed with its bench at every corner; chopped INL 21.2 ppm at ff_hot (f7e7f12) |
-| R16 make on a fresh clone | .ci/run runs `make` before `make test` on its clean clone with an empty HOME | make printed count=81 in 1132 s on a clean clone of 5b45a60 with an empty HOME |
-| R17 records that cannot be reproduced | datasheet (run named by commit and configuration, pending read from the commit); doc/crossings.md; comparator_tran at 0.55 and 0.60 V; doc/ota_layout.md; bias_start line_pct_per_v | generator and its tests done, the datasheet itself not regenerated yet (no finished run, listed); crossings on f7e7f12 at all eight, with no uncommitted change; comparator 2.14 ns worst (ss_cold_typical crossing); the floating nets are the Miller resistors' poly bodies; line sensitivity 23.7 to 48.5 %/V |
+| R16 make on a fresh clone | .ci/run runs `make` beside `make test` on its clean clone with an empty HOME | make printed count=81 in 986 s, on one core beside the test, in the run of .ci/run on a clean clone of e816038 with an empty HOME |
+| R17 records that cannot be reproduced | datasheet (run named by commit and configuration, pending read from the commit); doc/crossings.md; comparator_tran at 0.55 and 0.60 V; doc/ota_layout.md; bias_start line_pct_per_v | the datasheet regenerated from the CI run of e816038, named by that commit, with its pending rows; crossings on f7e7f12 at all eight, with no uncommitted change; comparator 2.14 ns worst (ss_cold_typical crossing); the floating nets are the Miller resistors' poly bodies; line sensitivity 23.7 to 48.5 %/V |
 | C1 power-up hang near full scale | logic_tb (chop through the blank and arming, planted ctrl_chop_armed caught); row powerup_edge at +149 mV on four samples, of which count_powerup_edge's samples 2, 3 and 4 at tt carry +2.07, +2.61 and +2.86 mV of offset | logic_tb 0 failures; the offsets were read from the chop steps of a 70-clock copy of the bench (same devices and seeds) on f7e7f12; the 1700-clock run itself has not run with the 16u/0.5u pair (about 2 hours a sample), so C1 stays listed in signoff/pending; on 3025850 (32u/1u pair) two of four samples, at +0.69 and +1.29 mV, read +0.43 counts |
 | C2 chopper placement | rows chop_offset and chop_dynamic | chop_offset -79.3 to +74.6 uV against +/-100 uV with the front end's rppd units at w=2u (30 samples at tt, tree of f7e7f12); chop_dynamic 23.7 uV against 15 uV after three recorded attempts, listed in signoff/pending |
 | C3 dead zones locked to the chop | model bench, dense points at every p/q with q <= 8 | widest dead zone 14.4 / 17.4 / 33.3 ppm, 40.8 ppm at ff_hot with 9 mV of offset; chopped INL within 21.2 ppm (f7e7f12) |
