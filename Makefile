@@ -54,14 +54,17 @@ flow:
 include sizing/tables.mk
 tables: $(VENV_STAMP)
 
-# the drawn ota: kit pcells made by klayout, placed and wired by gdstk
-layout: build/layout/ota.gds
+# the drawn leaves: kit pcells made by klayout, placed and wired by gdstk, one script a leaf
+LEAVES := ota frontend bias comparator retime dac clkbuf
+layout: $(LEAVES:%=build/layout/%.gds)
+# one leaf at a time, even under -j: the scripts share the pcell cache in build/layout/pcells
+.NOTPARALLEL: layout
 
-build/layout/ota.gds: layout/ota.py layout/pcell.py | $(VENV_STAMP)
-	$(PYTHON) layout/ota.py $@
+build/layout/%.gds: layout/%.py layout/pcell.py | $(VENV_STAMP)
+	$(PYTHON) layout/$*.py $@
 
-# the datasheet's picture of the layout, generated and committed
-doc/ota_layout.png: build/layout/ota.gds layout/render.py
+# the datasheet's pictures of the layouts, generated and committed
+doc/%_layout.png: build/layout/%.gds layout/render.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$< -rd out=$@
 
 test: pytest signoff

@@ -38,11 +38,12 @@ xbias VDD 0 ib bias
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) v(outp) v(outn) v(VDD) @n.xbias.xstart.nsg13_lv_nmos[ids]
+* the start device is read by its gate and source nets, which extraction keeps (it renumbers devices)
+save i(vsense) v(outp) v(outn) v(VDD) v(xbias.kick) v(xbias.vn)
 tran 10n 81u 0 50n
 let ibias = i(vsense)
-let istart = @n.xbias.xstart.nsg13_lv_nmos[ids]
-wrdata bias_start.txt ibias istart v(outp) v(outn) v(VDD)
+let startvgs = v(xbias.kick) - v(xbias.vn)
+wrdata bias_start.txt ibias startvgs v(outp) v(outn) v(VDD)
 .endc
 
 .end

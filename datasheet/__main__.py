@@ -206,9 +206,10 @@ def render(args):
         "delta-sigma loop. Each feedback packet is the reference current held for exactly one clock period, "
         "switched by a flip-flop on the falling clock edge, so neither an RC one-shot nor the comparator's "
         "delay sets the packet. After N clocks with M ones, (2M - N)/N = Vin / FS, with FS = 150 mV.", "",
-        "The modulator (ip/modulator.spice) holds the input and reference resistors, the integrating "
-        "capacitors, the OTA with its common-mode feedback, the bias, a StrongARM comparator, the retiming "
-        "flip-flops, the DAC's transmission gates and the clock buffer. The controller khulomb_ctrl "
+        "The modulator (ip/modulator.spice) joins its leaves: the front end's input and reference resistors "
+        "and integrating capacitors, the OTA with its common-mode feedback, the bias, a StrongARM comparator, "
+        "the retiming flip-flops, the DAC's transmission gates and the clock buffer, each drawn "
+        "(layout/<cell>.py) and simulated from its extracted netlist. The controller khulomb_ctrl "
         "(rtl/khulomb_ctrl.sv) counts the bit stream over windows of N clocks.", ""]
 
     text += ["## Pins", "", "Modulator:", "", "| pin | direction | function |", "|---|---|---|"]

@@ -34,12 +34,4 @@ xpull2 kick vn pull VDD sg13_lv_pmos w=0.15u l=10u
 xsense kick vn VSS VSS sg13_lv_nmos w=1u l=4u
 * pulls vp towards vn until the core runs; then its gate is near 0 and its source at vn (vgs -0.35 V), so it carries no current
 xstart vp kick vn VSS sg13_lv_nmos w=0.5u l=1u
-
-* estimated wire loads
-cwvn vn VSS 5f
-cwvp vp VSS 3f
-cwres res VSS 2f
-cwkick kick VSS 1f
-cwcasgate casgate VSS 2f
-cwoutcas outcas VSS 2f
 .ends bias

@@ -18,8 +18,4 @@ xpassn ckmid VDD clkn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpassp ckmid VSS clkn VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xan2 CK ckmid VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xap2 CK ckmid VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-
-* estimated wire loads
-cwck CK VSS 5f
-cwckb CKB VSS 5f
 .ends clkbuf

@@ -53,10 +53,4 @@ xrstn2 rstmid Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * a symmetric latch that powers up with both inputs high sits at mid-rail, and the simulation
 * stalls there; 6 fF on qb makes q win, and the retime samples half a clock later
 xpreset QB VSS cap_cmim w=2u l=2u
-
-* estimated wire loads
-cwoutp outp VSS 2f
-cwoutn outn VSS 2f
-cwq Q VSS 2f
-cwqb QB VSS 2f
 .ends comparator

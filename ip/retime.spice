@@ -13,8 +13,11 @@ xffyb VDD VSS ckp ckn DB YB retimestage
 * its own clock phases: on ckp and ckn its gates slowed their edges and opened 40 ps of y and yb overlap at ss_cold
 xchckn chckn CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xchckp chckn CKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xchcpn chckp chckn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xchcpp chckp chckn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* chckp's inverter twice the first's: drawn, chckp carries about 11 fF of wire, and at 0.5u/1u chckp
+* followed chckn by 105 ps at tt, so the slave passed a one sooner than a zero and ch's rise led its fall
+* (half difference 26 ps at ss_cold on the extracted retime; 5 ps at this size)
+xchcpn chckp chckn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xchcpp chckp chckn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xffch VDD VSS chckp chckn CHOP CH CHB chopstage
 
 .ends retime
@@ -52,9 +55,6 @@ xban yi sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbap yi sb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbbn y yi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xbbp y yi VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-
-* estimated wire loads
-cwy y VSS 5f
 .ends retimestage
 
 .subckt chopstage VDD VSS ckp ckn d y yb
@@ -106,8 +106,4 @@ xbban ybi s VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbbap ybi s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbbbn yb ybi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xbbbp yb ybi VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-
-* estimated wire loads
-cwy y VSS 5f
-cwyb yb VSS 5f
 .ends chopstage

@@ -1,4 +1,4 @@
-"""Settling time, output current and start-up current of the bias after a supply ramp, and its line
+"""Settling time, output current and the start device's gate-source voltage of the bias after a supply ramp, and its line
 sensitivity from two supply steps made after the settled value is read."""
 
 import sys
@@ -75,7 +75,7 @@ def line_sensitivity(time, current, supply, nominal):
 
 def measure(table):
     time = table["time"]
-    ibias, istart, outp, outn, vdd = wrdata.need(table, "ibias", "istart", "v(outp)", "v(outn)", "v(vdd)")
+    ibias, startvgs, outp, outn, vdd = wrdata.need(table, "ibias", "startvgs", "v(outp)", "v(outn)", "v(vdd)")
     if not time[0] <= VOCM_AT <= time[-1]:
         raise BadRun(f"run ends at {time[-1] * 1e6:.3g} us, before {VOCM_AT * 1e6:.3g} us")
     entry = last_entry(time, ibias)
@@ -85,7 +85,8 @@ def measure(table):
         "settle_from_start_us": max(0.0, entry - RAMP_START) * 1e6,
         "ibias_ua": final * 1e6,
         "vocm_v": np.interp(VOCM_AT, time, (outp + outn) / 2),
-        "istart_ua": np.interp(FINAL, time, istart) * 1e6,
+        # the start device is off once its gate sits well under its source plus a threshold
+        "start_vgs_mv": np.interp(FINAL, time, startvgs) * 1e3,
         "line_pct_per_v": line_sensitivity(time, ibias, vdd, final),
     }
 

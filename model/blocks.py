@@ -175,11 +175,13 @@ def front_end(folder, netlist=None):
         raise wrdata.BadData("front end: input noise is not positive")
     if netlist is None or not Path(netlist).is_file():
         raise wrdata.BadData("noise: no netlist to tell the chopped devices from the rest")
-    ota = ota_ac.ota_devices(Path(netlist).read_text(errors="replace"))
+    text = Path(netlist).read_text(errors="replace")
+    ota = ota_ac.ota_devices(text)
+    front = frontend_units(text)
     points = device_noise(folder / "model_noise_devices.txt")
     if ONE_HERTZ not in points:
         raise wrdata.BadData("noise: no device noise point at 1 Hz")
-    groups = noise_groups(points[ONE_HERTZ], ota)
+    groups = noise_groups(points[ONE_HERTZ], ota, front)
     share = chopped_share(points, ota, noise_frequency)
 
     return {
@@ -238,8 +240,10 @@ OTA_GROUPS = (
     ({"stagep", "stagen"}, "ota second stage"),
     ({"outp", "outn", "vref", "cmref", "cmo"}, "ota cmfb"),
 )
-CELL_GROUPS = (("xfrontend.xrin", "rin"), ("xfrontend.xrref", "rref"), ("xdac.", "dac"), ("xbias.", "bias"),
-               ("xcomparator.", "comparator"))
+CELL_GROUPS = (("xdac.", "dac"), ("xbias.", "bias"), ("xcomparator.", "comparator"))
+# the front end's units by their nets, since its extracted netlist numbers its devices: a unit of rin
+# touches an input or a net of the rin chain, a unit of rref a dac end or a net of the rref chain
+FRONTEND_GROUPS = (({"inp", "inn"}, "rin", "rin"), ({"tp", "tn"}, "rref", "rref"))
 # the chopped region lies between the input chopper's pair side and the first stage's output, where
 # the cascode drains meet; a device that touches the stage nodes or the outputs is outside it
 FIRST_STAGE_NETS = {"gatep", "gaten", "foldp", "foldn", "firstp", "firstn", "topp", "topn", "tail"}
@@ -291,13 +295,40 @@ def device_noise(path):
     return result
 
 
+def frontend_units(text):
+    """The front end's devices as {instance: group} from a netlist's text: rin, rref or cint."""
+    lines = ota_ac.logical_lines(text)
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "frontend"]]
+    if len(starts) != 1:
+        raise wrdata.BadData(f"netlist: {len(starts)} definitions of subcircuit frontend, expected one")
+    units = {}
+    for line in lines[starts[0] + 1:]:
+        if line.startswith(".ends"):
+            return units
+        if line.startswith(".subckt"):
+            break
+        if not line.startswith("x"):
+            continue
+        positional = [field for field in line.split() if "=" not in field]
+        nets = set(positional[1:-1])
+        group = "cint" if positional[-1] == "cap_cmim" else "dummy" if nets == {"vss"} else None
+        for ends, chain, label in FRONTEND_GROUPS:
+            if group is None and (nets & ends or any(net.startswith(chain) for net in nets)):
+                group = label
+        if group is None:
+            raise wrdata.BadData(f"netlist: front end device {positional[0]} is in no unit group, nets {sorted(nets)}")
+        units[positional[0]] = group
+    raise wrdata.BadData("netlist: subcircuit frontend has no .ends")
+
+
 def ota_instance(device):
     parts = device.split(".")
     return parts[2] if len(parts) > 2 and parts[1] == "xota" else None
 
 
-def noise_groups(totals, ota):
-    """Share of the noise power by device group at one frequency; ota maps its devices to their nets."""
+def noise_groups(totals, ota, front):
+    """Share of the noise power by device group at one frequency; ota maps its devices to their nets,
+    front the front end's devices to their groups."""
     shares = {}
     power = sum(density ** 2 for density in totals.values())
     for device, density in totals.items():
@@ -309,6 +340,8 @@ def noise_groups(totals, ota):
             if instance in ota:
                 gate = ota[instance][2]
                 group = next((label for nets, label in OTA_GROUPS if gate in nets), group)
+        elif path.startswith("xfrontend.") and path.split(".")[1] in front:
+            group = front[path.split(".")[1]]
         else:
             group = next((label for prefix, label in CELL_GROUPS if path.startswith(prefix)), group)
         shares[group] = shares.get(group, 0.0) + density ** 2 / power

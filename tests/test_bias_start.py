@@ -25,7 +25,7 @@ def table_for(current, time=None, line=0.26, step=0.025):
     return {
         "time": time,
         "ibias": current(time) * (1 + line * np.where(time > 60.5e-6, vdd - 1.2, 0.0)),
-        "istart": np.where(time < 12e-6, 1e-6, 2e-16),
+        "startvgs": np.where(time < 12e-6, 0.45, -0.35),
         "v(outp)": 0.55 + 1e3 * (time - 20e-6),
         "v(outn)": np.full_like(time, 0.65),
         "v(vdd)": vdd,
@@ -69,7 +69,7 @@ def test_inside_at_the_ramp_end_gives_zero():
 def test_other_figures():
     figures = bias_start.measure(table_for(first_order(1e-6)))
     assert figures["vocm_v"] == pytest.approx(0.60, abs=1e-6)
-    assert figures["istart_ua"] == pytest.approx(2e-10, rel=1e-6)
+    assert figures["start_vgs_mv"] == pytest.approx(-350, rel=1e-6)
 
 
 @pytest.mark.parametrize("line", [0.26, -0.13])
@@ -142,14 +142,14 @@ def test_missing_vector_fails(name):
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "bias_start.txt"
-    path.write_text("time ibias istart v(outp) v(outn)\n0 0 0 0 0\n1e-6 2e-7 nope 0.1 0.1\n")
+    path.write_text("time ibias startvgs v(outp) v(outn)\n0 0 0 0 0\n1e-6 2e-7 nope 0.1 0.1\n")
     with pytest.raises(wrdata.BadData):
         wrdata.read(path)
 
 
 def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     table = table_for(first_order(1e-6))
-    names = ["time", "ibias", "istart", "v(outp)", "v(outn)", "v(vdd)"]
+    names = ["time", "ibias", "startvgs", "v(outp)", "v(outn)", "v(vdd)"]
     rows = np.column_stack([table[name] for name in names])
     (tmp_path / "bias_start.txt").write_text(
         " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")

@@ -278,11 +278,52 @@ def test_device_noise_shares():
     totals = points[1.0]
     assert set(totals) == {"n.xota.xpair.nsg13_lv_pmos", "n.xota.xsink.nsg13_lv_nmos", "n.xfrontend.xrinp1.nr1", "rck"}
     ota = {"xpair": ("pmos", "foldp", "inp", "tail"), "xsink": ("nmos", "foldp", "nbias", "vss")}
-    shares = blocks.noise_groups(totals, ota)
+    shares = blocks.noise_groups(totals, ota, {"xrinp1": "rin"})
     assert shares["ota input pair"] == pytest.approx(0.36, abs=1e-3)
     assert shares["ota nmos sinks and tails"] == pytest.approx(0.64, abs=1e-3)
     assert shares["rin"] == pytest.approx(4e-6, rel=1e-3)
     assert list(shares)[0] == "ota nmos sinks and tails"
+
+
+FRONTEND_EXTRACTED = """.subckt frontend VSS INP INN TP TN XP XN OUTP OUTN
+X0 rrefn4 rrefn5 VSS rppd l=0.3866m w=2u b=0
+X2 XP OUTP cap_cmim l=51.6u w=51.6u
+X7 rinp2 rinp3 VSS rppd l=0.3866m w=2u b=0
+X14 INN rinn1 VSS rppd l=0.3866m w=2u b=0
+X17 TN rrefn1 VSS rppd l=0.3866m w=2u b=0
+X18 XP rrefp7 VSS rppd l=0.3788m w=2u b=0
+X19 VSS VSS VSS rppd l=0.3866m w=2u b=0
+Cw2 INN net_63_0 8.562e-17
+.ends
+"""
+
+
+def test_frontend_units_by_their_nets():
+    units = blocks.frontend_units(FRONTEND_EXTRACTED)
+    assert units == {"x0": "rref", "x2": "cint", "x7": "rin", "x14": "rin", "x17": "rref", "x18": "rref",
+                     "x19": "dummy"}
+    schematic = ".subckt frontend VSS INP INN TP TN XP XN OUTP OUTN\nxrinp4 rinp3 XP VSS rppd w=2u l=386.6u b=0\n" \
+                "xrrefp1 TP rrefp1 VSS rppd w=2u l=386.6u b=0\n.ends frontend\n"
+    assert blocks.frontend_units(schematic) == {"xrinp4": "rin", "xrrefp1": "rref"}
+    # rin's unit and rref's unit read in the other order give the other groups, not the first's
+    swapped = schematic.replace("xrinp4 rinp3", "xrinp4 rrefp3").replace("xrrefp1 TP rrefp1", "xrrefp1 INP rinp1")
+    assert blocks.frontend_units(swapped) == {"xrinp4": "rref", "xrrefp1": "rin"}
+
+
+def test_frontend_units_refuse_a_stray_device_or_no_frontend():
+    with pytest.raises(BadData):
+        blocks.frontend_units(FRONTEND_EXTRACTED.replace("X7 rinp2 rinp3", "X7 OUTP net_1"))
+    with pytest.raises(BadData):
+        blocks.frontend_units(FRONTEND_EXTRACTED.replace(".ends", ""))
+    with pytest.raises(BadData):
+        blocks.frontend_units(".subckt ota A B\n.ends\n")
+
+
+def test_extracted_frontend_devices_take_their_groups():
+    totals = {"n.xfrontend.x14.nr1": 3.0, "n.xfrontend.x17.nr1": 4.0, "rck": 0.0}
+    shares = blocks.noise_groups(totals, {}, blocks.frontend_units(FRONTEND_EXTRACTED))
+    assert shares["rin"] == pytest.approx(9 / 25)
+    assert shares["rref"] == pytest.approx(16 / 25)
 
 
 def test_device_noise_that_does_not_add_up_fails(tmp_path):

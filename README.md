@@ -52,16 +52,18 @@ chopped offset's static residue (doc/attempts/chop_offset-2.md).
 
 | cell | file | what it holds |
 |---|---|---|
-| bias | `ip/bias.spice` | beta multiplier with an rppd resistor and a start-up device; a cascoded output copy sinks 5 uA from the OTA's PMOS diode |
+| frontend | `ip/frontend.spice`, drawn by `layout/frontend.py` | Rin (8 rppd units) and Rref (16 units) in one interleaved row, Cint (8 cap_cmim units) in common centroid |
+| bias | `ip/bias.spice`, drawn by `layout/bias.py` | beta multiplier with an rppd resistor and a start-up device; a cascoded output copy sinks 5 uA from the OTA's PMOS diode |
 | ota | `ip/ota.spice`, drawn by `layout/ota.py` | PMOS pair folded into NMOS cascodes, input and output choppers on CH and CHB, Miller second stage, continuous-time CMFB with CMO and CMI as pins |
-| comparator | `ip/comparator.spice` | StrongARM, buffers and a NAND SR latch |
-| retime | `ip/retime.spice` | static master-slave flip-flops on CKB rising: two alike for Y and YB, and one with complementary outputs CH and CHB for CHOP |
-| dac | `ip/dac.spice` | four transmission gates steering TP and TN between REFP and REFN |
-| clkbuf | `ip/clkbuf.spice` | clock receiver and phase splitter |
-| modulator | `ip/modulator.spice` | ports VDD VSS INP INN REFP REFN CLK CHOP BIT: Rin and Rref (rppd), Cint (cap_cmim), the six cells, CMO joined to CMI, wire loads |
+| comparator | `ip/comparator.spice`, drawn by `layout/comparator.py` | StrongARM, buffers and a NAND SR latch |
+| retime | `ip/retime.spice`, drawn by `layout/retime.py` | static master-slave flip-flops on CKB rising: two alike for Y and YB, and one with complementary outputs CH and CHB for CHOP |
+| dac | `ip/dac.spice`, drawn by `layout/dac.py` | four transmission gates steering TP and TN between REFP and REFN |
+| clkbuf | `ip/clkbuf.spice`, drawn by `layout/clkbuf.py` | clock receiver and phase splitter |
+| modulator | `ip/modulator.spice` | ports VDD VSS INP INN REFP REFN CLK CHOP BIT: the seven cells, CMO joined to CMI, the estimated wire loads between cells |
 
-The bias cell's start-up device carries no current once the core runs (0.2 fA at tt in bias_start),
-but the weak pull-up that drives its gate draws a steady 0.1 uA at tt and 0.18 uA at ff_hot, read in a
+The bias cell's start-up device is off once the core runs (bias_start reads its gate 0.36 V under its
+source at tt, start_vgs_mv, on the extracted bias, in a scratch run of the work tree before it was
+committed), but the weak pull-up that drives its gate draws a steady 0.1 uA at tt and 0.18 uA at ff_hot, read in a
 scratch run outside CI.
 
 Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` (see
@@ -69,20 +71,32 @@ Devices were sized from the gm/ID, delay and mismatch tables in `sizing/tables` 
 
 ## Drawn core
 
-The OTA with its CMFB is drawn. `make layout` runs `layout/ota.py`, which has KLayout make the kit's
-PCells one at a time and places and wires them with gdstk into `build/layout/ota.gds` (never
-committed). The input pair is a common centroid with a dummy at each end, the fold sinks and top
-sources are interdigitated, the two CMFB pairs share one diffusion, and the Miller caps, zero
-resistors and the two chopper switch groups are mirrored about the pair's axis. The CH and CHB
-columns run at the cell's two sides, so that each couples alike to both sides' chopped nodes. Every port and every inner net that a bench probes is
-labelled on metal in the top cell. `doc/ota_layout.md` describes the rows and shows the generated
-picture `doc/ota_layout.png` (`make doc/ota_layout.png`).
+Every leaf of the modulator is drawn: frontend, bias, ota, comparator, retime, dac and clkbuf. `make
+layout` runs `layout/<cell>.py` for each, which has KLayout make the kit's PCells one at a time and
+places and wires them with gdstk into `build/layout/<cell>.gds` (never committed). Each script is short,
+with its own size table repeating `ip/<cell>.spice` and no router: every wire is drawn at a coordinate
+the script computes. `doc/layout.md` gives each block's generated picture (`doc/<cell>_layout.png`,
+`make doc/<cell>_layout.png`), size, arrangement and what it leaves out, and explains the floating
+nets of the extracted netlists (the rppd strips' bodies); `doc/ota_layout.md` describes the OTA's rows.
 
-`signoff/ota.toml` judges the drawn OTA alone: the kit's DRC deck, LVS against `ip/ota.spice`, and the
-extracted OTA's DC gain in bench ota_alone (biased from a 5 uA bench source, loaded by the
-integrator's passives and the comparator's input). In `signoff/khulomb.toml` the ota cell carries its
-layout with parasitics "c", so every bench that holds the OTA (ota_ac, cmfb_ac, offset, frontend_null
-and the count benches) simulates the extracted netlist, and the other five cells stay schematics.
+The matching is drawn into each leaf. In the OTA the input pair is a common centroid with a dummy at
+each end, the fold sinks and top sources are interdigitated, the two CMFB pairs share one diffusion,
+and the Miller caps, zero resistors and the two chopper switch groups are mirrored about the pair's
+axis; the CH and CHB columns run at the cell's two sides, so that each couples alike to both sides'
+chopped nodes, and every port and every inner net that a bench probes is labelled on metal in the top
+cell. The front end's 24 rppd units stand in one row, mirror-symmetric about its centre so that rin and
+rref of both sides share one centroid, with a dummy at each end, and cint's eight units stand in a
+checkerboard of two columns. The comparator, DAC and clock buffer are mirrored about their axes, the
+retime's three flip-flops are drawn alike, and the bias's resistor runs between two dummy strips.
+
+`signoff/<cell>.toml` (kind analog) judges each leaf alone: the kit's DRC deck, LVS against
+`ip/<cell>.spice`, and one row of the extracted leaf: the OTA's DC gain in bench ota_alone (biased from
+a 5 uA bench source, loaded by the integrator's passives and the comparator's input), the front end's
+full scale from its drawn passives, the bias current after start-up, the comparator's decision time for
+1 mV, the retime's rise/fall half difference, the DAC's on-resistance and the clock buffer's skew.
+`signoff/khulomb.toml` now gives every leaf its layout with parasitics "c", so every bench of the whole
+modulator simulates the extracted netlists, capacitance only; the estimated loads between cells stay in
+`ip/modulator.spice` until a top level is drawn.
 
 ## Controller
 
@@ -247,9 +261,9 @@ not built yet, which CI prints.
 ## Use
 
 ```
-make            # makes build/venv, builds the controller and the OTA layout, and runs count_p40 at tt, printing the count
+make            # makes build/venv, builds the controller and every layout, and runs count_p40 at tt, printing the count
 make test       # runs the tests and signoff run on every configuration in signoff/, failing unless each ends PASS or OPEN
-make layout     # writes build/layout/ota.gds
+make layout     # writes build/layout/<cell>.gds for the seven drawn leaves, one at a time
 make crossings  # the crossings outside CI, rendered into doc/crossings.md
 make powerup    # the power-up runs outside CI (count_powerup, count_powerup_edge), recorded in doc/powerup.md
 make datasheet  # doc/datasheet.md and its curves, from the last signoff run of each configuration
@@ -269,4 +283,5 @@ ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ih
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/crossings.md`: every figure at the crossings, with the commit it ran on.
 - `doc/powerup.md`: the power-up runs, with the commit they ran on.
+- `doc/layout.md`: every drawn leaf, its picture, arrangement and checks.
 - `doc/ota_layout.md`: the drawn OTA's rows, matching and checks.

@@ -358,3 +358,77 @@ nanosecond into a clock edge, where the controller's input bridge switches). Wit
 three decks ran through with the counts of trtol 1 on f7e7f12 (-0.40, +0.40, +0.40), v0 at -1.443,
 +1.459 and +2.147 steps (2.15 at ff_hot with trtol 1), in 75,000 to 77,000 timepoints against about
 100,000. The count decks take 3.
+
+## Front end: the summing nodes shorted at the cap crossings
+In the first draw of layout/frontend.py the two mirrored Cint columns crossed the channel on Metal5 at
+the same heights, which shorted XP to XN. The left column's crossing legs now sit 8 um above each cap's
+middle and the right column's 8 um below. A TopMetal1 bus that stopped at the top cap's middle left
+that cap's top plate floating; the bus now reaches the crossing legs.
+
+## A passive block's deck never uses {vdd}
+signoff refused frontend_fs because the deck never uses the supply. The front end is passive, so its
+row says why in its reason.
+
+## The model's decks would miss a relative include
+model/blocks.py follows only `$ROOT/` includes, so `.include frontend.spice` in ip/modulator.spice
+would have left the model's decks with a path ngspice cannot find. The include is
+`$ROOT/ip/frontend.spice`.
+
+## bias_start reads a device that extraction renames
+bias_start probes `@n.xbias.xstart.nsg13_lv_nmos[ids]`; with the drawn bias the extracted devices are
+renumbered and the run voids ("no such vector istart"). signoff/bias.toml judges the bias alone with
+bias_alone, which reads no device. bias_start now reads the start device by its gate and source nets,
+which extraction keeps (v(xbias.kick) - v(xbias.vn), figure start_vgs_mv: -357 mV at tt on the extracted
+bias), and the bias's layout key entered signoff/khulomb.toml after that.
+
+## Comparator: output columns beside outp and outn
+Q and QB ran the full height 0.6 um from outp and outn and coupled 4.4 fF onto them; -1 mV read as
+high at tt. They moved outside the rows (0.19 fF). The far gate's contact of the cross-coupled pair
+under the near crossing track gave outp 0.22 fF more than outn (about 5 mV a fF), so +1.5 mV read
+low; the pmos pair moved outside the resets and each crossing sits between two CK tracks, leaving
+0.002 fF. A second CK track left floating showed as 0.53 fF of CK asymmetry until its column reached it.
+The kit's cmim PCell draws TopMetal1 1.26 um wide on a 2 um cap (TM1.a); a 1.7 um strip covers it.
+
+## Retime: clock wires and the chopper's clock lag
+The first cut put 322 fF of wire on the retime (clock to Y 0.78 ns, 35 ps of half difference at tt).
+One shared gate band, one track a clock phase and no column over a clocked gate brought it to 30.4 ps
+at ss_cold, and same-direction neighbours to 26.4 ps, still over 20 ps. The chopper's second clock
+inverter drove about 11 fF of wire and chckp trailed chckn by 105 ps, so the slave passed a one sooner
+than a zero. Doubling that inverter (1u/2u) gave 10.7 ps at ss_cold; doubling the main clock's inverter
+as well pushed Y to 32 ps, so only the chopper's changed.
+
+## clkbuf: two small metal1 pads
+The CLK contact's 0.26 x 0.26 um pad was under the metal1 minimum area (M1.d), and a via1 on a 0.26 um
+pad at the end of a jog had no 0.05 um end cap (V1.c1). The pads are 0.26 x 0.4 and 0.3 x 0.3 um.
+
+## Faults planted in a drawn cell's schematic stop biting
+tests/faults/dac_gate_phase.patch and dac_pmos_width.patch edit ip/dac.spice. With the dac's layout key
+in a configuration the benches simulate the extracted, unpatched dac, and dac_gate_phase gave "no item
+of spec:dac_ron went from pass to fail" in a scratch configuration. The same slip planted in
+layout/dac.py was caught by spec:dac_ron (75.6 kOhm at ss_cold). Every circuit fault of
+signoff/khulomb.toml now patches the schematic and the drawing alike, with build = "make layout", so
+the extracted netlist carries the slip and LVS still matches: dac_gate_phase (66.0 kOhm at tt in a
+scratch copy), chop_phase (CH 250 ns from the DAC's edge at tt) and dac_pmos_width. Two first tries of
+the last did not move the model: the TP side's pmos gates all on YB gave inl 15.4 ppm at tt, and every
+pmos half drawn 40u wide 15.4 ppm, against 15.3 ppm on the unpatched extracted tree, because each
+node keeps as much pmos on Y as on YB and their edge charges cancel. The fault is one pmos half 80u
+wide, as it was in the schematic: the drawing adds 76u as a second pmos beside the block, on the same
+nets, and LVS merges the two; 63.2 ppm at tt (51 ppm at tt on the schematic; its catch was at
+ss_cold). A first layout form of chop_phase, the flip-flop's clock pins exchanged at its slice,
+stopped layout/retime.py ("chckp and chckn share a track on s0 and meet"); the patch exchanges the
+phases at every clocked gate of the slice instead.
+
+## The model's noise groups named the front end's schematic devices
+model/blocks.py told rin's and rref's noise by the instance names xrin* and xrref*; the extracted front
+end numbers its devices (x0 to x33), so their noise would have gone to "bench sources and servo". The
+groups now come from each unit's nets (an input or the rin chain, a dac end or the rref chain), read
+from the netlist the run simulates, with tests on a schematic and an extracted netlist.
+
+## Two layout scripts at once broke a pcell
+`make -j2 layout` stopped layout/ota.py with "Error opening input file": two scripts made the same
+kit PCell into the shared cache build/layout/pcells at once. The Makefile marks layout .NOTPARALLEL.
+
+## The front end included twice
+ip/modulator.spice included ip/frontend.spice; once frontend is a listed cell, signoff brings its
+netlist into every deck, so the deck would have held two subcircuits of that name. The include left
+modulator.spice, whose comment says where the front end comes from.

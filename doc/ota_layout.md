@@ -67,8 +67,11 @@ node beside it). They are the bodies of the two zero resistors: Magic extracts e
 between its two heads and gives the capacitance of the poly body to a net of its own, named after the
 body's lower-left corner (x = 2 and x = -3 um, the resistors' origins). Their capacitance grows with
 the strip's length, 0.173 fF per um: 5.35 fF at the earlier 31 um, 8.66 fF at 46 um. In the circuit
-that capacitance sits spread along each 12 kOhm resistor between its Miller node and its output; the
-extracted netlist leaves it out. Spread along the resistor it would make a pole near
+that capacitance sits spread along each 12 kOhm resistor between its Miller node and its output. The
+extracted netlist does not lose it: the kit's rppd model, which the extracted netlist keeps for each
+resistor, puts its own body capacitance at the two heads, 3.3 fF at each (read from the model card,
+no simulation), so the floating nets only duplicate what the model already holds and change no
+simulation. Spread along the resistor, rather than at its heads, it would make a pole near
 1/(2 pi 12 kOhm 8.7 fF / 2) = 3 GHz, a hundred times the loop's crossover, so leaving it out does
 not move the phase margin.
 
