@@ -358,3 +358,10 @@ nanosecond into a clock edge, where the controller's input bridge switches). Wit
 three decks ran through with the counts of trtol 1 on f7e7f12 (-0.40, +0.40, +0.40), v0 at -1.443,
 +1.459 and +2.147 steps (2.15 at ff_hot with trtol 1), in 75,000 to 77,000 timepoints against about
 100,000. The count decks take 3.
+
+## trtol 3 stopped the power-up run at ss_cold
+`make powerup` on f91c859 (31 minutes on 6 jobs) lost count_powerup at ss_cold to "Timestep too small"
+at 115.25 us, a clock edge shortly after the reset's release, with xtrtol 3, which the 128-clock count
+decks take. Its tt and ff_hot runs read +0.40 counts, and the four samples of powerup_edge +0.43 counts
+each. The power-up decks went back to trtol 1 (ngspice's own choice beside XSPICE bridges): they run
+outside CI, where their time matters less.
