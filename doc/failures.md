@@ -432,3 +432,10 @@ kit PCell into the shared cache build/layout/pcells at once. The Makefile marks 
 ip/modulator.spice included ip/frontend.spice; once frontend is a listed cell, signoff brings its
 netlist into every deck, so the deck would have held two subcircuits of that name. The include left
 modulator.spice, whose comment says where the front end comes from.
+
+## trtol 3 stopped the power-up run at ss_cold
+`make powerup` on f91c859 (31 minutes on 6 jobs) lost count_powerup at ss_cold to "Timestep too small"
+at 115.25 us, a clock edge shortly after the reset's release, with xtrtol 3, which the 128-clock count
+decks take. Its tt and ff_hot runs read +0.40 counts, and the four samples of powerup_edge +0.43 counts
+each. The power-up decks went back to trtol 1 (ngspice's own choice beside XSPICE bridges): they run
+outside CI, where their time matters less.
