@@ -21,8 +21,8 @@ ry y_src Y 1k
 ryb yb_src YB 1k
 xdac VDD 0 Y YB REFP REFN TP TN dac
 
-* servo as in the offset bench: preset of +/-150 mV with y, gain 100, pole at 1e-6 Hz
-bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 100 * (v(OUTP) - v(OUTN))
+* servo as in the offset bench: preset of +/-150 mV with y, gain 10, pole at 1e-6 Hz
+bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 10 * (v(OUTP) - v(OUTN))
 rservo servo_in servo 1g
 cservo servo 0 160u
 .nodeset v(servo)={0.15 * (2 * ylevel - 1)}

@@ -2,6 +2,8 @@ khulomb ota alone: dc gain in the integrator, bias from the bench
 
 .param vdd=1.2
 .param vcm=0.025
+* the integrator's passives from the front end's schematic: this configuration lists the ota alone
+.include $ROOT/ip/frontend.spice
 .include $ROOT/ip/modulator.spice
 .include $ROOT/ip/comparator.spice
 

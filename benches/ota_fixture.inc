@@ -22,9 +22,12 @@ xdac VDD 0 Y YB REFP REFN TPD TND dac
 vmtp TPD TP 0
 vmtn TND TN 0
 
-* servo: pole at 1e-6 Hz around a preset of the expected null (+/-150 mV with y), gain 100 on the rest
-* the low gain keeps newton steps of the operating point off the rails, and leaves under 0.1 mV for a few mV of offset
-bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 100 * (v(OUTP) - v(OUTN))
+* servo: pole at 1e-6 Hz around a preset of the expected null (+/-150 mV with y), gain 10 on the rest
+* the low gain keeps newton steps of the operating point off the rails: at 100, with every leaf extracted,
+* newton lost the operating point at ss_cold (cmfb_ac, 15 of 60 offset draws) and the transient op too at
+* some. Gain 10 leaves OUTP - OUTN under 2 mV for the 15 mV that the null can sit from its preset, and
+* moves the null by under 1 uV (0.153497 V at y = 1 with gain 10 and 100, ss_cold draw 2)
+bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 10 * (v(OUTP) - v(OUTN))
 rservo servo_in servo 1g
 cservo servo 0 160u
 * newton starts the servo at its preset: from 0 V, the dc sweep's first point failed at one mismatch draw

@@ -439,3 +439,21 @@ at 115.25 us, a clock edge shortly after the reset's release, with xtrtol 3, whi
 decks take. Its tt and ff_hot runs read +0.40 counts, and the four samples of powerup_edge +0.43 counts
 each. The power-up decks went back to trtol 1 (ngspice's own choice beside XSPICE bridges): they run
 outside CI, where their time matters less.
+
+## The operating point lost with every leaf extracted
+The clean-clone CI run of f6918f2, the first with every leaf extracted, ended SIGNOFF FAIL on three
+items. cmfb_ac at ss_cold and 15 of the 60 offset_extremes draws fell back to ngspice's transient
+operating point, and some of those failed it too ("Transient op failed, timestep too small"). Newton
+began with "singular matrix" in the front end's rppd chains and took their internal nodes past
+vmax. No one cell was to blame: putting any one of bias, frontend or dac back to its schematic made
+the failing ss_cold deck converge, and leaving out the floating body nets did in one deck and not in
+another. The loop that newton has to close is the fixture's servo around the OTA, which is open at dc
+since Cint is; at gain 100 it was too stiff. At gain 10 every failing deck converged (cmfb_ac,
+offset's 30 draws at ss_cold, the ss_cold_typical crossing's ota_ac) and the null at y = 1 read
+0.153497 V at both gains; OUTP - OUTN stays under 2 mV, against the 10 mV that the measurements
+accept. ota_fixture.inc and model_frontend.sp take 10.
+
+The same run found bias_settle "not measured": the extracted bias settles 0.013 us after the ramp's end
+at ss_cold, and signoff took so small a figure for one printed in the wrong unit. The bench now says
+its settle_us is printed in us (as_printed). And ota_alone, in signoff/ota.toml, lost the front end
+when modulator.spice stopped including it; it now includes ip/frontend.spice itself.
