@@ -457,3 +457,12 @@ The same run found bias_settle "not measured": the extracted bias settles 0.013 
 at ss_cold, and signoff took so small a figure for one printed in the wrong unit. The bench now says
 its settle_us is printed in us (as_printed). And ota_alone, in signoff/ota.toml, lost the front end
 when modulator.spice stopped including it; it now includes ip/frontend.spice itself.
+
+## trtol 3 stopped count_p135 at the ss_bcs crossing
+In `make crossings` on f6918f2 (every leaf extracted) count_p135 stopped at the ss_bcs crossing (ss,
+1.08 V, -40 C, bcs passives) on "Timestep too small" at 6.099 us, in the supply ramp. The same deck at
+the same crossing ran through with xtrtol 1 in a scratch copy of d608ce5 (count +0.40, M = 122) and
+stopped again with xtrtol 3 on d608ce5 itself. The count decks keep 3, on which the nine count runs of
+CI's three corners and model_agree's three run through; the crossing stays a miss in doc/crossings.md
+until the count decks' tolerance is settled for every crossing (trtol 1 costs about a quarter more
+timepoints in every count run).

@@ -73,3 +73,13 @@ sample 1 stopped at 6.12 us in the run with CH held (timestep too small at node 
 caps the step at 5 ns instead of the 1 ns that its step of 1n set; with it the three samples read
 15.53, 7.97 and 7.79 uV, mean + 3 sigma = 23.7 uV against +/-15 uV. Unmet; this is the best figure.
 Samples 2 and 3 with the 1 ns cap read 7.54 and 7.66 uV (the cap moves them by 0.44 and 0.13 uV).
+
+## Afterwards: every leaf extracted
+
+With every leaf drawn and extracted (signoff/khulomb.toml gives each its layout), the CI run of d608ce5
+on a clean clone read chop_dynamic at mean + 3 sigma = 13.44 uV (samples 9.02, 5.54 and 8.63 uV, mean
+7.73 uV, 3 samples at tt), inside the 15 uV budget, where the same bench with only the OTA extracted
+read 23.7 uV (15.5, 8.0 and 7.8 uV). No change was made to the chopper for it: the drawn retime,
+comparator, dac, bias and front end replaced their schematics and estimated loads, and the row's
+pending entry left signoff/pending. Which of their parasitics moved the first sample from 15.5 to
+9.0 uV was not isolated.
