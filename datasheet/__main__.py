@@ -250,8 +250,8 @@ def render(args):
 
     text += ["## Results", "",
              "Each row of the specification and the project's own rows, over the corners that the row holds. "
-             "Source 'extracted' means the bench held the OTA's extracted layout (capacitance only) with the other "
-             "cells as schematics; 'schematic' means no drawn cell took part; 'model' rows come from the loop "
+             "Source 'extracted' means the bench held the extracted layout (capacitance only) of the drawn "
+             "cells it uses; 'schematic' means no drawn cell took part; 'model' rows come from the loop "
              "model at the corner's block parameters. Status is signoff's judgement in this run; 'open' rows are "
              "listed in signoff/pending.", ""]
     specs, opened = rows_table(config["spec"], values, status, key, pending, benches, args.run)

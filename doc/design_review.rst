@@ -227,8 +227,7 @@ with the chop added.
      - chop_o runs from reset release whenever chop_en_i is high, through the blank and the arming.
        CH and CHB come from one flip-flop with complementary outputs.
      - logic_tb (chop through the blank and the arming); row powerup_edge (`make powerup`, outside CI),
-       +149 mV from power-up on four fixed-seed samples, of which samples 2 to 4 carry +2.07 to +2.86 mV
-       of offset
+       +149 mV from power-up on four fixed-seed samples, whose OTA offsets are +0.71 to +2.86 mV
    * - C2
      - A chopper at the cascodes' sources leaves the cascodes' mismatch outside the chopped region,
        about 0.3 mV at the input against the 100 uV row.

@@ -1,10 +1,10 @@
 # khulomb datasheet
 
-Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit e816038d0364; edit the generator, not this page.
+Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit b74f940b2235; edit the generator, not this page.
 
 khulomb is the current-sense front end of a battery fuel-gauge channel on IHP SG13G2. It converts a low-side shunt voltage of +/-150 mV, at a common mode of 0 to 50 mV, into a bit stream and an up/down count. The circuit is a clock-synchronized charge-balance modulator, a first-order continuous-time delta-sigma loop. Each feedback packet is the reference current held for exactly one clock period, switched by a flip-flop on the falling clock edge, so neither an RC one-shot nor the comparator's delay sets the packet. After N clocks with M ones, (2M - N)/N = Vin / FS, with FS = 150 mV.
 
-The modulator (ip/modulator.spice) holds the input and reference resistors, the integrating capacitors, the OTA with its common-mode feedback, the bias, a StrongARM comparator, the retiming flip-flops, the DAC's transmission gates and the clock buffer. The controller khulomb_ctrl (rtl/khulomb_ctrl.sv) counts the bit stream over windows of N clocks.
+The modulator (ip/modulator.spice) joins its leaves: the front end's input and reference resistors and integrating capacitors, the OTA with its common-mode feedback, the bias, a StrongARM comparator, the retiming flip-flops, the DAC's transmission gates and the clock buffer, each drawn (layout/<cell>.py) and simulated from its extracted netlist. The controller khulomb_ctrl (rtl/khulomb_ctrl.sv) counts the bit stream over windows of N clocks.
 
 ## Pins
 
@@ -61,7 +61,7 @@ Full scale is set by the reference, Rin and Rref with the DAC gate in series: FS
 
 In the chopped mode, the product's, the OTA's first stage is chopped at an eighth of the clock, so its offset and 1/f noise average out over each chop period and the whole +/-150 mV range converts. What stays is the static residue outside the chopper (row chop_offset) and the chopper's own switching (row chop_dynamic).
 
-In the plain mode (chop_en_i low, CH held) the untrimmed input offset lies within +/-6.93 mV (rows offset and offset_extremes, mean +/- 3 sigma of 30 mismatch samples). An offset shifts the input that the loop balances, so the linear range is +/-(FS - abs(Vos)), at least +/-143.25 mV from these figures; an input beyond it on the side of the offset overloads the loop, and the controller raises ovr_o. Zero-current calibration removes the offset in either mode: with no current in the shunt, the product counts one window and subtracts that count, scaled to the window length, from every later one.
+In the plain mode (chop_en_i low, CH held) the untrimmed input offset lies within +/-6.83 mV (rows offset and offset_extremes, mean +/- 3 sigma of 30 mismatch samples). An offset shifts the input that the loop balances, so the linear range is +/-(FS - abs(Vos)), at least +/-143.35 mV from these figures; an input beyond it on the side of the offset overloads the loop, and the controller raises ovr_o. Zero-current calibration removes the offset in either mode: with no current in the shunt, the product counts one window and subtracts that count, scaled to the window length, from every later one.
 
 ## Chopped and plain modes
 
@@ -69,14 +69,14 @@ The two modes side by side, from the same run. The model's figures are at each c
 
 | quantity | chopped | plain | unit | source |
 |---|---|---|---|---|
-| input offset, mean - 3 sigma to mean + 3 sigma, 30 samples at tt | -79.3 to 74.6 | -6788 to 5801 | uV | rows chop_offset and offset, transistors |
-| INL over +/-150 mV, 2^18 clocks, tt / ss_cold / ff_hot | 15.34 / 12.22 / 21.15 | 15.34 / 12.15 / 21.15 | ppm | model |
-| INL with +9 and -9 mV of OTA offset, the worse, tt / ss_cold / ff_hot | 14.15 / 14.01 / 20.2 | 56886 / 57521 / 56733 | ppm | model |
-| conversion noise, rms of 2^18-clock windows (.noise estimate), tt / ss_cold / ff_hot | 5.906 / 5.062 / 5.352 | 233.4 / 200.1 / 258.8 | ppm | model |
+| input offset, mean - 3 sigma to mean + 3 sigma, 30 samples at tt | -80.7 to 87.8 | -5213 to 6751 | uV | rows chop_offset and offset, transistors |
+| INL over +/-150 mV, 2^18 clocks, tt / ss_cold / ff_hot | 15.34 / 15.6 / 21.09 | 15.34 / 15.94 / 21.06 | ppm | model |
+| INL with +9 and -9 mV of OTA offset, the worse, tt / ss_cold / ff_hot | 14.03 / 15.92 / 20.06 | 56888 / 57521 / 56733 | ppm | model |
+| conversion noise, rms of 2^18-clock windows (.noise estimate), tt / ss_cold / ff_hot | 5.171 / 5.119 / 5.474 | 234 / 200.5 / 258.8 | ppm | model |
 
 ## Results
 
-Each row of the specification and the project's own rows, over the corners that the row holds. Source 'extracted' means the bench held the OTA's extracted layout (capacitance only) with the other cells as schematics; 'schematic' means no drawn cell took part; 'model' rows come from the loop model at the corner's block parameters. Status is signoff's judgement in this run; 'open' rows are listed in signoff/pending.
+Each row of the specification and the project's own rows, over the corners that the row holds. Source 'extracted' means the bench held the extracted layout (capacitance only) of the drawn cells it uses; 'schematic' means no drawn cell took part; 'model' rows come from the loop model at the corner's block parameters. Status is signoff's judgement in this run; 'open' rows are listed in signoff/pending.
 
 | row | limit | min | typ | max | unit | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -84,22 +84,22 @@ Each row of the specification and the project's own rows, over the corners that 
 | count error at +40 mV, 128 clocks, typical (count_p40_tt) | -2 to 2 | -0.06667 | -0.06667 | -0.06667 | counts | tt only | extracted | met |
 | count error at +135 mV, 128 clocks, typical (count_p135_tt) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt only | extracted | met |
 | count error at -135 mV, 128 clocks, every corner (count_m135) | -2 to 2 | -0.4 | -0.4 | -0.4 | counts | tt, ss_cold, ff_hot | extracted | met |
-| count error at +40 mV, 128 clocks, every corner (count_p40) | -2 to 2 | -0.06667 | -0.06667 | 0.9333 | counts | tt, ss_cold, ff_hot | extracted | met |
+| count error at +40 mV, 128 clocks, every corner (count_p40) | -2 to 2 | -0.06667 | -0.06667 | -0.06667 | counts | tt, ss_cold, ff_hot | extracted | met |
 | count error at +135 mV, 128 clocks, every corner (count_p135) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt, ss_cold, ff_hot | extracted | met |
 | OTA DC gain (ota_gain) | >= 60 | 77.72 | 81.65 | 84.93 | dB | tt, ss_cold, ff_hot | extracted | met |
-| OTA unity-gain frequency in the integrator loop (ota_ugf) | >= 12 | 22.74 | 29.09 | 34.35 | MHz | tt, ss_cold, ff_hot | extracted | met |
-| OTA phase margin in the integrator loop (ota_pm) | >= 60 | 90.69 | 95.8 | 95.8 | deg | tt, ss_cold, ff_hot | extracted | met |
-| phase margin of the OTA's common-mode feedback loop (cmfb_pm) | >= 60 | 75.68 | 79.11 | 80.13 | deg | tt, ss_cold, ff_hot | extracted | met |
-| untrimmed input offset, mean +/- 3 sigma (offset) | -9 to 9 | -6.788 | -0.4937 | 5.801 | mV | tt, 3sigma of 30 samples (typ is the mean) | extracted | met |
-| bias within 1% of final, after a 10 us supply ramp (bias_settle) | <= 20 | 0 | 0 | 0 | us | tt, ss_cold, ff_hot | extracted | met |
+| OTA unity-gain frequency in the integrator loop (ota_ugf) | >= 12 | 21.79 | 27.56 | 32.43 | MHz | tt, ss_cold, ff_hot | extracted | met |
+| OTA phase margin in the integrator loop (ota_pm) | >= 60 | 87.11 | 92.27 | 92.27 | deg | tt, ss_cold, ff_hot | extracted | met |
+| phase margin of the OTA's common-mode feedback loop (cmfb_pm) | >= 60 | 76.13 | 79.48 | 80.43 | deg | tt, ss_cold, ff_hot | extracted | met |
+| untrimmed input offset, mean +/- 3 sigma (offset) | -9 to 9 | -5.213 | 0.7687 | 6.751 | mV | tt, 3sigma of 30 samples (typ is the mean) | extracted | met |
+| bias within 1% of final, after a 10 us supply ramp (bias_settle) | <= 20 | 0 | 0 | 0.01264 | us | tt, ss_cold, ff_hot | extracted | met |
 | bias current after start-up (the zero state gives nA) (bias_start) | >= 1 | 3.102 | 4.996 | 7.527 | uA | tt, ss_cold, ff_hot | extracted | met |
-| supply current while converting (idd) | <= 300 | 122.5 | 122.5 | 122.5 | uA | tt only | extracted | met |
+| supply current while converting (idd) | <= 300 | 122.8 | 122.8 | 122.8 | uA | tt only | extracted | met |
 | model count minus transistor count, -135 mV, 128 clocks (model_m135) | -1 to 1 | 0 | 0 | 0 | counts | tt only | model | met |
 | model count minus transistor count, +40 mV, 128 clocks (model_p40) | -1 to 1 | 0 | 0 | 0 | counts | tt only | model | met |
 | model count minus transistor count, +135 mV, 128 clocks (model_p135) | -1 to 1 | 0 | 0 | 0 | counts | tt only | model | met |
-| INL over a 2^18-clock window, model at the corner's block parameters (inl) | <= 100 | 12.22 | 15.34 | 21.15 | ppm | tt, ss_cold, ff_hot | model | met |
-| INL, stretch (inl_stretch) | <= 30 | 12.22 | 15.34 | 21.15 | ppm | tt, ss_cold, ff_hot | model | not met (stretch, gates nothing) |
-| conversion noise over a 2^18-clock window, rms, model (.noise estimate) (noise_stretch) | <= 10 | 5.062 | 5.906 | 5.906 | ppm | tt, ss_cold, ff_hot | model | not met (stretch, gates nothing) |
+| INL over a 2^18-clock window, model at the corner's block parameters (inl) | <= 100 | 15.34 | 15.34 | 21.09 | ppm | tt, ss_cold, ff_hot | model | met |
+| INL, stretch (inl_stretch) | <= 30 | 15.34 | 15.34 | 21.09 | ppm | tt, ss_cold, ff_hot | model | not met (stretch, gates nothing) |
+| conversion noise over a 2^18-clock window, rms, model (.noise estimate) (noise_stretch) | <= 10 | 5.119 | 5.171 | 5.474 | ppm | tt, ss_cold, ff_hot | model | not met (stretch, gates nothing) |
 | controller bench failures against its reference model (logic_bench) | <= 0 | 0 | 0 | 0 | failures | tt only | RTL | met |
 | windows the controller bench checked (logic_checks) | >= 100 | 3376 | 3376 | 3376 | windows | tt only | RTL | met |
 | outputs unknown after reset, Icarus (logic_reset) | <= 0 | 0 | 0 | 0 | outputs | tt only | RTL | met |
@@ -108,25 +108,25 @@ Each row of the specification and the project's own rows, over the corners that 
 | worst hold slack, slow corner, 5% derate (flow_hold_slow) | >= 0 | 0.36 | 0.36 | 0.36 | ns | tt only | routed netlist | met |
 | worst setup slack, fast corner, 5% derate (flow_setup_fast) | >= 0 | 248.1 | 248.1 | 248.1 | ns | tt only | routed netlist | met |
 | worst hold slack, fast corner, 5% derate (flow_hold_fast) | >= 0 | 0.121 | 0.121 | 0.121 | ns | tt only | routed netlist | met |
-| on-resistance of the worst conducting DAC gate; Rref is drawn 1 kOhm short of 2 Rin (dac_ron, project row) | <= 1 | 0.2403 | 0.3209 | 0.6813 | kOhm | tt, ss_cold, ff_hot | schematic | met |
+| on-resistance of the worst conducting DAC gate; Rref is drawn 1 kOhm short of 2 Rin (dac_ron, project row) | <= 1 | 0.2403 | 0.3209 | 0.6813 | kOhm | tt, ss_cold, ff_hot | extracted | met |
 | source-drain voltage of the OTA input pair at the operating point (pair_vsd, project row) | >= 200 | 250.5 | 331.6 | 399 | mV | tt, ss_cold, ff_hot | extracted | met |
-| comparator decision time for a 1 mV input, worst polarity (comparator_resolve, project row) | <= 50 | 0.7961 | 1.09 | 2.167 | ns | tt, ss_cold, ff_hot | schematic | met |
-| comparator mean supply current at 2 MHz (comparator_idd, project row) | <= 5 | 0.1196 | 0.1439 | 0.1993 | uA | tt, ss_cold, ff_hot | schematic | met |
-| half the difference of rise and fall delay at the DAC gates (retime_edges, project row) | <= 20 | 2.93 | 3.031 | 6.808 | ps | tt, ss_cold, ff_hot | schematic | met |
-| overlap of Y and YB at the DAC gates (retime_overlap, project row) | <= 30 | 8.996 | 8.996 | 15.69 | ps | tt, ss_cold, ff_hot | schematic | met |
-| skew between CK and CKB (clkbuf_skew, project row) | <= 50 | 3.016 | 6.245 | 6.245 | ps | tt, ss_cold, ff_hot | schematic | met |
-| clock buffer mean supply current at 2 MHz (clkbuf_idd, project row) | <= 5 | 0.1509 | 0.1752 | 0.243 | uA | tt, ss_cold, ff_hot | schematic | met |
+| comparator decision time for a 1 mV input, worst polarity (comparator_resolve, project row) | <= 50 | 1.496 | 2.132 | 4.035 | ns | tt, ss_cold, ff_hot | extracted | met |
+| comparator mean supply current at 2 MHz (comparator_idd, project row) | <= 5 | 0.2422 | 0.2813 | 0.3521 | uA | tt, ss_cold, ff_hot | extracted | met |
+| half the difference of rise and fall delay at the DAC gates (retime_edges, project row) | <= 20 | 8.734 | 8.781 | 11.72 | ps | tt, ss_cold, ff_hot | extracted | met |
+| overlap of Y and YB at the DAC gates (retime_overlap, project row) | <= 30 | 17.73 | 17.73 | 23.81 | ps | tt, ss_cold, ff_hot | extracted | met |
+| skew between CK and CKB (clkbuf_skew, project row) | <= 50 | 11.25 | 15.49 | 15.49 | ps | tt, ss_cold, ff_hot | extracted | met |
+| clock buffer mean supply current at 2 MHz (clkbuf_idd, project row) | <= 5 | 0.1537 | 0.1769 | 0.2421 | uA | tt, ss_cold, ff_hot | extracted | met |
 | least Vds - Vdsat of the OTA's current sources, cascodes and mirror diodes at the operating point (ota_margin, project row) | >= 50 | 68.53 | 86.69 | 86.69 | mV | tt, ss_cold, ff_hot | extracted | met |
 | full scale of the front end, half the difference of the input nulls at Y = 1 and Y = 0 (full_scale, project row) | 150 to 150.5 | 150.2 | 150.3 | 150.3 | mV | tt, ss_cold, ff_hot | extracted | met |
-| untrimmed input offset, mean +/- 3 sigma, 30 fixed-seed samples at the slow-cold and fast-hot corners (offset_extremes, project row) | -9 to 9 | -6.934 | -0.4917 | 5.949 | mV | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples (typ is the mean) | extracted | met |
-| INL over +/-150 mV with +9 mV and with -9 mV of OTA offset, chopped, model at the corner's block parameters; the worse sign (inl_offset, project row) | <= 100 | 14.01 | 14.15 | 20.2 | ppm | tt, ss_cold, ff_hot | model | met |
-| rms of the model's v[n] less the transistors' (OUTN - OUTP)/s at each comparator edge of the three 128-clock runs (model_track, project row) | <= 0.1 | 0.01064 | 0.01064 | 0.01064 | steps | tt only | model | met |
-| static residue of the chopped offset, the mean of the servo's nulls in the two chopper phases, mean +/- 3 sigma of 30 fixed-seed samples (chop_offset, project row) | -100 to 100 | -79.32 | -2.339 | 74.64 | uV | tt, 3sigma of 30 samples (typ is the mean) | extracted | met |
-| input-referred offset that the chopper's switching adds (its charge injection): the null of the integrator's drift over whole chop periods with the dac alternating, chopped, less the mean of the nulls with each phase held; mean +/- 3 sigma of 3 fixed-seed samples, against the budget's 15 uV (chop_dynamic, project row) | -15 to 15 | -2.818 | 10.43 | 23.68 | uV | tt, 3sigma of 3 samples (typ is the mean) | extracted | open |
-| largest distance from an edge of CH or CHB to the DAC's edge of the same load; the chop must move on the DAC's edge, 250 ns before the comparator samples (chop_edges, project row) | <= 1000 | 7.965 | 11.1 | 12.62 | ps | tt, ss_cold, ff_hot | schematic | met |
+| untrimmed input offset, mean +/- 3 sigma, 30 fixed-seed samples at the slow-cold and fast-hot corners (offset_extremes, project row) | -9 to 9 | -5.309 | 0.7721 | 6.835 | mV | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples (typ is the mean) | extracted | met |
+| INL over +/-150 mV with +9 mV and with -9 mV of OTA offset, chopped, model at the corner's block parameters; the worse sign (inl_offset, project row) | <= 100 | 14.03 | 14.03 | 20.06 | ppm | tt, ss_cold, ff_hot | model | met |
+| rms of the model's v[n] less the transistors' (OUTN - OUTP)/s at each comparator edge of the three 128-clock runs (model_track, project row) | <= 0.1 | 0.01072 | 0.01072 | 0.01072 | steps | tt only | model | met |
+| static residue of the chopped offset, the mean of the servo's nulls in the two chopper phases, mean +/- 3 sigma of 30 fixed-seed samples (chop_offset, project row) | -100 to 100 | -80.65 | 3.585 | 87.82 | uV | tt, 3sigma of 30 samples (typ is the mean) | extracted | met |
+| input-referred offset that the chopper's switching adds (its charge injection): the null of the integrator's drift over whole chop periods with the dac alternating, chopped, less the mean of the nulls with each phase held; mean +/- 3 sigma of 3 fixed-seed samples, against the budget's 15 uV (chop_dynamic, project row) | -15 to 15 | 2.012 | 7.728 | 13.44 | uV | tt, 3sigma of 3 samples (typ is the mean) | extracted | met |
+| largest distance from an edge of CH or CHB to the DAC's edge of the same load; the chop must move on the DAC's edge, 250 ns before the comparator samples (chop_edges, project row) | <= 1000 | 72.24 | 102.5 | 167.1 | ps | tt, ss_cold, ff_hot | extracted | met |
 | count error at +135 mV, 128 clocks, in the plain mode (chopper held), typical (count_plain_p135, project row) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt only | extracted | met |
 
-The drawn OTA alone (the sign-off run of signoff/ota.toml on commit e816038d0364):
+The drawn OTA alone (the sign-off run of signoff/ota.toml on commit b74f940b2235):
 
 | row | limit | min | typ | max | unit | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -136,31 +136,27 @@ The drawn OTA alone (the sign-off run of signoff/ota.toml on commit e816038d0364
 - LVS: pass, 48 devices and 11 ports match
 - PEX: pass, 533.1 fF and 0 resistors of wiring in build/signoff/ota/netlists/ota.spice
 
-Open rows, as signoff/pending gives them:
-
-- chop_dynamic: chopper switching adds 23.7 uV (mean + 3 sigma; samples 15.5, 8.0 and 7.8 uV, 3 samples at tt, extracted OTA, scratch run of the tree committed as f7e7f12) against the 15 uV budget, after three recorded attempts (doc/attempts/chop_dynamic-1.md to -3.md): the pair's gates, recharged by the summing nodes at each chop edge with the sign of the bit before it, leave 6.6 uV without mismatch on the schematic, and the mismatch spread is sigma 4.4 uV; next would be presetting the gates before each swap or chop edges that do not all meet the same bit
-
 ## Curves
 
 ![Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain](ota_loop.png)
 
-Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit e816038d0364).
+Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
 
 ![Bias current through and after a 10 us supply ramp](bias_start.png)
 
-Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit e816038d0364).
+Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
 
 ![Integrator output and BIT at +135 mV, with the counted window](count_p135.png)
 
-Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit e816038d0364).
+Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
 
 ![INL against input, model](inl.png)
 
-INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit e816038d0364).
+INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
 
 ![Input-referred noise density used by the model (.noise estimate)](noise.png)
 
-Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit e816038d0364).
+Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
 
 ![OTA layout](ota_layout.png)
 
@@ -168,19 +164,18 @@ The drawn OTA with its common-mode feedback (doc/ota_layout.md).
 
 ## Run
 
-signoff run of signoff/khulomb.toml ended SIGNOFF OPEN, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit e816038d0364be366988c23522ba2bebabd1645a.
+signoff run of signoff/khulomb.toml ended SIGNOFF FAIL, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit b74f940b22352a59256ceceb272ba322edeed79d.
 
 
 Planted faults in that run:
 
 - dac_gate_phase: pass, caught by spec:dac_ron: 75.6361 kOhm (at most 1) at ss_cold; 3 values from 56.848 to 75.636, 3 outside
 - window_gap: pass, caught by spec:logic_bench: 543682 failures (at most 0) at tt
-- chop_phase: pass, caught by spec:chop_edges: 250023 ps (at most 1000) at ss_cold; 3 values from 2.4999e+05 to 2.5002e+05, 3 outside
-- dac_pmos_width: pass, caught by spec:inl: 131.883 ppm (at most 100) at ss_cold; 3 values from 51.178 to 131.88, 1 outside
+- chop_phase: pass, caught by spec:chop_edges: 250168 ps (at most 1000) at ss_cold; 3 values from 2.5004e+05 to 2.5017e+05, 3 outside
+- dac_pmos_width: pass, caught by spec:inl: 114.939 ppm (at most 100) at ss_cold; 3 values from 45.545 to 114.94, 1 outside
 
 
 Other open items in signoff/pending:
 
-- ci_time: .ci/run is estimated at about 2.7 hours on 8 cores of this machine against the 30 minutes it must keep: a 128-clock count run (count_p135 at tt, one thread) took 12.5 minutes with the schematic OTA and 18 to 21 with the extracted one on the tree of f7e7f12, against 12.5 with the extracted OTA of 0b59a6f in the same session (300 clocks, about 95,000 timepoints, 130 of some 12 ps after each clock edge), count_powerup 43 minutes a corner and count_powerup_edge about 2 hours a sample (1700 clocks); looser tolerances stop ngspice (doc/failures.md), so the benches keep reltol 1e-4; on a clean clone of 5b45a60 with an empty HOME, .ci/run's make took 1132 s and pytest 100 s (277 passed); its signoff run was stopped after about 40 minutes, with only the first count runs finished, so no .ci/run has finished on the chopped circuit
-- datasheet: doc/datasheet.md and its curves are still those of the CI run on 764e495, before the chopped mode, and named that run by a machine path (the lines that named it now name commit 764e495 and its configurations instead, edited by hand since no run could regenerate the page); the generator names its run by commit and configuration and lists that commit's pending rows, but no sign-off run of the chopped circuit has finished to generate it from (make datasheet after make test, which takes about 2.7 hours, see ci_time)
+- ci_time: .ci/run took 66 min 44 s on a clean clone of e816038 with an empty HOME, against the 30 minutes it must keep (8 cores of the design machine, with three single-thread leaf-drawing runs beside it): prerequisites 121 s, pytest 104 s, make's count 986 s on one core beside the test, signoff/khulomb.toml 2988 s of benches then 771 s of planted faults, signoff/ota.toml under a minute; thirteen 300-clock runs of the whole modulator (nine counts, count_plain_p135 and model_agree's three) take 12 to 14 minutes each on one core at trtol 3 and fill two waves of the seven jobs, the faults run one after another once every bench is done (dac_pmos_width reruns the model bench at three corners, about 13 minutes), and looser tolerances or trtol 7 stop ngspice (doc/failures.md); the power-up runs left CI for make powerup
 - review_c1: C1 is shown by count_powerup_edge's samples 2, 3 and 4 at tt, whose OTA offsets are +2.07, +2.61 and +2.86 mV (read from the chop steps between 15 and 35 us of a 70-clock copy of the bench, same devices and seeds, on f7e7f12); the 1700-clock run of row powerup_edge itself has not run on f7e7f12 or on the 16u/0.5u pair (about 2 hours a sample)

@@ -11,8 +11,8 @@ GDS through `layout/render.py`, 420 pixels wide.
 Where the figures come from: each size is the one its script prints when it writes the GDS (`make
 layout`); the area is width times height of the written cell's bounding box; the capacitances and
 floating nets are read from `build/extracted/<cell>.spice`, written by `signoff extract
-signoff/<cell>.toml <cell>` (Magic, capacitance only). All of them were made on the leaves work tree,
-uncommitted (COMMIT-TBD).
+signoff/<cell>.toml <cell>` (Magic, capacitance only). All of them were made on the work tree before commit da3324b, whose
+scripts and schematics draw the same cells (the CI run of d608ce5 printed the same sizes and areas).
 
 | block | script | size (um) | area (um2) | floating nets in the extraction |
 |---|---|---|---|---|
@@ -54,7 +54,8 @@ CHB have their columns at the cell's two sides, so each couples alike to both si
 Not done: the zero resistors are one strip each, with no dummies beside them, and set the cell's
 height.
 
-Checks: `doc/ota_layout.md` records the checks of an earlier commit; on this tree, not yet run.
+Checks: signoff/ota.toml in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched, ota_alone's DC gain met at every corner; its planted fault (the
+Miller caps' top plates without their via) caught by LVS.
 
 ## Front end
 
@@ -88,7 +89,8 @@ sides OUTP couples 2.31 fF to XN and OUTN 1.50 fF to XP.
 Not done: the row is not interleaved in two dimensions (one row, its centroid on one axis), and no
 dummy stands beside the cap columns.
 
-Checks (DRC, LVS against `ip/frontend.spice`, full_scale from bench frontend_fs): not yet run.
+Checks (DRC, LVS against `ip/frontend.spice`, full_scale from bench frontend_fs) in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; full scale
+150.38 mV at every corner; the planted cint checkerboard fault caught by LVS.
 
 ## Bias
 
@@ -109,7 +111,8 @@ tie.
 Not done: the 1:4 pair xn1 and xn2 is in two separate diffusions, not interdigitated or common
 centroid, and the mirror's copies are side by side, not interleaved; no transistor group has dummies.
 
-Checks (DRC, LVS against `ip/bias.spice`, bias_start from bench bias_alone): not yet run.
+Checks (DRC, LVS against `ip/bias.spice`, bias_start from bench bias_alone) in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; 5.00 uA at tt,
+3.10 uA at ss_cold, 7.53 uA at ff_hot; the planted resistor-via fault caught by LVS.
 
 ## Comparator
 
@@ -131,8 +134,8 @@ and INN have 0.585 and 0.584 fF; Q has 10.81 fF and QB 11.62 fF.
 Not done: the input pair is one finger of 2u/0.5u each, side by side, with no common centroid and no
 dummies.
 
-Checks (DRC, LVS against `ip/comparator.spice`, comparator_resolve from bench comparator_alone): not
-yet run.
+Checks (DRC, LVS against `ip/comparator.spice`, comparator_resolve from bench comparator_alone)
+in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; 1.83 ns at tt, 3.48 ns at ss_cold, 1.30 ns at ff_hot.
 
 ## Retime
 
@@ -162,8 +165,8 @@ chopper's, 11.10 fF (chckp) and 9.44 fF (chckn).
 Not done: CHB's wire is not equal to the other three outputs', and D and DB do not see the same
 clock coupling.
 
-Checks (DRC, LVS against `ip/retime.spice` flattened, retime_edges from bench retime_alone): not yet
-run.
+Checks (DRC, LVS against `ip/retime.spice` flattened, retime_edges from bench retime_alone)
+in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; 6.7 ps at tt, 10.7 ps at ss_cold, 7.5 ps at ff_hot.
 
 ## DAC
 
@@ -183,7 +186,8 @@ ones, nearer the ties (2.45 fF to VSS against Y's 1.06 fF).
 
 Not done: Y and YB do not carry equal wire.
 
-Checks (DRC, LVS against `ip/dac.spice`, dac_ron from bench dac_ron): not yet run.
+Checks (DRC, LVS against `ip/dac.spice`, dac_ron from bench dac_ron) in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; 0.32 kOhm at tt,
+0.68 kOhm at ss_cold, 0.24 kOhm at ff_hot.
 
 ## Clock buffer
 
@@ -200,7 +204,8 @@ In the extraction, CK has 0.630 fF of wire and CKB 0.620 fF.
 Not done: the wires from CK to the comparator and from CKB to the retime are not drawn; they stay
 estimated in `ip/modulator.spice`, 10 fF each.
 
-Checks (DRC, LVS against `ip/clkbuf.spice`, clkbuf_skew from bench clkbuf_alone): not yet run.
+Checks (DRC, LVS against `ip/clkbuf.spice`, clkbuf_skew from bench clkbuf_alone) in the clean-clone CI run of d608ce5: SIGNOFF PASS, DRC clean, LVS matched; 4.1 ps at
+tt, 1.3 to 1.5 ps at the other corners.
 
 ## Floating nets in the extracted netlists
 
@@ -239,5 +244,6 @@ here measures what that changes.
 `signoff/<cell>.toml` (kind analog) judges each leaf alone: the kit's DRC deck, LVS against
 `ip/<cell>.spice`, and one row from the extracted leaf. The front end and the bias each carry a
 planted layout fault that LVS must catch: one cint unit of the checkerboard drawn on the other side,
-and the resistor's res head left without its via. None of these configurations has been run on this
-tree yet: not yet run for ota, frontend, bias, comparator, retime, dac and clkbuf.
+and the resistor's res head left without its via. In the clean-clone CI run of d608ce5 all seven ended SIGNOFF PASS (density and antenna rules are
+not run by signoff for these blocks). signoff/khulomb.toml simulated every leaf from its extracted
+netlist in the same run, and its notes named no cell as simulated from its SPICE netlist.

@@ -14,14 +14,14 @@ extracted from its layout and the other cells are schematics.
 | R3 CMFB loop break | cmfb_ac, injecting between CMO and CMI; CMO and CMI labelled apart in the layout | phase margin 79.1 deg at tt, 75.7 deg at ff_hot (f7e7f12); LVS matches with both pins (signoff/ota.toml SIGNOFF PASS on f7e7f12) |
 | R4 input pair Vsd | ota_ac vsd_pair_mv at every corner; the sf 85 C vcm 0 crossing (`doc/crossings.md`) | with the 16u/0.5u pair 331.6 mV at tt, 250.5 mV at ff_hot; 206.0 mV at sf, 85 C, 1.08 V, vcm 0, against the 200 mV budget (f7e7f12, all eight crossings run, every row met) |
 | R5 dead zone and dense INL points | model bench inl_ppm and deadzone_widest_ppm (each zone's width in its log); tests/test_model.py | chopped INL 12.2 / 15.3 / 21.2 ppm at ss_cold / tt / ff_hot; widest dead zone 14.4 / 17.4 / 33.3 ppm (f7e7f12); tests pass |
-| R6 switch resistance and full scale | dac_ron at every corner; full_scale at every corner | Ron 0.68 kOhm at ss_cold; full scale 150.18 to 150.28 mV |
-| R7 power-up overload | count benches (v0_steps); tests/test_ctrl_arming.py; count_powerup (row powerup_count) | v0_steps within +/-2.15 in all nine count runs (f7e7f12); first window at +135 mV from power-up +0.40 counts at every corner, 110.5 to 133 us after the ramp's start (40ef7ea, not rerun on f7e7f12) |
+| R6 switch resistance and full scale | dac_ron at every corner; full_scale at every corner | Ron 0.68 kOhm at ss_cold; full scale 150.18 to 150.28 mV, every leaf extracted (CI run of d608ce5); the drawn front end alone 150.38 mV at every corner (signoff/frontend.toml, same run) |
+| R7 power-up overload | count benches (v0_steps); tests/test_ctrl_arming.py; count_powerup (row powerup_count) | v0_steps within +/-2.03 in all nine count runs, every leaf extracted (CI run of d608ce5); first window at +135 mV from power-up +0.40 counts at tt and ff_hot (make powerup on f91c859, other leaves schematics; its ss_cold run stopped at trtol 3, not rerun) |
 | R8 offset margin | offset, 30 fixed-seed samples at tt; offset_extremes at ss_cold and ff_hot | abs(mean) + 3 sigma = 6.79 mV at tt, 6.62 mV at ss_cold, 6.93 mV at ff_hot (plain mode, 16u/0.5u pair, tree of f7e7f12) |
 | R9 OTA 1/f noise | the model bench's noise_ppm (.noise estimate), chopped, with the plain mode's beside it | chopped 5.1 / 5.9 / 5.4 ppm at ss_cold / tt / ff_hot, meeting the 10 ppm stretch row; plain 200 / 233 / 259 ppm (f7e7f12) |
 | R10 OTA devices out of triode | ota_ac margin_mv (row ota_margin) at every corner; ota_ac at the eight crossings | least Vds - Vdsat 86.7 mV at tt, 80.7 mV at ss_cold, 68.5 mV at ff_hot; 52.6 mV or more at the crossings (f7e7f12) |
 | R11 bias spread | bias_start ibias_ua and settle_from_start_us at every corner and crossing | 3.10 / 5.00 / 7.53 uA at ss_cold / tt / ff_hot (extracted OTA as the load); settled 9.6 to 9.7 us after the ramp's start (f7e7f12); the output copy is cascoded |
 | R12 full scale against offset | the model's chopped INL with +9 and -9 mV of offset (row inl_offset) | 14.0 / 14.1 / 20.2 ppm at ss_cold / tt / ff_hot; the plain mode's 56,729 to 57,521 ppm printed beside it (f7e7f12); full_scale_headroom has left signoff/pending |
-| R13 no row on full scale | full_scale at every corner; the crossings | 150.18 to 150.28 mV at the three corners, 150.14 to 150.25 mV at the crossings (f7e7f12) |
+| R13 no row on full scale | full_scale at every corner; the crossings | 150.18 to 150.28 mV at the three corners (CI run of d608ce5) and 150.14 to 150.25 mV at the eight crossings (make crossings on d608ce5), every leaf extracted |
 | S1 full scale against offset | as R12 | as R12; closed by the chopped mode |
 | S2 arming while clipped | tests/test_ctrl_arming.py (bit toggling in the blank, then stuck for 300 clocks) | passes |
 | S3 dense points after offset | model bench | the dense points centre on the effective x of 0, +/-1/2 and +/-1/3 after offset, edge error and fitted full scale; INL as in R5 |
@@ -29,8 +29,8 @@ extracted from its layout and the other cells are schematics.
 | R15 leakage in the loop | the model's log (leak, its value and bench) and the chopped INL at ff_hot | leak printed with its bench at every corner; chopped INL 21.2 ppm at ff_hot (f7e7f12) |
 | R16 make on a fresh clone | .ci/run runs `make` beside `make test` on its clean clone with an empty HOME | make printed count=81 in 986 s, on one core beside the test, in the run of .ci/run on a clean clone of e816038 with an empty HOME |
 | R17 records that cannot be reproduced | datasheet (run named by commit and configuration, pending read from the commit); doc/crossings.md; comparator_tran at 0.55 and 0.60 V; doc/ota_layout.md; bias_start line_pct_per_v | the datasheet regenerated from the CI run of e816038, named by that commit, with its pending rows; crossings on f7e7f12 at all eight, with no uncommitted change; comparator 2.14 ns worst (ss_cold_typical crossing); the floating nets are the Miller resistors' poly bodies; line sensitivity 23.7 to 48.5 %/V |
-| C1 power-up hang near full scale | logic_tb (chop through the blank and arming, planted ctrl_chop_armed caught); row powerup_edge at +149 mV on four samples, of which count_powerup_edge's samples 2, 3 and 4 at tt carry +2.07, +2.61 and +2.86 mV of offset | logic_tb 0 failures; the offsets were read from the chop steps of a 70-clock copy of the bench (same devices and seeds) on f7e7f12; the 1700-clock run itself has not run with the 16u/0.5u pair (about 2 hours a sample), so C1 stays listed in signoff/pending; on 3025850 (32u/1u pair) two of four samples, at +0.69 and +1.29 mV, read +0.43 counts |
-| C2 chopper placement | rows chop_offset and chop_dynamic | chop_offset -79.3 to +74.6 uV against +/-100 uV with the front end's rppd units at w=2u (30 samples at tt, tree of f7e7f12); chop_dynamic 23.7 uV against 15 uV after three recorded attempts, listed in signoff/pending |
+| C1 power-up hang near full scale | logic_tb (chop through the blank and arming, planted ctrl_chop_armed caught); row powerup_edge at +149 mV on four samples, of which count_powerup_edge's samples 2, 3 and 4 at tt carry +2.07, +2.61 and +2.86 mV of offset | logic_tb 0 failures; powerup_edge met in all four samples, +0.43 counts each (OTA offsets 0.71 to 2.86 mV), in make powerup on f91c859 with the OTA drawn and the other leaves schematics; not repeated with every leaf extracted, so C1 stays listed in signoff/pending |
+| C2 chopper placement | rows chop_offset and chop_dynamic | chop_offset -79.3 to +74.6 uV against +/-100 uV with the front end's rppd units at w=2u (30 samples at tt, tree of f7e7f12); chop_dynamic 23.7 uV against 15 uV after three recorded attempts with only the OTA drawn; 13.4 uV (samples 9.0, 5.5 and 8.6 uV), met, with every leaf extracted (CI run of d608ce5) |
 | C3 dead zones locked to the chop | model bench, dense points at every p/q with q <= 8 | widest dead zone 14.4 / 17.4 / 33.3 ppm, 40.8 ppm at ff_hot with 9 mV of offset; chopped INL within 21.2 ppm (f7e7f12) |
 | C4 switch currents and headroom | row ota_margin at every corner; ota_ac at the crossings | as R10; no chopper carries DC current |
 | C5 ovr_o inside the range | logic_tb at 4095 and 4096 equal bits (planted ctrl_still_1024 caught) | 0 failures over 3376 windows |
