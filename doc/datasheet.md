@@ -1,6 +1,6 @@
 # khulomb datasheet
 
-Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit b74f940b2235; edit the generator, not this page.
+Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3; edit the generator, not this page.
 
 khulomb is the current-sense front end of a battery fuel-gauge channel on IHP SG13G2. It converts a low-side shunt voltage of +/-150 mV, at a common mode of 0 to 50 mV, into a bit stream and an up/down count. The circuit is a clock-synchronized charge-balance modulator, a first-order continuous-time delta-sigma loop. Each feedback packet is the reference current held for exactly one clock period, switched by a flip-flop on the falling clock edge, so neither an RC one-shot nor the comparator's delay sets the packet. After N clocks with M ones, (2M - N)/N = Vin / FS, with FS = 150 mV.
 
@@ -126,7 +126,7 @@ Each row of the specification and the project's own rows, over the corners that 
 | largest distance from an edge of CH or CHB to the DAC's edge of the same load; the chop must move on the DAC's edge, 250 ns before the comparator samples (chop_edges, project row) | <= 1000 | 72.24 | 102.5 | 167.1 | ps | tt, ss_cold, ff_hot | extracted | met |
 | count error at +135 mV, 128 clocks, in the plain mode (chopper held), typical (count_plain_p135, project row) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt only | extracted | met |
 
-The drawn OTA alone (the sign-off run of signoff/ota.toml on commit b74f940b2235):
+The drawn OTA alone (the sign-off run of signoff/ota.toml on commit 46157ca0ccd3):
 
 | row | limit | min | typ | max | unit | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -140,23 +140,23 @@ The drawn OTA alone (the sign-off run of signoff/ota.toml on commit b74f940b2235
 
 ![Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain](ota_loop.png)
 
-Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
+Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3).
 
 ![Bias current through and after a 10 us supply ramp](bias_start.png)
 
-Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
+Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3).
 
 ![Integrator output and BIT at +135 mV, with the counted window](count_p135.png)
 
-Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
+Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3).
 
 ![INL against input, model](inl.png)
 
-INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
+INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3).
 
 ![Input-referred noise density used by the model (.noise estimate)](noise.png)
 
-Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit b74f940b2235).
+Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit 46157ca0ccd3).
 
 ![OTA layout](ota_layout.png)
 
@@ -164,7 +164,7 @@ The drawn OTA with its common-mode feedback (doc/ota_layout.md).
 
 ## Run
 
-signoff run of signoff/khulomb.toml ended SIGNOFF FAIL, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit b74f940b22352a59256ceceb272ba322edeed79d.
+signoff run of signoff/khulomb.toml ended SIGNOFF FAIL, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit 46157ca0ccd3dbcc754847a96bfe9c022253f343.
 
 
 Planted faults in that run:
@@ -177,5 +177,6 @@ Planted faults in that run:
 
 Other open items in signoff/pending:
 
-- ci_time: .ci/run took 66 min 44 s on a clean clone of e816038 with an empty HOME, against the 30 minutes it must keep (8 cores of the design machine, with three single-thread leaf-drawing runs beside it): prerequisites 121 s, pytest 104 s, make's count 986 s on one core beside the test, signoff/khulomb.toml 2988 s of benches then 771 s of planted faults, signoff/ota.toml under a minute; thirteen 300-clock runs of the whole modulator (nine counts, count_plain_p135 and model_agree's three) take 12 to 14 minutes each on one core at trtol 3 and fill two waves of the seven jobs, the faults run one after another once every bench is done (dac_pmos_width reruns the model bench at three corners, about 13 minutes), and looser tolerances or trtol 7 stop ngspice (doc/failures.md); the power-up runs left CI for make powerup
-- review_c1: C1 is shown by count_powerup_edge's samples 2, 3 and 4 at tt, whose OTA offsets are +2.07, +2.61 and +2.86 mV (read from the chop steps between 15 and 35 us of a 70-clock copy of the bench, same devices and seeds, on f7e7f12); the 1700-clock run of row powerup_edge itself has not run on f7e7f12 or on the 16u/0.5u pair (about 2 hours a sample)
+- ci_time: .ci/run took 51 min 24 s on a clean clone of d608ce5 with an empty HOME, against the 30 minutes it must keep (8 cores of the design machine, with two crossing runs and two single-thread count runs beside it): prerequisites 198 s with the seven layouts, pytest 47 s, the six leaf configurations about 4 minutes, signoff/khulomb.toml 2006 s of benches then 644 s of planted faults (three of them remake a layout), signoff/ota.toml under a minute, make's count 679 s on one core beside the test; thirteen 300-clock runs of the whole modulator (nine counts, count_plain_p135 and model_agree's three) fill two waves of the seven jobs, the faults run one after another once every bench is done, and looser tolerances stop ngspice (doc/failures.md); the power-up runs and the crossings are outside CI
+- review_c1: C1 is shown by row powerup_edge (make powerup, outside CI) on f91c859, with the OTA drawn and the other leaves schematics: all four fixed-seed samples read +0.43 counts in their first window (OTA offsets 0.71 to 2.86 mV), against +/-2; read from that run's log, whose doc/powerup.md was not kept; the run has not been repeated with every leaf extracted (about 45 minutes on 7 jobs), nor has powerup_count at ss_cold since the power-up decks went back to trtol 1
+- crossing_ss_bcs: count_p135 at the ss_bcs crossing (ss, 1.08 V, -40 C, bcs passives) stopped on "Timestep too small" at 6.099 us with the count decks' trtol 3 (make crossings on d608ce5, doc/crossings.md); the same deck with trtol 1 read +0.40 counts in a scratch copy; the count decks keep 3, on which every corner of CI runs through (doc/failures.md)
