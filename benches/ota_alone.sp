@@ -22,6 +22,8 @@ rrefn refn_src TP 10
 bservo servo_in 0 v = 0.15 + 100 * (v(OTAP) - v(OTAN))
 rservo servo_in servo 1g
 cservo servo 0 160u
+* newton starts the servo at its expected null: from 0 V the operating point at ss_cold fell back to a transient one
+.nodeset v(servo)=0.15
 
 * shunt input: vcm +/- half the servo's output, through 100 Ohm a pin
 bsigp sigp_set 0 v = {vcm} + v(servo) / 2

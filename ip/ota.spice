@@ -15,11 +15,14 @@ xmirr vref IB VDD VDD sg13_lv_pmos w=5u l=1u ng=1
 * nmos bias diodes
 * 1 uA/um at l=4u, gm/id 11.5, nmos_tt.csv: the density of the fold sinks and cmfb tails
 xnbias nbias nbias VSS VSS sg13_lv_nmos w=5u l=4u ng=1
-* cascode gate: 25 uA/um at l=0.5u, vgs 0.55 V, nmos_tt.csv
-* the short channel's higher vth, over the cascodes' vgs at l=1u, puts the fold drains 0.26 V up at tt and 0.24 V at ss_cold
-xncas ncas ncas VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
-* output common mode: the same device, so the outputs sit near 0.56 V and the cmfb tails keep 0.23 V or more
-xvref vref vref VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1
+* cascode gate: 15 uA/um at l=1u, vgs 0.56 V, nmos_tt.csv
+* the cascodes' length, so the fold drains follow the cascodes' vgs: 0.26 V at tt, 0.21 V at ss_cold, 0.32 V at ff_hot,
+* where sinks and cascodes share the room (91 and 82 mV); 0.2u/0.5u left the sinks 69 mV at ff_hot and 53 mV at ff_wcs
+* 0.33 um2 for 11 mV sigma (mismatch.csv, 6.6 mV um), against 16 to 21 mV at 0.1 um2, which spread the sinks' margin
+* by 11 mV sigma at ff_hot; l=2u gave ff_hot 64 mV more and ss_cold 31 mV less, w=0.32u left the pair a vsd of 199.8 mV at sf_hot
+xncas ncas ncas VSS VSS sg13_lv_nmos w=0.33u l=1u ng=1
+* output common mode: the same device, so the outputs sit near 0.56 V and the cmfb tails keep 0.20 V or more
+xvref vref vref VSS VSS sg13_lv_nmos w=0.33u l=1u ng=1
 
 * pmos cascode gate
 * vsg 0.66 V at 2 uA/um, l=2u, pmos_tt.csv: leaves 0.24 V across the top sources
@@ -71,8 +74,8 @@ xtopn topn CMI VDD VDD sg13_lv_pmos w=30u l=1u ng=4
 
 * output chopper: ch passes firstp to stagep and firstn to stagen, chb crosses them
 * transmission gates, since both devices are weak at 0.5 V; they carry no dc current
-* at ss_cold the stage nodes sit at 0.52 V, where neither device is far on: 2u/4u give about 30 kOhm there,
-* a pole with the cascode drains' capacitance well above the 23 MHz crossover; at 0.5u/1u it was 160 kOhm
+* at ss_cold the stage nodes sit at 0.52 V, where neither device is far on: 4u/8u give about 12 kOhm there,
+* a pole with the cascode drains' capacitance well above the 23 MHz crossover; at 2u/4u it was 35 kOhm, at 0.5u/1u 160 kOhm
 * their charge lands after the chopper, unchopped but divided by gm1: 1 fC of mismatch is 4 uV at the input
 xoutpassnp stagep CH firstp VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xoutpasspp stagep CHB firstp VDD sg13_lv_pmos w=8u l=0.13u ng=1
