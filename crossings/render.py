@@ -9,7 +9,8 @@ CONFIG = Path(__file__).with_name("crossings.toml")
 FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
 FAILED = re.compile(r"^(\w+) (\w+): (.*)$")
 SCHEMATIC = re.compile(r"^Not a sign-off\. (.*?); runs in ")
-EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
+CELL = re.compile(r"^\* (\w+)(, extracted by \w+)?$")
+SUBCKT = re.compile(r"^\.subckt (\w+)\s", re.IGNORECASE)
 
 
 class BadFolder(ValueError):
@@ -58,6 +59,26 @@ def read_log(path):
     return figures, failed, netlist
 
 
+def cell_sources(text, path="cells.spice"):
+    """{cell: 'extracted' or 'schematic'} from a run's cells.spice, where a line '* NAME' or
+    '* NAME, extracted by TOOL' stands right above each cell's .subckt."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise BadFolder(f"{path}: does not start with signoff's line naming the bench")
+    sources = {}
+    for above, line in zip(lines, lines[1:]):
+        match = SUBCKT.match(line)
+        if not match:
+            continue
+        head = CELL.match(above)
+        if not head or head.group(1) != match.group(1):
+            raise BadFolder(f"{path}: .subckt {match.group(1)} without signoff's line naming it above")
+        sources[match.group(1)] = "extracted" if head.group(2) else "schematic"
+    if not sources:
+        raise BadFolder(f"{path}: no cell")
+    return sources
+
+
 def passives(corner):
     kinds = {corner.get(key, "typical") for key in ("res", "cap", "hbt")}
     return kinds.pop() if len(kinds) == 1 else ", ".join(corner.get(key, "typical") for key in ("res", "cap", "hbt"))
@@ -94,7 +115,8 @@ def render(folder, benches):
         "not run: slow and cold, fast and hot at low supply, and the passives against the transistors. "
         "`make -j 2 crossings` runs each block's shortest bench, the front end's full-scale null, ota_ac and "
         "count_p135 at each of them, from "
-        "crossings/crossings.toml, which includes signoff/khulomb.toml and adds these corners. The rows are "
+        "crossings/crossings.toml, which includes signoff/khulomb.toml, and with it every leaf's layout, and adds "
+        "these corners. A row with samples runs them at each crossing. The rows are "
         "the project's, judged by `signoff sim` at each crossing, and none of them gates CI. This page is "
         "written by crossings/render.py from the run's folders.\n")
     out.append(
@@ -126,12 +148,19 @@ def render(folder, benches):
         note = (folder / "reruns").read_text().strip()
         later = (folder / "changes_rerun").read_text().split("\n") if (folder / "changes_rerun").is_file() else []
         out.append(note + " " + (", ".join(line[3:] for line in later if line.strip()) or "as above") + ".\n")
-    extracted = sorted({match.group(1) for name in names
-                        for cells in (folder / name / "spec").glob("*/*/cells.spice")
-                        for match in [EXTRACTED.match(line) for line in cells.read_text().splitlines()[:50]] if match})
-    out.append(f"signoff's note on the netlists: {'; '.join(drawn) or 'not reported'}. Cells simulated from "
-               f"their extracted layout, as the run folders' cells.spice name them: "
-               f"{', '.join(extracted) or 'none'}. signoff's row status reads 'on the schematic' in either case.\n")
+    sources = {}
+    for name in names:
+        for cells in sorted((folder / name / "spec").glob("*/*/cells.spice")):
+            for cell, source in cell_sources(cells.read_text(), cells).items():
+                sources.setdefault(cell, set()).add(source)
+    extracted = sorted(cell for cell, found in sources.items() if found == {"extracted"})
+    schematic = sorted(cell for cell, found in sources.items() if "schematic" in found)
+    out.append(f"signoff's note on the netlists: {'; '.join(drawn) or 'not reported'}. As the run folders' "
+               f"cells.spice name them, the cells simulated from their extracted layout in every run "
+               f"({len(extracted)}): {', '.join(extracted) or 'none'}; from their schematic in some run: "
+               f"{', '.join(schematic) or 'none'}"
+               f"{'' if sources else ' (no cells.spice in the run folders)'}. signoff's row status reads "
+               "'on the schematic' in either case.\n")
 
     # rows, one line each, one column a crossing
     out.append("## Rows\n")
