@@ -234,8 +234,10 @@ def render(args):
              f"(Rref + Ron). The front-end null gives FS of {full_scale:.2f} mV or more at every corner (row full_scale).", "",
              "In the chopped mode, the product's, the OTA's first stage is chopped at an eighth of the clock, so its "
              "offset and 1/f noise average out over each chop period and the whole +/-150 mV range converts. What "
-             "stays is the static residue outside the chopper (row chop_offset) and the chopper's own switching "
-             "(row chop_dynamic).", "",
+             "stays is the static residue outside the chopper (row chop_offset), the static part of the chopper's "
+             "own switching (row chop_dynamic), and a bit-linked charge: at each chop edge the summing nodes "
+             "recharge the swapped gates of the input pair with a charge that follows the bit at the edge, not the "
+             "chop. That part is no offset; it widens the dead zones, and the INL rows judge it.", "",
              f"In the plain mode (chop_en_i low, CH held) the untrimmed input offset lies within +/-{offset:.2f} mV "
              "(rows offset and offset_extremes, mean +/- 3 sigma of 30 mismatch samples). An offset shifts the input "
              f"that the loop balances, so the linear range is +/-(FS - abs(Vos)), at least +/-{full_scale - offset:.2f} mV "

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from datasheet.run import BadRun
+from datasheet.run import BadRun, bench_source
 from measure import count, loop, ota_ac, wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -91,7 +91,7 @@ def bias_start(run, out):
 def count_transient(run, out, corner="tt", clocks=12):
     table = wrdata.read(corner_folder(run, "count_p135", corner) / "count.txt")
     time = table["time"]
-    outp, outn, bit, clock = wrdata.need(table, "v(xmod.outp)", "v(xmod.outn)", "v(bit)", "v(clk)")
+    outp, outn, bit, clock, chop = wrdata.need(table, "v(xmod.outp)", "v(xmod.outn)", "v(bit)", "v(clk)", "v(xmod.ch)")
     measured = count.measure(table)
     t_valid = count.first_rise(time, table["v(valid)"])
     t_start = t_valid - (count.WINDOW - 0.5) * count.PERIOD
@@ -103,10 +103,14 @@ def count_transient(run, out, corner="tt", clocks=12):
     whole.set_ylabel("OUTN - OUTP (steps)")
     whole.set_xlabel("time (us)")
     whole.legend(fontsize=7, loc="lower right")
-    whole.set_title(f"+135 mV at {corner}, extracted OTA (count_p135)", fontsize=9)
+    supply = np.max(bit)
+    # chopped when CH changes inside the window, plain when it is held
+    inside = (time > t_start) & (time <= t_valid)
+    chopped = np.any(np.diff((chop[inside] > supply / 2).astype(int)) != 0)
+    mode = "chopped" if chopped else "plain mode, CH held"
+    whole.set_title(f"+135 mV at {corner}, {mode}, {bench_source(run, 'count_p135')} (count_p135)", fontsize=9)
 
     # the close view centres on the window's first zero, since BIT is mostly 1 at +135 mV
-    supply = np.max(bit)
     low = np.flatnonzero((time > t_start) & (bit < supply / 2))
     if low.size == 0:
         raise BadRun("count_p135: BIT never fell in the counted window")
@@ -116,11 +120,13 @@ def count_transient(run, out, corner="tt", clocks=12):
     close.plot(span, steps[shown], label="OUTN - OUTP (steps)")
     close.step(span, bit[shown] / supply * 2 - 3, where="post", label="BIT")
     close.plot(span, clock[shown] / supply * 0.8 - 4.5, linewidth=0.6, label="CLK")
+    close.step(span, chop[shown] / supply * 0.8 - 6, where="post", linewidth=0.8, label="CH")
     close.set_xlabel("time (us), about the first zero of the counted window")
     close.set_yticks([])
-    close.legend(fontsize=7, loc="upper right", ncol=3)
+    close.legend(fontsize=7, loc="upper right", ncol=4)
     figure.tight_layout()
     save(figure, out)
+    return mode
 
 
 def inl(run, out, limit):

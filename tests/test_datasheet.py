@@ -8,7 +8,7 @@ from datasheet import plots
 from datasheet.__main__ import controller_ports, modes_table, row_figures, rows_table
 from datasheet.run import (BadRun, bench_source, committed_pending, git, printed_figures, read_pending, read_report,
                            read_values)
-from measure import loop
+from measure import count, loop, wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -238,3 +238,34 @@ def test_modes_table_takes_the_worse_plain_offset_in_both_orders(tmp_path):
     offset_line = next(line for line in lines if line.startswith("| INL with"))
     assert "| 12.1 / 12.1 | 60000 / 70000 |" in offset_line
     assert lines[3].startswith("| INL over") and "| 13.1 / 13.1 | 13.2 / 13.2 |" in lines[3]
+
+
+def count_run(tmp_path, chopped, with_ch=True):
+    """A count_p135 folder from a synthetic count table: BIT low for one clock in the window."""
+    from tests.test_count import run as count_table
+
+    table, t_start = count_table(m=120, vin=0.135)
+    time = table["time"]
+    clocks = np.floor(time / count.PERIOD)
+    table["v(bit)"] = np.where((time > 50e-6) & (time < 50.5e-6), 0.0, 1.2)
+    table["v(clk)"] = np.where(time / count.PERIOD - clocks < 0.5, 1.2, 0.0)
+    if with_ch:
+        table["v(xmod.ch)"] = np.where(np.floor(clocks / 4) % 2 == 0, 1.2, 0.0) if chopped else np.full_like(time, 1.2)
+    folder = tmp_path / "spec" / "count_p135" / "tt"
+    folder.mkdir(parents=True)
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(time.size)]
+    (folder / "count.txt").write_text("\n".join(rows) + "\n")
+    (folder / "cells.spice").write_text("* The cells of bench count_p135\n* ota, extracted by Magic\n.subckt ota A\n.ends\n")
+    return tmp_path
+
+
+def test_count_plot_says_chopped_or_plain(tmp_path):
+    assert plots.count_transient(count_run(tmp_path / "a", True), tmp_path / "a.png") == "chopped"
+    assert plots.count_transient(count_run(tmp_path / "b", False), tmp_path / "b.png") == "plain mode, CH held"
+    assert (tmp_path / "a.png").is_file()
+
+
+def test_count_plot_without_ch_fails(tmp_path):
+    with pytest.raises(wrdata.BadData):
+        plots.count_transient(count_run(tmp_path, True, with_ch=False), tmp_path / "c.png")
