@@ -466,3 +466,30 @@ stopped again with xtrtol 3 on d608ce5 itself. The count decks keep 3, on which 
 CI's three corners and model_agree's three run through; the crossing stays a miss in doc/crossings.md
 until the count decks' tolerance is settled for every crossing (trtol 1 costs about a quarter more
 timepoints in every count run).
+
+## The fold sinks left without headroom by the bias diodes' mismatch
+ota_margin held at every corner without mismatch, but over 10 samples of ota_ac at ff_hot it read 47.5
+to 82.5 mV (sigma 11.2 mV, always at the fold sinks; commit 152dfc8 rerun on c3d7098's tree before
+the change, extracted), and at the ff_wcs crossing 32.6 to 62.4 mV. The cascode gate came from a
+0.2u/0.5u diode, 0.1 um2, whose Vgs mismatch (16 to 21 mV sigma from the mismatch table) moves both
+fold drains one for one; at l = 0.5u its Vgs also fell at ff_hot against the l = 1u cascodes', so the
+sinks had the least room at fast and hot while the cascodes had 35 mV more. Fix: xncas and xvref at
+0.33u/1u (commit 972096e). Longer diodes were tried from the schematic first: 0.5u/2u and 1u/4u raised
+the fold drains by 64 mV at ff_hot and lowered them by 31 mV at ss_cold, leaving the cascodes 34 mV;
+0.32u/1u left the pair 199.8 mV of Vsd at sf_hot. Now 70.9 to 84.3 mV at ff_hot over 10 samples and
+58.3 to 71.5 mV at ff_wcs (extracted), held by the row ota_margin_samples.
+
+## ota_alone lost its operating point at ss_cold with the new bias diodes
+`signoff run signoff/ota.toml` with xncas and xvref at 0.33u/1u failed its spec check: at ss_cold the
+operating point fell back to a transient one, after gmin and source stepping failed, since the servo
+of ota_alone starts newton from 0 V at gain 100. Fix: a .nodeset starts the servo at its expected null
+of 0.15 V, as ota_fixture.inc does; then tt, ss_cold and ff_hot converge (81.7, 83.9 and 78.6 dB).
+
+## ota_ac's fixture loses one ss_cold draw in ten, extracted
+ota_ac over 10 samples at ss_cold, every leaf extracted, fell back to a transient operating point in
+one draw, sample 7 with the 0.33u/1u diodes and sample 3 with the old 0.2u/0.5u ones (the draws differ
+with the devices), after dynamic gmin, true gmin and source stepping failed; the post refuses the run.
+The same 10 draws from the schematic all converge. No row runs ota_ac with samples at ss_cold in CI
+(ota_margin_samples runs at ff_hot), but the crossings run that row's 10 samples at every crossing, so
+a cold crossing may show it as not measured. Not fixed: ota_fixture.inc is shared by ota_ac, cmfb_ac
+and offset, and a change to its start needs each of their rows run again.

@@ -22,7 +22,7 @@ N-side node, and the two halves stand mirrored about the axis.
 | 3 | xsrcp, xsrcn, xdiode, xmirn, xmirc, xmirr | second-stage sources mirrored, bias copies between them |
 | 4 | xinp, xinn | one diffusion, AABBBBAA (ABBA of two-finger units), a dummy at each end |
 | 5 | xtail; output chopper, PMOS | ten tail fingers on the axis; beside them xoutpasspp and xoutcrosspp (left), xoutcrosspn and xoutpasspn (right) |
-| 6 | output chopper, NMOS; xcasnp, xcasnn, xcsp, xcsn, CMFB pairs, xncas, xvref | chopper halves next to the axis, xoutpassnp and xoutcrossnp (left), xoutcrossnn and xoutpassnn (right); CMFB pairs as one diffusion, sense, reference, reference, sense |
+| 6 | output chopper, NMOS; xcasnp, xcasnn, xcsp, xcsn, CMFB pairs, xncas, xvref | chopper halves next to the axis, xoutpassnp and xoutcrossnp (left), xoutcrossnn and xoutpassnn (right); CMFB pairs as one diffusion, sense, reference, reference, sense; xncas and xvref (0.33u/1u each) side by side on one diffusion, sharing their VSS strip |
 | 7 | input chopper; xsinkp, xsinkn, xcmtaila, xcmtailb, xnbias, xpcassink | chopper halves next to the fold sinks, xinpass1 and xincross2 (left), xincross1 and xinpass2 (right); fold sinks interdigitated ABBAAB, all 5 um fingers at l = 4 um |
 
 Each chopper half is one diffusion of two fingers whose shared middle strip is the node it drives
@@ -77,6 +77,44 @@ not move the phase margin.
 
 ## Checks
 
+### Bias diodes 0.33u/1u (commit 972096e)
+
+xncas and xvref went from 0.2u/0.5u to 0.33u/1u: three times the area for matching, and the cascodes'
+length, so the fold drains follow the cascodes' Vgs over the corners (ip/ota.spice gives the reasons).
+The cell keeps its size and its rows; only the two fingers of that group changed. `signoff run
+signoff/ota.toml` on commit 972096e: SIGNOFF PASS, DRC clean, LVS matching ip/ota.spice, ota_alone's
+gain 81.7 dB at tt, 83.9 dB at ss_cold and 78.6 dB at ff_hot (extracted), its planted fault caught by
+LVS. ota_alone now starts its servo at the expected null: with the new diodes its operating point at
+ss_cold fell back to a transient one from 0 V.
+
+The OTA in its integrator, every leaf extracted (`signoff sim signoff/khulomb.toml ota_ac cmfb_ac`,
+commit 972096e, chopper in the CH phase):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC gain (dB) | 81.7 | 85.2 | 77.3 |
+| unity-gain frequency (MHz) | 27.6 | 21.8 | 32.2 |
+| phase margin (deg) | 92.3 | 91.0 | 87.3 |
+| CMFB phase margin (deg) | 79.4 | 80.2 | 76.1 |
+| output common mode (V) | 0.559 | 0.555 | 0.592 |
+| least Vds - Vdsat (mV), no mismatch | 83.1 | 79.0 | 81.9 |
+| least Vds - Vdsat (mV), 10 samples | 75.2 to 94.0 | 9 of 10 ran, see below | 70.9 to 84.3 |
+| pair source-drain voltage (mV) | 335.1 | 425.6 | 228.8 |
+
+With 0.2u/0.5u the same ff_hot samples gave 47.5 to 82.5 mV (sigma 11.2 mV), always at the fold
+sinks; now 70.9 to 84.3 mV (sigma 5.0 mV), at the NMOS cascodes, which share the room with the sinks.
+At the ff_wcs crossing (`signoff sim crossings/crossings.toml ota_ac --corner ff_wcs`, commit 972096e,
+extracted) the least margin is 68.7 mV without mismatch and 58.3 to 71.5 mV over 10 samples, against
+32.6 to 62.4 mV before. At ss_cold one of 10 draws (sample 7) lost its operating point to a transient
+one in ota_ac's fixture, as one draw (sample 3) did with the old diodes (doc/failures.md). From the
+schematic (DC figures equal the extracted ones to 0.01 mV), the other crossings without mismatch: sf_hot
+73.5 mV with the pair's Vsd at 204.4 mV, ff_hot_low 73.5, fs_cold 60.4, tt_wcs 75.1, tt_bcs 87.5,
+ss_bcs 89.3, ss_cold_typical 83.8 mV. Two fingers of 0.33u/1u at 10 uA each narrowed the ff_hot
+samples to 73.6 to 83.9 mV but left ff_wcs at 60.0 to 70.4 mV, where the sinks' and cascodes' own
+mismatch sets the spread, so the diodes stay at one finger and 5 uA.
+
+### Earlier checks
+
 `make layout`, then `signoff run signoff/ota.toml`, on a scratch tree of commit 102930b with the
 input pair of 16u/0.5u and the CH and CHB columns at the sides: SIGNOFF PASS. DRC is clean with the
 kit's KLayout deck (density and antenna rules are not run for the block), LVS matches ip/ota.spice,
@@ -108,6 +146,6 @@ differential swing in the CHB phase.
 
 The Miller caps are 1 pF. With the 32u/1u pair, at 0.8 pF the crossing of ss transistors at -40 C
 with bcs passives left 58.1 deg (CH phase, extracted): the smaller bcs caps raise the crossover to
-32.6 MHz, and the output chopper's on-resistance, about 30 kOhm there, costs about 9 deg of it. With
+32.6 MHz, and the output chopper's on-resistance costs about 9 deg of it. That resistance is about 12 kOhm for the 4u/8u gates at the stage nodes' 0.52 V (a scratch deck on the kit's ss models at 1.08 V and -40 C); this page gave 30 kOhm, the figure of 2u/4u gates, and the 9 deg were not worked out again. With
 1 pF that crossing gives 68.4 deg in the CH phase and 66.4 deg in the CHB phase at 28.6 MHz
 (crossings/crossings.toml); the crossings were not rerun with the 16u/0.5u pair.
