@@ -469,9 +469,9 @@ timepoints in every count run).
 
 ## The fold sinks left without headroom by the bias diodes' mismatch
 ota_margin held at every corner without mismatch, but over 10 samples of ota_ac at ff_hot it read 47.5
-to 82.5 mV (sigma 11.2 mV, always at the fold sinks; commit 152dfc8 rerun on c3d7098's tree before
-the change, extracted), and at the ff_wcs crossing 32.6 to 62.4 mV. The cascode gate came from a
-0.2u/0.5u diode, 0.1 um2, whose Vgs mismatch (16 to 21 mV sigma from the mismatch table) moves both
+to 82.5 mV (sigma 11.2 mV, always at the fold sinks; ota_ac on commit
+152dfc8, extracted), and at the ff_wcs crossing 32.6 to 62.4 mV (the review's run). The cascode gate
+came from a 0.2u/0.5u diode, 0.1 um2, whose Vgs mismatch (16 to 21 mV sigma from the mismatch table) moves both
 fold drains one for one; at l = 0.5u its Vgs also fell at ff_hot against the l = 1u cascodes', so the
 sinks had the least room at fast and hot while the cascodes had 35 mV more. Fix: xncas and xvref at
 0.33u/1u (commit 972096e). Longer diodes were tried from the schematic first: 0.5u/2u and 1u/4u raised
