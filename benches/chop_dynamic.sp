@@ -1,11 +1,21 @@
-khulomb front end, chopped: input-referred drift of the integrator over whole chop periods, the dac alternating
+khulomb front end, chopped: input-referred drift of the integrator over whole chop periods, the dac alternating, with the bit before every chop edge fixed
 
 .param vdd=1.2
 .param vcm=0.025
-* chopmode 2 chops every 4 clocks; 1 holds ch high, 0 holds it low
+* chop half-period in clocks, as the controller's chop_o
+.param half=4
+* chopmode 2 chops every half clocks; 1 holds ch high, 0 holds it low
 .param chopmode=2
 .param chop_low={chopmode > 1.5 ? 0 : chopmode * vdd}
 .param chop_high={chopmode > 1.5 ? vdd : chopmode * vdd}
+* the bit of the packet before each chop edge: the bit alternates and half is even, so every edge meets it
+.param bitbefore=0
+.param d_rest={bitbefore * vdd}
+.param d_pulse={(1 - bitbefore) * vdd}
+* each input's stretch: whole chop periods, at least 16 clocks; each run stops 300 ns after the second
+* stretch, at 100n + (2 stretch + 8) 500n + 300n
+.param stretch={max(16, 2 * half)}
+.param tchange={100n + (stretch + 6) * 500n + 130n}
 .include $ROOT/ip/modulator.spice
 
 vvdd VDD 0 {vdd}
@@ -21,17 +31,17 @@ vclock clock_src 0 pulse(0 {vdd} 99.5n 1n 1n 249n 500n)
 rclock clock_src CLK 1k
 
 * decisions and chop as the comparator and the controller give them, 20 ns after the clock rises:
-* the bit alternates each clock, so the dac's packets cancel in pairs; chop toggles every 4 clocks
-vd d_src 0 pulse(0 {vdd} 119.5n 1n 1n 499n 1000n)
-vdb db_src 0 pulse({vdd} 0 119.5n 1n 1n 499n 1000n)
+* the bit alternates each clock, so the dac's packets cancel in pairs; chop toggles every half clocks
+vd d_src 0 pulse({d_rest} {d_pulse} 119.5n 1n 1n 499n 1000n)
+vdb db_src 0 pulse({d_pulse} {d_rest} 119.5n 1n 1n 499n 1000n)
 rd d_src Q 1k
 rdb db_src QB 1k
-vchop chop_src 0 pulse({chop_low} {chop_high} 119.5n 1n 1n 1999n 4000n)
+vchop chop_src 0 pulse({chop_low} {chop_high} 119.5n 1n 1n {half * 500n - 1n} {half * 1000n})
 rchop chop_src CHOP 1k
 
-* input: 0 V for the first 22 clocks, +20 mV after; the change falls between the edges of a clock
-vsigp sigp 0 pwl(0 {vcm} 11.22u {vcm} 11.24u {vcm + 0.01})
-vsign sign 0 pwl(0 {vcm} 11.22u {vcm} 11.24u {vcm - 0.01})
+* input: 0 V for the first stretch, +20 mV for the second; the change falls between the edges of a clock
+vsigp sigp 0 pwl(0 {vcm} {tchange - 10n} {vcm} {tchange + 10n} {vcm + 0.01})
+vsign sign 0 pwl(0 {vcm} {tchange - 10n} {vcm} {tchange + 10n} {vcm - 0.01})
 rsigp sigp INP 100
 rsign sign INN 100
 
@@ -58,19 +68,28 @@ cwchop CHOP 0 5f
 cwch CH 0 20f
 cwchb CHB 0 20f
 
+* without mismatch the run with the bit before each chop edge 0 stopped at 2.85 us, at the dac edge
+* ("timestep too small" at node refp) with the default chgtol of 1e-14; 1e-16 runs it
+.options chgtol=1e-16
+
 * the integrator starts near its middle; from the operating point the dac's held packet would rail it
 .ic v(OUTP)=0.56 v(OUTN)=0.56
 
-* three runs of one mismatch draw: chopped, then each phase held. Steps up to 5 ns: with the 1 ns that
-* '1n' alone sets, sample 1 of the tree committed as f7e7f12 (w=2u units, 16u/0.5u pair) stopped at
-* 6.12 us (timestep too small, CH held); 5 ns ran it, moved samples 2 and 3 by 0.44 and 0.13 uV, and
-* takes a third of the time
+* four runs of one mismatch draw: chopped with the bit before each chop edge 0, then 1, then each
+* phase held. Steps up to 5 ns: with the 1 ns that '1n' alone sets, sample 1 of the tree committed
+* as f7e7f12 (w=2u units, 16u/0.5u pair) stopped at 6.12 us (timestep too small, CH held); 5 ns ran
+* it, moved samples 2 and 3 by 0.44 and 0.13 uV, and takes a third of the time
 .control
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 tran 1n 20.4u 0 5n
-wrdata chop_dynamic_chopped.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
+wrdata chop_dynamic_bit0.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
+alterparam bitbefore=1
+reset
+tran 1n 20.4u 0 5n
+wrdata chop_dynamic_bit1.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
+alterparam bitbefore=0
 alterparam chopmode=1
 reset
 tran 1n 20.4u 0 5n

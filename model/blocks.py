@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import count, loop, ota_ac, wrdata
+from measure import chop_dynamic, count, loop, ota_ac, wrdata
 from measure.edges import crossings
 from measure.post import check_log
 from model.parameters import Parameters
@@ -446,7 +446,13 @@ def edges(folder):
     return fit_packets(bits, charge)
 
 
-def parameters(front, packets, corner):
+def bit_linked(folder):
+    """e, the chop edges' bit-linked charge, from chop_dynamic.sp's four runs."""
+    figures = chop_dynamic.measure(Path(folder))
+    return {"bit_linked": figures["e_uv"] * 1e-6, "bit_linked_clocks": chop_dynamic.HALF_PERIOD}
+
+
+def parameters(front, packets, corner, chop):
     # finite gain leaves v / A on the summing node, which rin and rref drain
     eps = front["step"] * (1 / front["full_scale"] + 1 / VREF) / front["gain"]
     return Parameters(
@@ -467,6 +473,8 @@ def parameters(front, packets, corner):
         leak=front["leak"],
         leak_current=front["leak_current"],
         leak_node=front["leak_node"],
+        bit_linked=chop["bit_linked"],
+        bit_linked_clocks=chop["bit_linked_clocks"],
         noise_frequency=front["noise_frequency"],
         noise_chopped=front["noise_chopped"],
         noise_residue=front["noise_residue"],
@@ -474,16 +482,19 @@ def parameters(front, packets, corner):
 
 
 def simulate(folder, corner, header, netlist, extra=(), workers=2):
-    """The front end first (the edges run holds its null levels), then the edges beside any extra runs."""
+    """The front end first (the edges run holds its null levels), then the edges and the chop's
+    bit-linked charge beside any extra runs."""
     folder = Path(folder)
     front_folder = run("benches/model_frontend.sp", folder / "frontend", header, netlist)
     front = front_end(front_folder, netlist)
     (folder / "edges").mkdir(parents=True, exist_ok=True)
     (folder / "edges" / "model_levels.inc").write_text(levels_include(front["vx"], front["vocm"], pattern()))
-    jobs = [("edges", "benches/model_edges.sp", folder / "edges", 20), *extra]
+    jobs = [("edges", "benches/model_edges.sp", folder / "edges", 20),
+            ("chop", "benches/chop_dynamic.sp", folder / "chop_dynamic", 20), *extra]
     folders = run_all(jobs, header, netlist, workers)
     packets = edges(folders.pop("edges"))
-    return parameters(front, packets, corner), folders, front["noise_groups"]
+    chop = bit_linked(folders.pop("chop"))
+    return parameters(front, packets, corner, chop), folders, front["noise_groups"]
 
 
 def count_run(folder):

@@ -33,16 +33,19 @@ def ratios(denominator=DENOMINATOR):
 CENTRES = ratios()
 
 
-def packet(p, chopped=True, stress=0.0):
+def packet(p, chopped=True, stress=0.0, half=loop.CHOP_CLOCKS):
     """The loop's terms in steps. stress adds an ota offset (V at the modulator's input), which the
-    chopper turns over in the chopped mode and which stays put in the plain one."""
+    chopper turns over in the chopped mode and which stays put in the plain one. half is the chop's
+    half-period h in clocks."""
     full_scale = p.full_scale
     # an offset Vos at the input raises the null by Vos, so it enters v with the minus sign
     vos = -(p.offset_chopped + stress) / full_scale
     # the ota sees Vos / (1 + Rin/Rref) at its pins, and steps its output by that times 1 + Cx/Cint
     d = vos * full_scale * p.noise_gain / (p.offset_gain * p.step)
+    # a = h e / FS, the charge of one chop edge: the same at any h, taken at the h that e was measured at
+    edge = p.bit_linked_clocks * p.bit_linked / full_scale
     return loop.Packet(eps=p.eps, w1=p.w1, w0=p.w0, constant=p.constant, transition=p.transition,
-                       vos=vos, d=d, leak=-p.leak / full_scale, chopped=chopped)
+                       vos=vos, d=d, leak=-p.leak / full_scale, chopped=chopped, edge=edge, half=int(half))
 
 
 def effective(p, vin):
@@ -215,7 +218,8 @@ def figures(p, folder=None, log=print):
     terms = packet(p)
     log(f"eps FS = {p.eps * p.full_scale * 1e6:.3f} uV ({p.eps * 1e6:.1f} ppm); terms in steps: eps {terms.eps:.4g}, "
         f"w1 {terms.w1:.6f}, w0 {terms.w0:.6f}, constant {terms.constant:.3g}, transition {terms.transition:.3g}, "
-        f"vos {terms.vos:.3g}, d {terms.d:.3g}, leak {terms.leak:.3g}")
+        f"vos {terms.vos:.3g}, d {terms.d:.3g}, leak {terms.leak:.3g}, a {terms.edge:.3g} at each chop edge "
+        f"({terms.half} clocks a phase, from e = {p.bit_linked * 1e6:+.3f} uV at {p.bit_linked_clocks:g} clocks)")
     inl, vin, deviation, line = inl_figures(p, True, 0.0, log, "inl, chopped")
     plain, _, _, plain_line = inl_figures(p, False, 0.0, log, "inl, plain (printed)")
     results = {"inl_ppm": inl, "inl_plain_ppm": plain}

@@ -1,14 +1,18 @@
 """The sampled-data loop, in units of the step, one line a clock:
 
     y[n]   = sign(v[n] + c[n-1] d)
-    v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n]) / 2 (vos + n_ota[n]) + n_res[n] + leak - p(y[n-1], y[n])
+    v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n]) / 2 (vos + n_ota[n]) + n_res[n] + leak
+             + a y[n-1] (1 - c[n-1] c[n]) / 2 - p(y[n-1], y[n])
     p(a, b) = w1 a + w0 b + constant + transition (1 - a b)
 
-c[n] = +/-1 is the chopper's phase during packet n: it changes on the DAC edge, every 4 clocks in
+c[n] = +/-1 is the chopper's phase during packet n: it changes on the DAC edge, every h clocks in
 the chopped mode, and holds +1 (CH high, the uncrossed phase) in the plain mode. The offset vos and
 the first stage's noise n_ota take the chop sign; the residue's noise n_res and the summing-node
 leak do not. The comparator samples a quarter clock after the DAC edge, so it sees the OTA's output
-step c[n-1] d of the phase that edge set. With c = +1, d = 0 and w1 = w0 = 1/2 this is the plan's
+step c[n-1] d of the phase that edge set. (1 - c[n-1] c[n]) / 2 is 1 at a chop edge and 0 elsewhere:
+there the summing nodes recharge the swapped pair gates with a charge that follows the bit of the
+packet before, a y[n-1], with a = h e / FS for the input-referred part e that chop_dynamic measures
+at a half-period of h clocks. With c = +1, d = 0 and w1 = w0 = 1/2 this is the plan's
 v[n+1] = (1 - eps) v[n] + x - (y[n-1] + y[n]) / 2.
 """
 
@@ -18,7 +22,7 @@ import numpy as np
 from numba import njit
 
 NONE = np.zeros(0)
-CHOP_CLOCKS = 4              # clocks in each chop phase (f_chop = f_clk / 8)
+CHOP_CLOCKS = 4              # h, clocks in each chop phase (f_chop = f_clk / 2h)
 
 
 @dataclass
@@ -32,11 +36,13 @@ class Packet:
     d: float = 0.0           # chop step at the comparator, steps, for the same offset
     leak: float = 0.0        # unchopped, steps a clock
     chopped: bool = True
+    edge: float = 0.0        # a, steps at each chop edge for y[n-1] = +1
+    half: int = CHOP_CLOCKS  # h, clocks in each chop phase
 
 
 # nogil: the dead-zone searches of the model bench run side by side in threads
 @njit(cache=False, nogil=True)
-def _run(x, eps, w1, w0, constant, transition, vos, d, leak, chopped,
+def _run(x, eps, w1, w0, constant, transition, vos, d, leak, chopped, edge, half,
          v, previous, chop, held, clocks, chops, decisions, ota_noise, residue_noise, start, trace):
     """One clock a pass; chops and decisions, when given, replace the chop sequence and the
     comparator; trace, when given, records v[n+1] + c[n] d, what the comparator sees next."""
@@ -54,14 +60,14 @@ def _run(x, eps, w1, w0, constant, transition, vos, d, leak, chopped,
             held = 1
         elif not chopped:
             following = 1.0
-        elif held >= CHOP_CLOCKS:
+        elif held >= half:
             following = -chop
             held = 1
         else:
             following = chop
             held += 1
         share = (chop + following) / 2
-        drive = x + leak + share * vos
+        drive = x + leak + share * vos + edge * previous * (1.0 - chop * following) / 2
         if ota_noise.size:
             drive += share * ota_noise[start + n]
         if residue_noise.size:
@@ -83,12 +89,12 @@ class Loop:
     chop is c[n-1], the phase of the packet in progress, and held the clocks it has lasted.
     """
 
-    def __init__(self, packet, v=0.0, previous=-1, chop=1, held=CHOP_CLOCKS):
+    def __init__(self, packet, v=0.0, previous=-1, chop=1, held=None):
         self.packet = packet
         self.v = float(v)
         self.previous = float(previous)
         self.chop = float(chop)
-        self.held = int(held)
+        self.held = int(packet.half if held is None else held)
         self.misses = 0
 
     def run(self, x, clocks, ota_noise=NONE, residue_noise=NONE, start=0, chops=NONE, decisions=NONE,
@@ -111,7 +117,7 @@ class Loop:
         p = self.packet
         ones, misses, self.v, self.previous, self.chop, self.held = _run(
             float(x), p.eps, p.w1, p.w0, p.constant, p.transition, p.vos, p.d, p.leak, bool(p.chopped),
-            self.v, self.previous, self.chop, self.held, int(clocks),
+            p.edge, int(p.half), self.v, self.previous, self.chop, self.held, int(clocks),
             np.asarray(chops, dtype=float), np.asarray(decisions, dtype=float),
             ota_noise, residue_noise, int(start), trace)
         self.misses += misses

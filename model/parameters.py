@@ -22,6 +22,8 @@ SOURCES = {
     "leak": ("V", "model_frontend.sp: leak_current times the input resistance, at the modulator's input; unchopped"),
     "leak_current": ("A", "model_frontend.sp: p less n summing-node current into the ota, null at y = 1, mean of the two chopper phases"),
     "leak_node": ("A", "model_frontend.sp: largest current from one summing node into the ota, null at y = 1, either phase"),
+    "bit_linked": ("V", "chop_dynamic.sp: e, half the difference of the chopped nulls with the bit before every chop edge 0 and 1, no mismatch; the charge each chop edge leaves for y[n-1], input-referred over the half-period"),
+    "bit_linked_clocks": ("clocks", "chop_dynamic.sp: the chop half-period at which e was measured; a = clocks e / FS at each chop edge, whatever the model's half-period"),
 }
 NOISE_SOURCE = ("model_frontend.sp: .noise, input-referred to the differential input, white and 1/f, "
                 "split into the chopped first stage's devices and the unchopped rest by each device's share")
@@ -50,6 +52,8 @@ class Parameters:
     leak: float
     leak_current: float
     leak_node: float
+    bit_linked: float
+    bit_linked_clocks: float
     noise_frequency: np.ndarray = field(repr=False)
     noise_chopped: np.ndarray = field(repr=False)
     noise_residue: np.ndarray = field(repr=False)
@@ -73,6 +77,10 @@ class Parameters:
             raise BadParameters(f"packet share w0 = {self.w0:.4f} is outside 0 to 1")
         if not 1 <= self.noise_gain < 2:
             raise BadParameters(f"noise gain 1 + Cx/Cint = {self.noise_gain:.4f} is outside 1 to 2")
+        if abs(self.bit_linked) > 1e-3:
+            raise BadParameters(f"bit-linked chop charge {self.bit_linked * 1e6:.1f} uV is outside +/-1 mV")
+        if self.bit_linked_clocks < 1 or self.bit_linked_clocks != int(self.bit_linked_clocks):
+            raise BadParameters(f"bit-linked charge measured at {self.bit_linked_clocks:g} clocks, not a whole half-period")
         if not 1 < self.offset_gain < 3:
             raise BadParameters(f"offset gain 1 + Rin/Rref = {self.offset_gain:.4f} is outside 1 to 3")
         frequency, chopped, residue = self.noise_frequency, self.noise_chopped, self.noise_residue

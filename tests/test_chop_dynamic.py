@@ -1,12 +1,20 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import chop_dynamic, wrdata
 from measure.count import FULL_SCALE, STEP
+from model import loop
 
+ROOT = Path(__file__).parent.parent
 VDD = 1.2
 PERIOD = 500e-9
-STOP = 20.4e-6
+HALF = chop_dynamic.HALF_PERIOD
+STRETCH = chop_dynamic.STRETCH
+CHANGE = 100e-9 + (STRETCH + 6) * PERIOD + 130e-9
+STOP = 100e-9 + (2 * STRETCH + 8) * PERIOD + 300e-9
 
 
 def square(time, first_edge, half_period, start_high):
@@ -15,16 +23,20 @@ def square(time, first_edge, half_period, start_high):
     return np.where(high, VDD, 0.0)
 
 
-def run(null, mode="chopped", gain=1.0, ripple=4e-3):
-    """A run whose integrator drifts as (vin - null), with a chop ripple and the dac's alternation."""
-    time = np.unique(np.concatenate((np.linspace(0, STOP, 8161), np.linspace(11.2e-6, 11.3e-6, 41))))
+def run(null, mode="bit0", gain=1.0, ripple=4e-3):
+    """A run whose integrator drifts as (vin - null), with a chop ripple and the dac's alternation.
+
+    The chop and the dac move together on the falling clock edge; in run bit0 the dac's packet before
+    each chop edge is 0, in bit1 it is 1.
+    """
+    time = np.unique(np.concatenate((np.linspace(0, STOP, 8161), np.linspace(CHANGE - 30e-9, CHANGE + 70e-9, 41))))
     clk = np.where(((time - 100e-9) % PERIOD < 250e-9) & (time >= 100e-9), VDD, 0.0)
-    if mode == "chopped":
-        ch = square(time, 350e-9, 4 * PERIOD, True)
+    if mode in ("bit0", "bit1"):
+        ch = square(time, 350e-9, HALF * PERIOD, True)
     else:
         ch = np.full_like(time, VDD if mode == "ch" else 0.0)
-    y = square(time, 350e-9, PERIOD, True)
-    vin = np.where(time < 11.23e-6, 0.0, 20e-3)
+    y = square(time, 350e-9, PERIOD, mode != "bit1")
+    vin = np.where(time < CHANGE, 0.0, 20e-3)
     rate = gain * STEP / FULL_SCALE / PERIOD          # V of drift a second for a volt of input
     error = vin - null
     drift = np.concatenate(([0.0], np.cumsum(np.diff(time) * rate * (error[1:] + error[:-1]) / 2)))
@@ -35,27 +47,49 @@ def run(null, mode="chopped", gain=1.0, ripple=4e-3):
             "v(ch)": ch, "v(chb)": VDD - ch, "v(y)": y}
 
 
-def runs(chopped=25e-6, ch=3e-3 + 10e-6, chb=-3e-3 + 10e-6, gain=1.0):
-    return {"chopped": run(chopped, "chopped", gain), "ch": run(ch, "ch", gain), "chb": run(chb, "chb", gain)}
+def runs(e=6e-6, static=4e-6, held=10e-6, vos=3e-3, gain=1.0):
+    """The bit-linked charge e lowers the null when the bit before each edge is 1."""
+    return {"bit0": run(held + static + e, "bit0", gain), "bit1": run(held + static - e, "bit1", gain),
+            "ch": run(held + vos, "ch", gain), "chb": run(held - vos, "chb", gain)}
 
 
 @pytest.mark.parametrize("gain", [0.8, 1.2])
-def test_injection_is_the_chopped_null_less_the_static(gain):
+def test_bit_linked_and_static_parts(gain):
     figures = chop_dynamic.measure_runs(runs(gain=gain))
-    assert figures["injection_uv"] == pytest.approx(15.0, abs=0.2)
-    assert figures["chopped_null_uv"] == pytest.approx(25.0, abs=0.2)
-    assert figures["static_null_uv"] == pytest.approx(10.0, abs=0.2)
+    # tight enough for a factor of 2 or a sign of either part
+    assert figures["e_uv"] == pytest.approx(6.0, abs=0.2)
+    assert figures["static_uv"] == pytest.approx(4.0, abs=0.2)
+    assert figures["null_bit0_uv"] == pytest.approx(20.0, abs=0.2)
+    assert figures["null_bit1_uv"] == pytest.approx(8.0, abs=0.2)
+    assert figures["held_null_uv"] == pytest.approx(10.0, abs=0.2)
     assert figures["vos_ch_mv"] == pytest.approx(3.01, abs=1e-3)
 
 
-def test_injection_keeps_its_sign():
-    figures = chop_dynamic.measure_runs(runs(chopped=-20e-6, ch=1e-3, chb=-1e-3))
-    assert figures["injection_uv"] == pytest.approx(-20.0, abs=0.2)
+def test_both_parts_keep_their_signs():
+    figures = chop_dynamic.measure_runs(runs(e=-9e-6, static=-5e-6))
+    assert figures["e_uv"] == pytest.approx(-9.0, abs=0.2)
+    assert figures["static_uv"] == pytest.approx(-5.0, abs=0.2)
+
+
+def test_e_takes_the_sign_of_the_model_term():
+    # a = h e / FS added to v at each chop edge with y[n-1] = +1 is an input of e over the h clocks
+    e = 6e-6
+    a = HALF * e / FULL_SCALE
+    assert a / HALF * FULL_SCALE == pytest.approx(e)
+    figures = chop_dynamic.measure_runs(runs(e=e))
+    assert figures["null_bit1_uv"] < figures["null_bit0_uv"]
+
+
+def test_alignments_swapped_fail():
+    tables = runs()
+    tables["bit0"], tables["bit1"] = tables["bit1"], tables["bit0"]
+    with pytest.raises(chop_dynamic.BadRun, match="bit before a chop edge"):
+        chop_dynamic.measure_runs(tables)
 
 
 def test_a_run_that_does_not_chop_fails():
     tables = runs()
-    tables["chopped"] = run(25e-6, "ch")
+    tables["bit1"] = run(25e-6, "ch")
     with pytest.raises(chop_dynamic.BadRun, match="edges"):
         chop_dynamic.measure_runs(tables)
 
@@ -69,7 +103,7 @@ def test_held_phases_swapped_fail():
 
 def test_ch_equal_to_chb_fails():
     tables = runs()
-    tables["chopped"]["v(chb)"] = tables["chopped"]["v(ch)"].copy()
+    tables["bit0"]["v(chb)"] = tables["bit0"]["v(ch)"].copy()
     with pytest.raises(chop_dynamic.BadRun, match="one side"):
         chop_dynamic.measure_runs(tables)
 
@@ -88,24 +122,56 @@ def test_a_wrong_gain_fails():
 
 def test_short_or_missing_runs_fail():
     tables = runs()
-    short = tables["chb"]["time"] < 15e-6
+    short = tables["chb"]["time"] < STOP * 0.75
     tables["chb"] = {name: values[short] for name, values in tables["chb"].items()}
     with pytest.raises(chop_dynamic.BadRun, match="clock rises"):
         chop_dynamic.measure_runs(tables)
     with pytest.raises(wrdata.BadData):
-        chop_dynamic.measure_runs({"chopped": run(0.0)})
+        chop_dynamic.measure_runs({"bit0": run(0.0)})
 
 
-def test_main_reads_the_three_files(tmp_path, monkeypatch, capsys):
+def test_half_period_is_the_deck_and_the_model():
+    deck = (ROOT / "benches" / "chop_dynamic.sp").read_text()
+    assert re.search(r"^\.param half=(\d+)$", deck, re.MULTILINE).group(1) == str(HALF)
+    assert HALF == loop.CHOP_CLOCKS
+    # the deck's stop time, in its tran lines, is the one its stretches need
+    stops = re.findall(r"^tran 1n (\S+)u 0 5n$", deck, re.MULTILINE)
+    assert len(stops) == 4 and all(float(stop) * 1e-6 == pytest.approx(STOP) for stop in stops)
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows) + "\n")
+
+
+def test_main_reads_the_four_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     for mode, table in runs().items():
-        names = list(table)
-        rows = np.column_stack([table[name] for name in names])
-        (tmp_path / chop_dynamic.RUNS[mode]).write_text(
-            " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows) + "\n")
+        write_table(tmp_path / chop_dynamic.RUNS[mode], table)
     assert chop_dynamic.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["injection_uv"]) == pytest.approx(15.0, abs=0.2)
-    (tmp_path / "chop_dynamic_ch.txt").unlink()
+    assert float(printed["e_uv"]) == pytest.approx(6.0, abs=0.2)
+    assert float(printed["static_uv"]) == pytest.approx(4.0, abs=0.2)
+    # a garbled file fails, and so does a missing one
+    path = tmp_path / "chop_dynamic_bit1.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
     assert chop_dynamic.main() == 1
+    path.unlink()
+    assert chop_dynamic.main() == 1
+
+
+@pytest.mark.parametrize("scale, error", [(1.0, 0.0), (-1.0, -12.0), (0.0, -6.0), (2.0, 6.0)])
+def test_model_edge_term_against_the_transistors(monkeypatch, scale, error):
+    # the loop code's chop-edge term with its sign flipped, dropped or doubled moves the figure
+    class Scaled(loop.Packet):
+        def __init__(self, **terms):
+            terms["edge"] = scale * terms.get("edge", 0.0)
+            super().__init__(**terms)
+
+    monkeypatch.setattr(chop_dynamic.loop, "Packet", Scaled)
+    figures = chop_dynamic.measure_runs(runs(e=6e-6))
+    assert figures["edge_term_error_uv"] == pytest.approx(error, abs=0.05)

@@ -19,7 +19,8 @@ def params(**changes):
     frequency = np.logspace(-2, 6, 41)
     values = dict(corner="tt", full_scale=0.150, offset=0.0, offset_chopped=0.0, eps=0.0, gain_db=80.0,
                   step=0.0234, noise_gain=1.0, offset_gain=1.5, w1=0.5, w0=0.5, transition=0.0, constant=0.0,
-                  fit_rms=0.0, leak=0.0, leak_current=0.0, leak_node=0.0, noise_frequency=frequency,
+                  fit_rms=0.0, leak=0.0, leak_current=0.0, leak_node=0.0, bit_linked=0.0, bit_linked_clocks=4,
+                  noise_frequency=frequency,
                   noise_chopped=np.full_like(frequency, 100e-9), noise_residue=np.full_like(frequency, 10e-9))
     values.update(changes)
     return Parameters(**values)
@@ -627,3 +628,62 @@ def test_rms_refuses_nothing_and_not_a_number():
         figures.rms([np.array([])])
     with pytest.raises(ValueError):
         figures.rms([np.array([1.0, np.nan])])
+
+
+def reference_loop(x, eps, a, half, clocks, settle=figures.SETTLE):
+    """The loop equation in plain python, noise-free, w1 = w0 = 1/2, no offset: at each chop edge v
+    gains a y[n-1]. Returns (2M - N) / N over the window after settle clocks."""
+    v, previous, chop, held, ones = 0.1, -1.0, 1.0, half, 0
+    for n in range(settle + clocks):
+        y = 1.0 if v > 0 else -1.0
+        following, held = (-chop, 1) if held >= half else (chop, held + 1)
+        v = (1 - eps) * v + x + (a * previous if following != chop else 0.0) - (previous + y) / 2
+        if n >= settle and y > 0:
+            ones += 1
+        previous, chop = y, following
+    return (2 * ones - clocks) / clocks
+
+
+def test_planted_bit_linked_charge_moves_the_inl_as_the_loop_equation_gives():
+    window, eps, e = 2 ** 15, 2e-4, 12e-6
+    # the grid and dense points about 0 and +/-1/2, where the pattern locks to the chop
+    vin = np.concatenate((np.linspace(-0.15, 0.15, 13),
+                          *(centre + np.arange(-6, 7) * eps * 0.150 / 4 for centre in (-0.075, 0.0, 0.075))))
+
+    def model_inl(charge):
+        p = params(eps=eps, bit_linked=charge, bit_linked_clocks=4)
+        return figures.worst_deviation(vin, figures.transfer(p, vin, window=window))[0]
+
+    def reference_inl(charge):
+        a = 4 * charge / 0.150
+        output = [reference_loop(v / 0.150, eps, a, loop.CHOP_CLOCKS, window) for v in vin]
+        return figures.worst_deviation(vin, np.array(output))[0]
+
+    clean = model_inl(0.0)
+    planted = model_inl(e)
+    assert clean == pytest.approx(reference_inl(0.0), abs=0.5)
+    assert planted == pytest.approx(reference_inl(e), abs=0.5)
+    # the charge widens the dead zones that lock to the chop
+    assert planted - clean > 20
+    # a factor of 2 or the other sign moves it elsewhere
+    for wrong in (2 * e, e / 2, -e):
+        assert abs(reference_inl(wrong) - planted) > 5
+
+
+def test_bit_linked_charge_is_the_same_at_every_half_period():
+    # e measured at 4 clocks; at 16 clocks the edge carries the same charge a = 4 e / FS
+    p = params(bit_linked=8e-6, bit_linked_clocks=4)
+    for half in (4, 8, 16):
+        terms = figures.packet(p, half=half)
+        assert terms.half == half
+        assert terms.edge == pytest.approx(4 * 8e-6 / 0.150)
+
+
+def test_bit_linked_charge_enters_at_chop_edges_only():
+    terms = loop.Packet(edge=0.01, half=4)
+    plain = loop.Packet(edge=0.01, half=4, chopped=False)
+    for packet, edges in ((terms, 2), (plain, 0)):
+        runner = loop.Loop(packet, v=0.0, previous=1, chop=1, held=4)
+        # a decision sequence of ones: every packet takes one step out, x = 1 puts it back
+        runner.run(1.0, 8, decisions=np.ones(8))
+        assert runner.v == pytest.approx(0.01 * edges, abs=1e-12)

@@ -466,3 +466,13 @@ stopped again with xtrtol 3 on d608ce5 itself. The count decks keep 3, on which 
 CI's three corners and model_agree's three run through; the crossing stays a miss in doc/crossings.md
 until the count decks' tolerance is settled for every crossing (trtol 1 costs about a quarter more
 timepoints in every count run).
+
+## chop_dynamic stopped without mismatch
+Without mismatch the deck stopped at 2.85 us in its first run ("Timestep too small" at node refp, at
+a falling clock edge where the dac switches), as the design review's fourth round found. The same
+netlist cut to 5 us stopped at the same point with trtol 1, itl4 100, gmin 1e-10, maxord 2 or reltol
+5e-5; it ran with chgtol 1e-16 (default 1e-14), with 1 pF on each reference pin, and without the
+.ic on the integrator (whose operating point without mismatch is balanced, but which a mismatch draw
+rails, so the .ic stays). The cause is the charge floor of the step control at that edge: refp is a
+10 Ohm node with little capacitance. The deck sets chgtol 1e-16, which changes no device; its four
+runs of 20.4 us then take about 3.2 minutes each at tt on one core.
