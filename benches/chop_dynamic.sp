@@ -3,7 +3,7 @@ khulomb front end, chopped: input-referred drift of the integrator over whole ch
 .param vdd=1.2
 .param vcm=0.025
 * chop half-period in clocks, as the controller's chop_o
-.param half=4
+.param half=16
 * chopmode 2 chops every half clocks; 1 holds ch high, 0 holds it low
 .param chopmode=2
 .param chop_low={chopmode > 1.5 ? 0 : chopmode * vdd}
@@ -83,20 +83,20 @@ cwchb CHB 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
-tran 1n 20.4u 0 5n
+tran 1n 36.4u 0 5n
 wrdata chop_dynamic_bit0.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=1
 reset
-tran 1n 20.4u 0 5n
+tran 1n 36.4u 0 5n
 wrdata chop_dynamic_bit1.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=0
 alterparam chopmode=1
 reset
-tran 1n 20.4u 0 5n
+tran 1n 36.4u 0 5n
 wrdata chop_dynamic_ch.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam chopmode=0
 reset
-tran 1n 20.4u 0 5n
+tran 1n 36.4u 0 5n
 wrdata chop_dynamic_chb.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 .endc
 .end

@@ -25,7 +25,7 @@ from model import loop
 RUNS = {"bit0": "chop_dynamic_bit0.txt", "bit1": "chop_dynamic_bit1.txt",
         "ch": "chop_dynamic_ch.txt", "chb": "chop_dynamic_chb.txt"}
 CHOPPED = {"bit0": 0, "bit1": 1}     # the bit before every chop edge, of each chopped run
-HALF_PERIOD = 4                      # clocks in each chop phase, as the deck's half and the controller's
+HALF_PERIOD = 16                     # clocks in each chop phase, as the deck's half and the controller's
 # clock rises (from 0) that bound each input's stretch: whole chop periods, at least 16 clocks
 STRETCH = max(16, 2 * HALF_PERIOD)
 SEGMENTS = ((2, 2 + STRETCH), (STRETCH + 8, 2 * STRETCH + 8))

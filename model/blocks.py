@@ -490,7 +490,7 @@ def simulate(folder, corner, header, netlist, extra=(), workers=2):
     (folder / "edges").mkdir(parents=True, exist_ok=True)
     (folder / "edges" / "model_levels.inc").write_text(levels_include(front["vx"], front["vocm"], pattern()))
     jobs = [("edges", "benches/model_edges.sp", folder / "edges", 20),
-            ("chop", "benches/chop_dynamic.sp", folder / "chop_dynamic", 20), *extra]
+            ("chop", "benches/chop_dynamic.sp", folder / "chop_dynamic", 45), *extra]
     folders = run_all(jobs, header, netlist, workers)
     packets = edges(folders.pop("edges"))
     chop = bit_linked(folders.pop("chop"))

@@ -14,7 +14,10 @@ WINDOW = 2 ** 18
 SETTLE = 4096
 RANGE = 0.150                # V, the specification's input range and full scale
 GRID = 41
-DENOMINATOR = 8              # dense points at every p/q with q up to this
+DENOMINATOR = 2 * loop.CHOP_CLOCKS   # dense points at every p/q with q up to 2h, where the pattern locks to the chop
+# dead-zone widths are searched up to eighths only: every q up to 2h at 2^21 clocks a point would take
+# about 12 core-minutes a corner
+DEADZONE_DENOMINATOR = 8
 DEADZONE_WINDOW = 2 ** 21
 DEADZONE_POINTS = 31         # eps / 10 apart across +/-1.5 eps, widened while a zone fills it
 NOISE_WINDOWS = 64
@@ -31,6 +34,7 @@ def ratios(denominator=DENOMINATOR):
 
 
 CENTRES = ratios()
+SEARCHED = ratios(DEADZONE_DENOMINATOR)
 
 
 def packet(p, chopped=True, stress=0.0, half=loop.CHOP_CLOCKS):
@@ -192,6 +196,8 @@ def deadzones(p, line, chopped, stress, log, label):
     slope, intercept = line
     widest, widest_name = -1.0, ""
     for name, centre in centres(slope, intercept).items():
+        if name not in SEARCHED:
+            continue
         if abs(centre) > RANGE:
             log(f"  {label} dead zone {name}: about {centre * 1e3:+.4f} mV, outside the range, not searched")
             continue

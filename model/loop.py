@@ -22,7 +22,7 @@ import numpy as np
 from numba import njit
 
 NONE = np.zeros(0)
-CHOP_CLOCKS = 4              # h, clocks in each chop phase (f_chop = f_clk / 2h)
+CHOP_CLOCKS = 16             # h, clocks in each chop phase (f_chop = f_clk / 2h = 62.5 kHz)
 
 
 @dataclass

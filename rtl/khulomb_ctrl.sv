@@ -2,7 +2,8 @@
 
 module khulomb_ctrl #(
   parameter int BLANK = 64,
-  parameter int STILL = 4096
+  parameter int STILL = 4096,
+  parameter int CHOP_HALF = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -37,7 +38,7 @@ module khulomb_ctrl #(
   logic [12:0] run_next;
 
   // chopper phase
-  logic [1:0]  chop_count;
+  logic [$clog2(CHOP_HALF)-1:0] chop_count;
 
   logic        n_bad;
   logic        last_clock;
@@ -117,7 +118,7 @@ module khulomb_ctrl #(
     end
   end
 
-  // chop phase, 4 clocks each, free-running from reset release through the blank and the arming,
+  // chop phase, CHOP_HALF clocks each, free-running from reset release through the blank and the arming,
   // so a loop held past full scale by the offset at power-up still starts chopping
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -127,8 +128,8 @@ module khulomb_ctrl #(
       chop_count <= '0;
       chop_o     <= 1'b0;
     end else begin
-      chop_count <= chop_count + 2'd1;
-      if (chop_count == 2'd3)
+      chop_count <= chop_count + 1'b1;
+      if (chop_count == $clog2(CHOP_HALF)'(CHOP_HALF - 1))
         chop_o <= ~chop_o;
     end
   end

@@ -50,7 +50,7 @@ PLANTED = [
     ("ctrl_q_sign.patch", 101, "q="),
     ("ctrl_ovr_late.patch", 2, "ovr_o low after 4096 equal clocks"),
     ("ctrl_still_1024.patch", 101, "ovr=1 chop=1, model m="),
-    ("ctrl_chop_armed.patch", 101, "chop_o=0 after 4 enabled clocks"),
+    ("ctrl_chop_armed.patch", 101, "chop_o=0 after 16 enabled clocks"),
 ]
 
 

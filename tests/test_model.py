@@ -337,8 +337,13 @@ def test_device_noise_that_does_not_add_up_fails(tmp_path):
         blocks.device_noise(tmp_path / "garbled.txt")
 
 
+def test_dense_points_reach_twice_the_chop_half_period():
+    assert figures.DENOMINATOR == 2 * loop.CHOP_CLOCKS
+    assert "p1_32" in figures.ratios(32) and "p1_33" not in figures.ratios(32)
+
+
 def test_ratios_are_every_fraction_up_to_eighths():
-    ratios = figures.ratios()
+    ratios = figures.ratios(8)
     assert len(ratios) == 43
     assert ratios["m3_4"] == pytest.approx(-0.75)
     assert ratios["p2_7"] == pytest.approx(2 / 7)
@@ -384,7 +389,7 @@ def reference(x, v, previous, chops, vos, d, clocks, comparator="before", share=
 
 def test_chop_takes_the_dac_edge_and_the_comparator_the_phase_before():
     # chop edges after clocks 3 and 7; at x = 0.31 from 0.2 a decision follows c[n-1], not c[n]
-    model = loop.Packet(vos=0.2, d=0.3)
+    model = loop.Packet(vos=0.2, d=0.3, half=4)
     chops = np.array([1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1])
     runner = loop.Loop(model, v=0.2, previous=-1, chop=1, held=1)
     trace = np.zeros(11)
@@ -651,11 +656,11 @@ def test_planted_bit_linked_charge_moves_the_inl_as_the_loop_equation_gives():
                           *(centre + np.arange(-6, 7) * eps * 0.150 / 4 for centre in (-0.075, 0.0, 0.075))))
 
     def model_inl(charge):
-        p = params(eps=eps, bit_linked=charge, bit_linked_clocks=4)
+        p = params(eps=eps, bit_linked=charge, bit_linked_clocks=loop.CHOP_CLOCKS)
         return figures.worst_deviation(vin, figures.transfer(p, vin, window=window))[0]
 
     def reference_inl(charge):
-        a = 4 * charge / 0.150
+        a = loop.CHOP_CLOCKS * charge / 0.150
         output = [reference_loop(v / 0.150, eps, a, loop.CHOP_CLOCKS, window) for v in vin]
         return figures.worst_deviation(vin, np.array(output))[0]
 

@@ -31,13 +31,13 @@ module khulomb_ctrl_model (
       last  = bit_i;
       ovr_o = (run == 4096);
 
-      // chop phase: 4 clocks each from reset release, whatever the arming; low while disabled
+      // chop phase: 16 clocks each from reset release, whatever the arming; low while disabled
       if (!chop_en_i) begin
         phase = 0;
         chop_o = 0;
       end else begin
         phase = phase + 1;
-        if (phase == 4) begin
+        if (phase == 16) begin
           phase = 0;
           chop_o = !chop_o;
         end

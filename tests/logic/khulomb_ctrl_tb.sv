@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module khulomb_ctrl_tb;
+  localparam integer HALF = 16;  // the chop's half-period in clocks
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        bit_i = 1'b0;
@@ -60,7 +61,7 @@ module khulomb_ctrl_tb;
   end
 
   always @(negedge clk) begin
-    if (chop_o !== ((chop_clocks / 4) % 2 == 1))
+    if (chop_o !== ((chop_clocks / HALF) % 2 == 1))
       fail($sformatf("chop_o=%b after %0d enabled clocks", chop_o, chop_clocks));
     if (chop_o !== chop_last) chop_toggles = chop_toggles + 1;
     chop_last = chop_o;
@@ -264,7 +265,7 @@ module khulomb_ctrl_tb;
     if (!saw) fail("ovr_o never rose at x = -0.9999");
     modulator(0.2, 500);
 
-    // chop disabled: held low, then the first toggle 4 clocks after the enable, in mid-window
+    // chop disabled: held low, then the first toggle HALF clocks after the enable, in mid-window
     n_i = 50;
     chop_en_i = 1'b0;
     saw = 1'b0;
@@ -276,10 +277,10 @@ module khulomb_ctrl_tb;
     @(negedge clk);
     chop_en_i = 1'b1;
     count = chop_toggles;
-    modulator(0.1, 3);
-    if (chop_toggles != count) fail("chop_o toggled before the 4th clock after the enable");
+    modulator(0.1, HALF - 1);
+    if (chop_toggles != count) fail("chop_o toggled before the HALF-th clock after the enable");
     modulator(0.1, 1);
-    if (chop_toggles != count + 1 || !chop_o) fail("chop_o did not rise on the 4th clock after the enable");
+    if (chop_toggles != count + 1 || !chop_o) fail("chop_o did not rise on the HALF-th clock after the enable");
     modulator(0.1, 400);
 
     // reset in mid-window, between edges
@@ -290,12 +291,12 @@ module khulomb_ctrl_tb;
     #1;
     if ({m_o, q_o, valid_o, err_o, ovr_o, chop_o} !== '0) fail("outputs not cleared by reset");
     #1000 rst_n = 1'b1;
-    // chop_o runs free from reset release: 15 toggles in the first 63 clocks of the blank,
-    // 50 more while the bit sticks at 1 and the controller waits to arm
+    // chop_o runs free from reset release: 63 / HALF toggles in the first 63 clocks of the blank,
+    // 263 / HALF - 63 / HALF more in the next 200 while the bit sticks at 1 and the controller waits to arm
     count = chop_toggles;
     random_bits(63);
     if (valid_o || m_o != 0) fail("window before the blank ended");
-    if (chop_toggles - count != 15) fail($sformatf("chop_o toggled %0d times in the blank, not 15", chop_toggles - count));
+    if (chop_toggles - count != 63 / HALF) fail($sformatf("chop_o toggled %0d times in the blank, not %0d", chop_toggles - count, 63 / HALF));
     count = chop_toggles;
     saw = 1'b0;
     for (k = 0; k < 200; k = k + 1) begin
@@ -303,7 +304,8 @@ module khulomb_ctrl_tb;
       if (valid_o) saw = 1'b1;
     end
     if (saw) fail("window opened before the bit showed both values after the blank");
-    if (chop_toggles - count != 50) fail($sformatf("chop_o toggled %0d times while arming, not 50", chop_toggles - count));
+    if (chop_toggles - count != 263 / HALF - 63 / HALF)
+      fail($sformatf("chop_o toggled %0d times while arming, not %0d", chop_toggles - count, 263 / HALF - 63 / HALF));
     n_i = 9;
     modulator(-0.4, 400);
 
