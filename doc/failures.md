@@ -493,3 +493,13 @@ The same 10 draws from the schematic all converge. No row runs ota_ac with sampl
 (ota_margin_samples runs at ff_hot), but the crossings run that row's 10 samples at every crossing, so
 a cold crossing may show it as not measured. Not fixed: ota_fixture.inc is shared by ota_ac, cmfb_ac
 and offset, and a change to its start needs each of their rows run again.
+
+## chop_dynamic stopped without mismatch
+Without mismatch the deck stopped at 2.85 us in its first run ("Timestep too small" at node refp, at
+a falling clock edge where the dac switches), as the design review's fourth round found. The same
+netlist cut to 5 us stopped at the same point with trtol 1, itl4 100, gmin 1e-10, maxord 2 or reltol
+5e-5; it ran with chgtol 1e-16 (default 1e-14), with 1 pF on each reference pin, and without the
+.ic on the integrator (whose operating point without mismatch is balanced, but which a mismatch draw
+rails, so the .ic stays). The cause is the charge floor of the step control at that edge: refp is a
+10 Ohm node with little capacitance. The deck sets chgtol 1e-16, which changes no device; its four
+runs of 20.4 us then take about 3.2 minutes each at tt on one core.
