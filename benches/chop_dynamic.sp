@@ -2,8 +2,10 @@ khulomb front end, chopped: input-referred drift of the integrator over whole ch
 
 .param vdd=1.2
 .param vcm=0.025
-* chop half-period in clocks, as the controller's chop_o
-.param half=16
+* chop half-period of the bench, in clocks. The product chops every 16 (the controller's chop_o); the
+* charge that an edge leaves depends on the packet before it, not on the rate, so the bench chops
+* every 4 to keep its runs short and the post scales both parts to the product's half-period
+.param half=4
 * chopmode 2 chops every half clocks; 1 holds ch high, 0 holds it low
 .param chopmode=2
 .param chop_low={chopmode > 1.5 ? 0 : chopmode * vdd}
@@ -12,19 +14,20 @@ khulomb front end, chopped: input-referred drift of the integrator over whole ch
 .param bitbefore=0
 .param d_rest={bitbefore * vdd}
 .param d_pulse={(1 - bitbefore) * vdd}
-* each input's stretch: whole chop periods, at least 16 clocks; each run stops 300 ns after the second
-* stretch, at 100n + (2 stretch + 8) 500n + 300n
-.param stretch={max(16, 2 * half)}
-.param tchange={100n + (stretch + 6) * 500n + 130n}
+* the chopped runs take one stretch of two chop periods at zero input; the held runs two stretches of
+* 8 clocks, at zero and then +20 mV, which also give the drift a volt of input
+.param tchange={chopmode > 1.5 ? 1 : 100n + 11 * 500n + 130n}
 .include $ROOT/ip/modulator.spice
 
 vvdd VDD 0 {vdd}
 
-* references, through their source impedances
+* references, through their source impedances, decoupled at the pins
 vrefp refp_src 0 0.30
 rrefp refp_src REFP 10
+crefp REFP 0 1p
 vrefn refn_src 0 0
 rrefn refn_src REFN 10
+crefn REFN 0 1p
 
 * 2 MHz clock, rising at 100 ns + k 500 ns
 vclock clock_src 0 pulse(0 {vdd} 99.5n 1n 1n 249n 500n)
@@ -39,7 +42,7 @@ rdb db_src QB 1k
 vchop chop_src 0 pulse({chop_low} {chop_high} 119.5n 1n 1n {half * 500n - 1n} {half * 1000n})
 rchop chop_src CHOP 1k
 
-* input: 0 V for the first stretch, +20 mV for the second; the change falls between the edges of a clock
+* input: 0 V, then +20 mV in the held runs; the change falls between the edges of a clock
 vsigp sigp 0 pwl(0 {vcm} {tchange - 10n} {vcm} {tchange + 10n} {vcm + 0.01})
 vsign sign 0 pwl(0 {vcm} {tchange - 10n} {vcm} {tchange + 10n} {vcm - 0.01})
 rsigp sigp INP 100
@@ -68,35 +71,29 @@ cwchop CHOP 0 5f
 cwch CH 0 20f
 cwchb CHB 0 20f
 
-* without mismatch the run with the bit before each chop edge 0 stopped at 2.85 us, at the dac edge
-* ("timestep too small" at node refp) with the default chgtol of 1e-14; 1e-16 runs it
-.options chgtol=1e-16
-
 * the integrator starts near its middle; from the operating point the dac's held packet would rail it
 .ic v(OUTP)=0.56 v(OUTN)=0.56
 
 * four runs of one mismatch draw: chopped with the bit before each chop edge 0, then 1, then each
-* phase held. Steps up to 5 ns: with the 1 ns that '1n' alone sets, sample 1 of the tree committed
-* as f7e7f12 (w=2u units, 16u/0.5u pair) stopped at 6.12 us (timestep too small, CH held); 5 ns ran
-* it, moved samples 2 and 3 by 0.44 and 0.13 uV, and takes a third of the time
+* phase held. Steps up to 20 ns between the edges: the edges' breakpoints set the steps where it moves
 .control
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
-tran 1n 36.4u 0 5n
+tran 1n 9.4u 0 20n
 wrdata chop_dynamic_bit0.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=1
 reset
-tran 1n 36.4u 0 5n
+tran 1n 9.4u 0 20n
 wrdata chop_dynamic_bit1.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=0
 alterparam chopmode=1
 reset
-tran 1n 36.4u 0 5n
+tran 1n 10.4u 0 20n
 wrdata chop_dynamic_ch.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam chopmode=0
 reset
-tran 1n 36.4u 0 5n
+tran 1n 10.4u 0 20n
 wrdata chop_dynamic_chb.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 .endc
 .end
