@@ -1,9 +1,10 @@
 .include $ROOT/ip/modulator.spice
 .include $ROOT/benches/ctrl_n128.inc
 
-* sequence: supply ramp, bias good, input step, reset release; at +/-135 mV arming can take 20 clocks after the 64-clock blank, so the run ends 224 clocks after reset
+* sequence: supply ramp, bias good, input step, reset release; at +/-135 mV arming can take 20 clocks after the 64-clock blank, so the run ends 224 clocks after reset (142 us)
 .param tramp=10u
-.param tgood=20u
+* the bias settles 0.013 us after the ramp at ss_cold at worst (bias_start), so it is good by 12 us
+.param tgood=12u
 .param tstep={tgood + 32 * 500n}
 .param treset={tstep + 4 * 500n}
 .param vstart=0
@@ -20,6 +21,7 @@ save v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) 
 * the controller's bridges make ngspice lower trtol to 1 for the whole circuit. No analog code model is
 * in the loop, so 3 is taken: a quarter fewer steps, the same counts and v0, where 7 stopped at ss_cold
 set xtrtol=3
-tran 5n 150u uic
+* a 20 ns largest step between edges, where the 5 ns of the tran step gave a quarter of all timepoints
+tran 5n 142u 0 20n uic
 wrdata count.txt v(VALID) v(M18) v(M17) v(M16) v(M15) v(M14) v(M13) v(M12) v(M11) v(M10) v(M9) v(M8) v(M7) v(M6) v(M5) v(M4) v(M3) v(M2) v(M1) v(M0) v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) v(xmod.CH)
 .endc

@@ -466,3 +466,10 @@ stopped again with xtrtol 3 on d608ce5 itself. The count decks keep 3, on which 
 CI's three corners and model_agree's three run through; the crossing stays a miss in doc/crossings.md
 until the count decks' tolerance is settled for every crossing (trtol 1 costs about a quarter more
 timepoints in every count run).
+
+## Trapezoidal steps stopped the count run in the supply ramp
+To shorten CI, count_p135 was run with method=trap in its control section (with the 20 ns largest
+step and tgood 12 us) on 152dfc8. A 50 us slice of count_p40 at tt had taken 18% fewer Newton
+iterations than with gear, but the whole run stopped at ss_cold and at ff_hot on "Timestep too
+small" at 6.06 us, in the supply ramp. The count decks keep gear, which the configuration sets for
+every bench.
