@@ -1,0 +1,98 @@
+# CI time
+
+CI must finish within 150 core-minutes: 30 minutes on 8 cores and 90 minutes on 2. Nearly all of it
+is spent in the 128-clock count runs of the whole modulator (nine counts, count_plain_p135, the three
+of model_agree and make's own count_p40), so those were profiled first. Every figure here is from the
+extracted netlists (every leaf drawn), one ngspice thread a run, with other runs loading the machine,
+so CPU times are compared beside timepoint and iteration counts.
+
+## Where a count run's time goes
+
+count_p40 at tt on 152dfc8 (`signoff sim`, the deck as committed then: `tran 5n 150u uic`, gear,
+reltol 1e-4, xtrtol 3) took 541 s of CPU for 82,819 timepoints, 288 a clock after the first 20 us:
+
+| part of each clock | timepoints a clock |
+|---|---|
+| rising edge, 0 to 5 ns (comparator decision, controller's input bridge, chop output) | 97 |
+| falling edge, 250 to 255 ns (retime, DAC and chopper switching) | 85 |
+| between edges, at the 5 ns largest step that `tran 5n` sets | 93 |
+| the rest of the settling between edges | 13 |
+
+Over the run, 26,957 steps sat at the 5 ns cap, and 46,755 were shorter than 100 ps. The preamble
+before the input step (0 to 36 us) held 17,243 timepoints, 21% of the run.
+
+A 50 us slice of the same deck with `rusage all` (31,492 timepoints, of them 6,432 rejected, 97,690
+Newton iterations, 158 s) splits the time as:
+
+| | seconds | share |
+|---|---|---|
+| device load (the PSP103 transistors through OSDI) | 139.7 | 88% |
+| matrix factor | 9.5 | 6% |
+| truncation error | 4.0 | 2.5% |
+| matrix solve | 2.3 | 1.4% |
+
+The netlist holds 258 MOS devices, 31 rppd resistors, 16 MIM capacitors and 989 parasitic
+capacitors. The cost therefore follows the number of Newton iterations, about 1.4 ms each, and the
+matrix package hardly matters. Variants of the same slice, each changed alone:
+
+| change | timepoints | iterations | kept |
+|---|---|---|---|
+| none | 31,492 | 97,690 | |
+| `.options klu` | 31,438 | 97,494 | no: 2% less CPU (factor and solve 11.8 to 9.1 s), and KLU breaks .noise |
+| d_cosim delay 1 ps instead of 1 ns | 31,448 | 97,463 | no: no change |
+| largest step 20 ns | 24,871 | 85,053 | yes |
+| largest step 50 ns | 23,839 | 83,443 | no: little more than 20 ns |
+| trapezoidal steps | 25,708 | 79,868 | no: the whole run stopped at ss_cold and ff_hot (doc/failures.md) |
+
+Tolerances were not loosened again: reltol 1e-3, chgtol 1e-13 and trtol 7 had already stopped count
+runs (doc/failures.md).
+
+## Changes kept
+
+- `tran 5n 142u 0 20n uic`: a 20 ns largest step between edges. The edges' own breakpoints and the
+  5 ns print step are unchanged.
+- tgood 12 us instead of 20 us. bias_start finds the extracted bias settled 0.013 us after the 10 us
+  ramp at ss_cold and within it elsewhere, so the input still waits for a good bias plus 32 clocks,
+  then the step, reset 4 clocks later and 224 clocks after reset, as before. The run ends 8 us
+  sooner, 264 clocks in all.
+
+count_p135 with both changes (commit b4612de), against the CI run of d608ce5 for the counts and the
+figures above for the time:
+
+| corner | count | err_counts | v0_steps | timepoints | CPU, s | before, s |
+|---|---|---|---|---|---|---|
+| tt | 122 | +0.40 | +1.678 | 55,859 | 472 | about 540 |
+| ss_cold | 122 | +0.40 | +1.478 | 55,100 | 493 | about 990 |
+| ff_hot | 122 | +0.40 | +2.021 | 58,434 | 488 | about 990 |
+
+count_p40 at tt with both changes read count 81, err_counts -0.067 and v0_steps +0.09791, against
+81, -0.067 and +0.09787 with the deck before, in 455 s of CPU instead of 541 s (16% less).
+
+No run printed "Timestep too small". The times before are count_p40 at tt above and the 16.5 minutes
+of the clean-clone CI run of b74f940 at ss_cold and ff_hot.
+
+## CI's job count
+
+On 2 cores `.ci/run` gave `signoff run` one job beside make's count, so one core stood idle once
+that count ended. The test now takes every core when there are four or fewer, and one fewer than
+nproc above that.
+
+## Estimated CI time
+
+From the per-run CPU times above (8.0 minutes a count run at tt, 8.2 at ss_cold and ff_hot) and, for
+everything else, the clean-clone CI run of b74f940 (prerequisites 170 s, pytest 50 s, leaf
+configurations about 4 minutes, the other benches of signoff/khulomb.toml, 590 s of faults):
+
+| work | core-minutes before | core-minutes now |
+|---|---|---|
+| 8 count runs at tt (3 counts, count_plain_p135, model_agree's 3, make's count_p40) | 72 | 64 |
+| 6 count runs at ss_cold and ff_hot | 99 | 49 |
+| everything else, faults included | about 30 | about 30 |
+| total | about 200 | about 143 |
+
+On 2 cores that is about 72 minutes of wall time if both cores stay busy, and about 80 with the
+serial parts (prerequisites, the leaf configurations one after another, the faults). On 8 cores the
+benches of signoff/khulomb.toml fill two waves of 8-minute runs instead of 16.5-minute ones, about
+19 minutes, with the prerequisites, pytest, the leaf configurations and the faults (about 18 minutes
+together, mostly one after another) on top: about 37 minutes, still over 30. These are estimates;
+.ci/run was not run whole.
