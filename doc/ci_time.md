@@ -56,20 +56,26 @@ runs (doc/failures.md).
   then the step, reset 4 clocks later and 224 clocks after reset, as before. The run ends 8 us
   sooner, 264 clocks in all.
 
-count_p135 with both changes (commit b4612de), against the CI run of d608ce5 for the counts and the
-figures above for the time:
+count_p135 with both changes (commit b4612de) against the deck before, both on b4612de's netlists,
+one core each:
 
-| corner | count | err_counts | v0_steps | timepoints | CPU, s | before, s |
+| corner | deck | count | err_counts | v0_steps | timepoints | CPU, s |
 |---|---|---|---|---|---|---|
-| tt | 122 | +0.40 | +1.678 | 55,859 | 472 | about 540 |
-| ss_cold | 122 | +0.40 | +1.478 | 55,100 | 493 | about 990 |
-| ff_hot | 122 | +0.40 | +2.021 | 58,434 | 488 | about 990 |
+| tt | new | 122 | +0.40 | +1.678 | 55,859 | 472 |
+| ss_cold | before | 122 | +0.40 | +1.4730 | 79,209 | 513 |
+| ss_cold | new | 122 | +0.40 | +1.4783 | 55,100 | 493 |
+| ff_hot | before | 122 | +0.40 | +2.0213 | 80,932 | 542 |
+| ff_hot | new | 122 | +0.40 | +2.0210 | 58,434 | 488 |
 
-count_p40 at tt with both changes read count 81, err_counts -0.067 and v0_steps +0.09791, against
-81, -0.067 and +0.09787 with the deck before, in 455 s of CPU instead of 541 s (16% less).
+count_p40 at tt read count 81, err_counts -0.067 and v0_steps +0.09791 with the new deck, against
+81, -0.067 and +0.09787 before, in 455 s of CPU instead of 541 s. No run printed "Timestep too
+small". The timepoints fall by 30%, the CPU by only 4 to 16%: the longer steps take more Newton
+iterations each (13% fewer iterations in the 50 us slice), and the other runs on the machine move
+the CPU times by about 10%.
 
-No run printed "Timestep too small". The times before are count_p40 at tt above and the 16.5 minutes
-of the clean-clone CI run of b74f940 at ss_cold and ff_hot.
+Note that the extremes took 8.6 and 9.1 minutes alone on one core with the deck before, where the
+clean-clone CI run of b74f940 took 16.5 minutes for the same runs, nine ngspice runs at once on 8
+cores. Most of CI's count time is therefore contention between runs, not the runs' own steps.
 
 ## CI's job count
 
@@ -79,20 +85,11 @@ nproc above that.
 
 ## Estimated CI time
 
-From the per-run CPU times above (8.0 minutes a count run at tt, 8.2 at ss_cold and ff_hot) and, for
-everything else, the clean-clone CI run of b74f940 (prerequisites 170 s, pytest 50 s, leaf
-configurations about 4 minutes, the other benches of signoff/khulomb.toml, 590 s of faults):
-
-| work | core-minutes before | core-minutes now |
-|---|---|---|
-| 8 count runs at tt (3 counts, count_plain_p135, model_agree's 3, make's count_p40) | 72 | 64 |
-| 6 count runs at ss_cold and ff_hot | 99 | 49 |
-| everything else, faults included | about 30 | about 30 |
-| total | about 200 | about 143 |
-
-On 2 cores that is about 72 minutes of wall time if both cores stay busy, and about 80 with the
-serial parts (prerequisites, the leaf configurations one after another, the faults). On 8 cores the
-benches of signoff/khulomb.toml fill two waves of 8-minute runs instead of 16.5-minute ones, about
-19 minutes, with the prerequisites, pytest, the leaf configurations and the faults (about 18 minutes
-together, mostly one after another) on top: about 37 minutes, still over 30. These are estimates;
-.ci/run was not run whole.
+Not yet made from measured runs alone. On one core a count run now takes about 8 minutes at every
+corner (about 9 before), so the fourteen count runs are about 112 core-minutes alone, against 126
+before; the rest of CI (prerequisites 170 s, pytest 50 s, leaf configurations about 4 minutes, the
+other benches, 590 s of faults on b74f940) is about 30 more. That is about 142 core-minutes if the
+runs do not slow each other, about 75 minutes on 2 cores. On 8 cores the clean-clone run of b74f940
+shows runs taking nearly twice their one-core time when nine run at once, so the 30 minutes are not
+reached by these changes: about 37 minutes is expected, with the faults and the leaf configurations
+one after another on top of two waves of count runs. .ci/run was not run whole.
