@@ -503,3 +503,10 @@ netlist cut to 5 us stopped at the same point with trtol 1, itl4 100, gmin 1e-10
 rails, so the .ic stays). The cause is the charge floor of the step control at that edge: refp is a
 10 Ohm node with little capacitance. The deck sets chgtol 1e-16, which changes no device; its four
 runs of 20.4 us then take about 3.2 minutes each at tt on one core.
+
+## Trapezoidal steps stopped the count run in the supply ramp
+To shorten CI, count_p135 was run with method=trap in its control section (with the 20 ns largest
+step and tgood 12 us) on 152dfc8. A 50 us slice of count_p40 at tt had taken 18% fewer Newton
+iterations than with gear, but the whole run stopped at ss_cold and at ff_hot on "Timestep too
+small" at 6.06 us, in the supply ramp. The count decks keep gear, which the configuration sets for
+every bench.
