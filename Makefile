@@ -75,15 +75,24 @@ pytest: $(VENV_STAMP)
 # every configuration in signoff/, each judged by its own last line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the whole-circuit configuration takes every job; the leaves' short ones run one after another beside
+# it on one job, so that their minutes fall inside its run. Each is judged by its own last line
+WHOLE := signoff/khulomb.toml
+LEAF_CONFIGS := $(filter-out $(WHOLE),$(CONFIGS))
+
 signoff: rtl layout $(VENV_STAMP)
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff_$$name.log; code=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/signoff_$$name.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; \
-	    *) echo "signoff $$name ended: $$last"; status=1 ;; esac; \
-	done; exit $$status
+	@judge() { last=$$(tail -n 1 build/signoff_$$1.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$2 -eq 0 ] ;; \
+	    *) echo "signoff $$1 ended: $$last"; return 1 ;; esac; }; \
+	( status=0; for config in $(LEAF_CONFIGS); do name=$$(basename $$config .toml); \
+	    signoff run -j 1 $$config > build/signoff_$$name.log 2>&1; code=$$?; \
+	    judge $$name $$code || status=1; done; exit $$status ) & leaves=$$!; \
+	status=0; signoff run -j $(JOBS) $(WHOLE) 2>&1 | tee build/signoff_khulomb.log; code=$${PIPESTATUS[0]}; \
+	judge khulomb $$code || status=1; \
+	wait $$leaves || status=1; \
+	for config in $(LEAF_CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # crossings outside CI: each block's shortest bench, ota_ac and count_p135, one run folder a corner;
 # make -j 2 crossings runs two corners at once
