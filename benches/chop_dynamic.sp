@@ -2,10 +2,9 @@ khulomb front end, chopped: input-referred drift of the integrator over whole ch
 
 .param vdd=1.2
 .param vcm=0.025
-* chop half-period of the bench, in clocks. The product chops every 16 (the controller's chop_o); the
-* charge that an edge leaves depends on the packet before it, not on the rate, so the bench chops
-* every 4 to keep its runs short and the post scales both parts to the product's half-period
-.param half=4
+* chop half-period in clocks, as the controller's chop_o. A bench that chopped every 4 clocks read
+* 2.4 times the charge an edge that this one does, so it chops at the product's rate
+.param half=16
 * chopmode 2 chops every half clocks; 1 holds ch high, 0 holds it low
 .param chopmode=2
 .param chop_low={chopmode > 1.5 ? 0 : chopmode * vdd}
@@ -14,9 +13,9 @@ khulomb front end, chopped: input-referred drift of the integrator over whole ch
 .param bitbefore=0
 .param d_rest={bitbefore * vdd}
 .param d_pulse={(1 - bitbefore) * vdd}
-* the chopped runs take one stretch of two chop periods at zero input; the held runs two stretches of
-* 8 clocks, at zero and then +20 mV, which also give the drift a volt of input
-.param tchange={chopmode > 1.5 ? 1 : 100n + 11 * 500n + 130n}
+* the chopped runs take one stretch of one chop period at zero input; the held runs two stretches of
+* 4 clocks, at zero and then +20 mV, which also give the drift a volt of input
+.param tchange={chopmode > 1.5 ? 1 : 100n + 7 * 500n + 130n}
 .include $ROOT/ip/modulator.spice
 
 vvdd VDD 0 {vdd}
@@ -80,20 +79,20 @@ cwchb CHB 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
-tran 1n 9.4u 0 20n
+tran 1n 17.4u 0 20n
 wrdata chop_dynamic_bit0.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=1
 reset
-tran 1n 9.4u 0 20n
+tran 1n 17.4u 0 20n
 wrdata chop_dynamic_bit1.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam bitbefore=0
 alterparam chopmode=1
 reset
-tran 1n 10.4u 0 20n
+tran 1n 6.4u 0 20n
 wrdata chop_dynamic_ch.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 alterparam chopmode=0
 reset
-tran 1n 10.4u 0 20n
+tran 1n 6.4u 0 20n
 wrdata chop_dynamic_chb.txt v(OUTP) v(OUTN) v(sigp) v(sign) v(CLK) v(CH) v(CHB) v(Y)
 .endc
 .end

@@ -1,19 +1,17 @@
 """Dynamic residue of the chopped front end (bench chop_dynamic): the input at which the integrator
 does not drift over whole chop periods, with the dac alternating. Run chopped twice, with the bit of
-the packet before every chop edge 0 and then 1, each over two chop periods at zero input, and with
+the packet before every chop edge 0 and then 1, each over one chop period at zero input, and with
 each phase held, at zero input and at +20 mV, which gives the drift a volt of input for all four.
 
 At each chop edge the summing nodes recharge the swapped pair gates with a charge that follows that
 bit. The loop model adds it to v as a y[n-1] at each chop edge, a = h e / FS: an input of e y[n-1]
 spread over the h clocks of the phase, which lowers the null by e y[n-1]. So
 e = (null with bit 0 - null with bit 1) / 2, the bit-linked part; the mean of the two chopped nulls
-less the mean of the held phases' nulls is the static part that the switching adds. The bench chops
-every 4 clocks; both parts are a charge an edge, so at the product's half-period they are 4/h of
-the bench's (e_uv, static_uv), and the bench's own figures are printed beside them.
+less the mean of the held phases' nulls is the static part that the switching adds.
 
 The loop model's chop-edge term is run on each chopped run's own bits and chop phases with that e:
 the model's drift difference between the two alignments, input-referred, against the transistors'
-at the same input (edge_term_error_uv, half their difference, in the units of the bench's e)."""
+at the same input (edge_term_error_uv, half their difference, in the units of e)."""
 
 import sys
 
@@ -28,12 +26,11 @@ from model import loop
 RUNS = {"bit0": "chop_dynamic_bit0.txt", "bit1": "chop_dynamic_bit1.txt",
         "ch": "chop_dynamic_ch.txt", "chb": "chop_dynamic_chb.txt"}
 CHOPPED = {"bit0": 0, "bit1": 1}     # the bit before every chop edge, of each chopped run
-HALF_PERIOD = 4                      # clocks in each chop phase of the bench, the deck's half
-PRODUCT_HALF = loop.CHOP_CLOCKS      # the controller's, to which both parts are scaled
-# clock rises (from 0) that bound the stretches: the chopped runs' one at zero input, two chop periods;
-# the held runs' two of 8 clocks, at zero input and at +20 mV
-CHOPPED_SEGMENTS = ((2, 2 + 4 * HALF_PERIOD),)
-HELD_SEGMENTS = ((2, 10), (12, 20))
+HALF_PERIOD = 16                     # clocks in each chop phase, as the deck's half and the controller's
+# clock rises (from 0) that bound the stretches: the chopped runs' one at zero input, a chop period;
+# the held runs' two of 4 clocks, at zero input and at +20 mV
+CHOPPED_SEGMENTS = ((2, 2 + 2 * HALF_PERIOD),)
+HELD_SEGMENTS = ((2, 6), (8, 12))
 BEFORE_EDGE = 125e-9                 # s, where the packet before a chop edge is read
 GAIN_RANGE = (0.5, 2.0)     # the drift per volt of input against its nominal, from Rin and Cint
 EDGE_OVERLAP = 1e-9         # s, ch and chb on one side of mid-supply, at most, each edge
@@ -153,14 +150,10 @@ def measure_runs(tables):
     transistors = np.array([(one[1] - zero[1]) / gain / (last - first)
                             for zero, one in zip(stretches["bit0"], stretches["bit1"])])
     model = model_drift(tables["bit1"], e) - model_drift(tables["bit0"], e)
-    # both parts are a charge an edge: spread over the product's longer phase they are that much smaller
-    scale = HALF_PERIOD / PRODUCT_HALF
     return {
-        "e_uv": e * scale * 1e6,
-        "e_bench_uv": e * 1e6,
+        "e_uv": e * 1e6,
         "edge_term_error_uv": float(np.mean(model - transistors)) / 2 * 1e6,
-        "static_uv": (chopped - held) * scale * 1e6,
-        "static_bench_uv": (chopped - held) * 1e6,
+        "static_uv": (chopped - held) * 1e6,
         "null_bit0_uv": nulls["bit0"] * 1e6,
         "null_bit1_uv": nulls["bit1"] * 1e6,
         "held_null_uv": held * 1e6,

@@ -449,7 +449,7 @@ def edges(folder):
 def bit_linked(folder):
     """e, the chop edges' bit-linked charge, from chop_dynamic.sp's four runs."""
     figures = chop_dynamic.measure(Path(folder))
-    return {"bit_linked": figures["e_bench_uv"] * 1e-6, "bit_linked_clocks": chop_dynamic.HALF_PERIOD}
+    return {"bit_linked": figures["e_uv"] * 1e-6, "bit_linked_clocks": chop_dynamic.HALF_PERIOD}
 
 
 def parameters(front, packets, corner, chop):

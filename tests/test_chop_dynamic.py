@@ -12,8 +12,7 @@ ROOT = Path(__file__).parent.parent
 VDD = 1.2
 PERIOD = 500e-9
 HALF = chop_dynamic.HALF_PERIOD
-SCALE = HALF / loop.CHOP_CLOCKS
-CHANGE = 100e-9 + 11 * PERIOD + 130e-9
+CHANGE = 100e-9 + 7 * PERIOD + 130e-9
 STOP_CHOPPED = 100e-9 + chop_dynamic.CHOPPED_SEGMENTS[-1][1] * PERIOD + 300e-9
 STOP_HELD = 100e-9 + chop_dynamic.HELD_SEGMENTS[-1][1] * PERIOD + 300e-9
 
@@ -24,14 +23,14 @@ def square(time, first_edge, half_period, start_high):
     return np.where(high, VDD, 0.0)
 
 
-def run(null, mode="bit0", gain=1.0, ripple=4e-3):
+def run(null, mode="bit0", gain=1.0, ripple=4e-3, stop=None):
     """A run whose integrator drifts as (vin - null), with a chop ripple and the dac's alternation.
 
     The chop and the dac move together on the falling clock edge; in run bit0 the dac's packet before
     each chop edge is 0, in bit1 it is 1.
     """
     chopped = mode in ("bit0", "bit1")
-    stop = STOP_CHOPPED if chopped else STOP_HELD
+    stop = stop or (STOP_CHOPPED if chopped else STOP_HELD)
     # points a picosecond either side of each clock rise, so the rises are read where they are
     rises = np.arange(100e-9, stop, PERIOD)
     time = np.unique(np.concatenate((np.linspace(0, stop, 4161), np.linspace(CHANGE - 30e-9, CHANGE + 70e-9, 41),
@@ -62,11 +61,9 @@ def runs(e=6e-6, static=4e-6, held=10e-6, vos=3e-3, gain=1.0):
 @pytest.mark.parametrize("gain", [0.8, 1.2])
 def test_bit_linked_and_static_parts(gain):
     figures = chop_dynamic.measure_runs(runs(gain=gain))
-    # tight enough for a factor of 2 or a sign of either part, at the bench's half-period and the product's
-    assert figures["e_bench_uv"] == pytest.approx(6.0, abs=0.2)
-    assert figures["static_bench_uv"] == pytest.approx(4.0, abs=0.2)
-    assert figures["e_uv"] == pytest.approx(6.0 * SCALE, abs=0.05)
-    assert figures["static_uv"] == pytest.approx(4.0 * SCALE, abs=0.05)
+    # tight enough for a factor of 2 or a sign of either part
+    assert figures["e_uv"] == pytest.approx(6.0, abs=0.2)
+    assert figures["static_uv"] == pytest.approx(4.0, abs=0.2)
     assert figures["null_bit0_uv"] == pytest.approx(20.0, abs=0.2)
     assert figures["null_bit1_uv"] == pytest.approx(8.0, abs=0.2)
     assert figures["held_null_uv"] == pytest.approx(10.0, abs=0.2)
@@ -75,9 +72,8 @@ def test_bit_linked_and_static_parts(gain):
 
 def test_both_parts_keep_their_signs():
     figures = chop_dynamic.measure_runs(runs(e=-9e-6, static=-5e-6))
-    assert figures["e_bench_uv"] == pytest.approx(-9.0, abs=0.2)
-    assert figures["static_bench_uv"] == pytest.approx(-5.0, abs=0.2)
-    assert figures["e_uv"] == pytest.approx(-9.0 * SCALE, abs=0.05)
+    assert figures["e_uv"] == pytest.approx(-9.0, abs=0.2)
+    assert figures["static_uv"] == pytest.approx(-5.0, abs=0.2)
 
 
 def test_e_takes_the_sign_of_the_model_term():
@@ -98,7 +94,7 @@ def test_alignments_swapped_fail():
 
 def test_a_run_that_does_not_chop_fails():
     tables = runs()
-    tables["bit1"] = run(25e-6, "ch")
+    tables["bit1"] = run(25e-6, "ch", stop=STOP_CHOPPED)
     with pytest.raises(chop_dynamic.BadRun, match="edges"):
         chop_dynamic.measure_runs(tables)
 
@@ -142,7 +138,7 @@ def test_short_or_missing_runs_fail():
 def test_half_period_is_the_deck_and_the_model():
     deck = (ROOT / "benches" / "chop_dynamic.sp").read_text()
     assert re.search(r"^\.param half=(\d+)$", deck, re.MULTILINE).group(1) == str(HALF)
-    assert chop_dynamic.PRODUCT_HALF == loop.CHOP_CLOCKS and HALF <= loop.CHOP_CLOCKS
+    assert HALF == loop.CHOP_CLOCKS
     # the deck's stop times, in its tran lines, are the ones its stretches need: chopped twice, then held
     stops = [float(stop) * 1e-6 for stop in re.findall(r"^tran 1n (\S+)u 0 20n$", deck, re.MULTILINE)]
     assert stops == pytest.approx([STOP_CHOPPED, STOP_CHOPPED, STOP_HELD, STOP_HELD])
@@ -161,8 +157,8 @@ def test_main_reads_the_four_files(tmp_path, monkeypatch, capsys):
         write_table(tmp_path / chop_dynamic.RUNS[mode], table)
     assert chop_dynamic.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["e_bench_uv"]) == pytest.approx(6.0, abs=0.2)
-    assert float(printed["static_uv"]) == pytest.approx(4.0 * SCALE, abs=0.05)
+    assert float(printed["e_uv"]) == pytest.approx(6.0, abs=0.2)
+    assert float(printed["static_uv"]) == pytest.approx(4.0, abs=0.2)
     # a garbled file fails, and so does a missing one
     path = tmp_path / "chop_dynamic_bit1.txt"
     lines = path.read_text().splitlines()

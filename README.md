@@ -9,7 +9,7 @@ the falling clock edge, so the packet neither depends on an RC one-shot nor move
 comparator's delay. After N clocks with M ones, (2M - N)/N = Vin / 150 mV.
 
 The OTA's first stage is chopped in the product's normal mode. Its offset and 1/f noise become a
-square wave at an eighth of the clock, which the integrator averages out over each chop period, so the
+square wave at a thirty-second of the clock (62.5 kHz), which the integrator averages out over each chop period, so the
 loop balances the input alone and the whole +/-150 mV range converts whatever the OTA's offset. The
 plain mode, with the chopper held in one phase, is kept for test and characterisation.
 
@@ -42,11 +42,14 @@ The OTA holds two choppers. The input chopper (NMOS switches) sits at the pair's
 output chopper (transmission gates) between the first stage's differential output, where the
 cascode drains meet, and the stage nodes that drive the second stage and the Miller capacitors. Every
 device of the first stage is inside the chopped region and neither chopper carries DC current. The
-controller's chop_o toggles every 4 clocks, and the retime loads it on the falling clock edge with
+controller's chop_o toggles every 16 clocks, and the retime loads it on the falling clock edge with
 the bit, so the chop changes on the DAC's edge, 250 ns before the comparator samples. CH and CHB come
 from one flip-flop with complementary outputs. The input pair is 16u/0.5u: at each chop edge the
-summing nodes recharge the swapped gates, with the sign of the bit before the edge, so the pair's gate
-area is a residue that chopping does not remove (doc/attempts/chop_dynamic-2.md). The front end's Rin
+summing nodes recharge the swapped gates with a charge that follows the bit of the packet before the
+edge, not the chop (doc/attempts/chop_dynamic-2.md). Over a run this bit-linked charge is no offset:
+near an input whose bit pattern locks to the chop, the bits at the chop edges are not a fair sample of
+the input, and the charge widens the dead zones. A charge an edge, it costs less INL the longer the
+chop phase, which is why the half-period is 16 clocks and not 4 (doc/attempts/chop_period.md). The front end's Rin
 and Rref units are rppd strips 2 um wide: their mismatch sits outside the chopper and sets most of the
 chopped offset's static residue (doc/attempts/chop_offset-2.md).
 
@@ -115,16 +118,17 @@ d_cosim (Icarus).
 | valid_o | out | 1 | one-clock strobe with each new m_o and q_o |
 | err_o | out | 1 | N was 0 or above 2^18 at a window's start; outputs held |
 | ovr_o | out | 1 | bit_i has not changed for 4096 clocks (over range) |
-| chop_o | out | 1 | chop phase to the modulator's CHOP pin, toggling every 4 clocks while chop_en_i is high, low otherwise |
+| chop_o | out | 1 | chop phase to the modulator's CHOP pin, toggling every 16 clocks while chop_en_i is high, low otherwise |
 
 After reset the controller ignores bit_i for 64 clocks, longer than the bias takes to settle, then
 arms once bit_i has shown both values. Windows then follow back to back with no clock lost between
 them, so counts add up to charge. Reset must be released only with VDD valid and CLK running.
 ovr_o rises on the clock at which bit_i has held one value for 4096 samples (abs(x) above 0.9995)
 and falls at its next change. chop_o runs from reset release, free, through the blank and the
-arming, so a loop that an offset holds past full scale at power-up still starts chopping. Any 8k
-consecutive clocks hold whole chop periods, and a window whose N is not a multiple of 8 keeps at most
-4 clocks of offset, whose sign alternates from window to window.
+arming, so a loop that an offset holds past full scale at power-up still starts chopping. Any 32k
+consecutive clocks hold whole chop periods, and a window whose N is not a multiple of 32 keeps at most
+16 clocks of offset, whose sign alternates from window to window. The half-period is the parameter
+CHOP_HALF of `rtl/khulomb_ctrl.sv`.
 
 The controller has three checks of its own, each a command bench of signoff/khulomb.toml that no
 corner bears on. logic_tb (`tests/logic/khulomb_ctrl_tb.sv`) compares every output on every clock
@@ -142,7 +146,8 @@ chop phase c[n] = +/-1 of packet n (held at +1 in the plain mode):
 
 ```
 y[n]   = sign(v[n] + c[n-1] d)
-v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n])/2 (vos + n_ota[n]) + n_res[n] + leak - p(y[n-1], y[n])
+v[n+1] = (1 - eps) v[n] + x + (c[n-1] + c[n])/2 (vos + n_ota[n]) + n_res[n] + leak
+         + a y[n-1] (1 - c[n-1] c[n])/2 - p(y[n-1], y[n])
 p(a,b) = w1 a + w0 b + constant + transition (1 - a b)
 ```
 
@@ -150,7 +155,8 @@ The chop changes on the DAC's edge, so a packet that straddles a chop edge carri
 phase's offset, and the comparator sees the OTA's output step c[n-1] d of the phase that edge set,
 with d = Vos (1 + Cx/Cint)/s. The first stage's offset vos and noise n_ota take the chop sign. The
 unchopped residue (the second stage, the chopper's charge), its noise n_res and the summing-node leak
-do not.
+do not. At each chop edge, where (1 - c[n-1] c[n])/2 is 1, the bit-linked charge adds a y[n-1], with
+a = h e / FS for the input-referred part e measured over a chop phase of h clocks.
 
 Each parameter comes from block simulations that the model bench runs itself at the corner, through
 signoff's header and netlist. The front end's servo nulls in both chopper phases
@@ -158,15 +164,17 @@ signoff's header and netlist. The front end's servo nulls in both chopper phases
 (half their difference), the unchopped residue (their mean less the leak) and the summing-node
 leakage, with 1 + Cx/Cint and 1 + Rin/Rref from a 100 kHz run. A transient of the real clkbuf,
 comparator, retime, dac and front end (`benches/model_edges.sp`) gives the packet weights w1 and w0
-(the delay of both edges through Rref's distributed capacitance) and the rise-fall charge. .noise
+(the delay of both edges through Rref's distributed capacitance) and the rise-fall charge. The
+chop_dynamic deck, run without mismatch, gives e (below). .noise
 gives the input-referred noise, white and 1/f, split by device into the chopped first stage and the
 unchopped rest, and turned into fixed-seed sequences a clock. The model's log names each parameter,
 its value and the simulation it came from. Its noise figure is an estimate from .noise, since
 ngspice's devices are silent in transient.
 
 The bench `model` prints, for the chopped mode, inl_ppm over windows of 2^18 clocks at 41 evenly
-spaced inputs plus dense points eps/4 apart across +/-eps around every effective x = p/q with q <= 8,
-the widest dead zone (each zone's width is in its log), noise_ppm (the spread of 64 fixed-seed
+spaced inputs plus dense points eps/4 apart across +/-eps around every effective x = p/q with q <= 32
+(every pattern that can lock to a chop period of 32 clocks), the widest dead zone at every p/q with
+q <= 8 (each zone's width is in its log), noise_ppm (the spread of 64 fixed-seed
 windows) and inl_offset_ppm, the INL over +/-150 mV with +9 and with -9 mV of OTA offset. The plain
 mode's INL, noise and INL with offset are printed beside them (inl_plain_ppm, noise_plain_ppm,
 inl_plain_vos_*). The bench `model_agree` runs the three 128-clock count decks again at tt and the
@@ -176,6 +184,19 @@ track_rms_steps, the rms of the model's integrator state less the transistors' (
 each comparator edge. A packet weight of 0.9 gives 0.28 steps and a 2% full-scale error 1.1 steps on
 the recorded runs (tests/test_model.py), against the row's 0.1. `make model-tt` runs the model alone
 at tt.
+
+The bench `chop_dynamic` measures what the chopper's switching adds. It is a transient of the whole
+modulator's cells with the comparator's decisions and the chop given by sources, the DAC alternating
+so that its packets cancel in pairs, in four runs of one mismatch draw: chopped with the bit of the
+packet before every chop edge at 0, chopped with it at 1, each over one chop period at zero input,
+and each phase held at zero input and at +20 mV, which gives the drift a volt of input. Each run's
+null is the input at which the integrator does not drift. The bit-linked part e is half the
+difference of the two chopped nulls, and the static part is their mean less the held phases' mean.
+The bench chops every 4 clocks to keep its runs short. Both parts are a charge an edge, so over the
+product's 16-clock phase they are a quarter of the bench's figures: e_uv and static_uv are given at
+16 clocks, e_bench_uv and static_bench_uv at 4. The post also runs the loop model's chop-edge term
+on each chopped run's own bits and chop phases with that e, and edge_term_error_uv is the model's
+drift difference between the two alignments less the transistors'.
 
 ## Results
 

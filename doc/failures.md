@@ -510,3 +510,14 @@ step and tgood 12 us) on 152dfc8. A 50 us slice of count_p40 at tt had taken 18%
 iterations than with gear, but the whole run stopped at ss_cold and at ff_hot on "Timestep too
 small" at 6.06 us, in the supply ramp. The count decks keep gear, which the configuration sets for
 every bench.
+
+## A 4-clock chop bench does not stand for the 16-clock chop
+To keep chop_dynamic short, its chopped runs were tried at a 4-clock half-period with both parts
+scaled by 4/16, on the reasoning that each is a charge an edge whatever the rate. Run at tt without
+mismatch (tree of 432a1bc with the merged model), the same deck chopped every 16 clocks read e =
++0.80 uV and a static part of +1.17 uV, where the scaled 4-clock figures gave +1.92 and +0.28 uV:
+the charge that an edge leaves depends on how long the phase before it lasted, so the 4-clock bench
+overstated e by 2.4 times and understated the static part by 4. The bench chops at the product's 16
+clocks, one chop period for each alignment, and keeps the held runs at 4 clocks a stretch; what it
+kept from the attempt is 1 pF at the reference pins in place of chgtol 1e-16 (about half the time,
+the null moved by 0.14 uV) and a 20 ns largest step (0.02 uV).
