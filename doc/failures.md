@@ -514,7 +514,8 @@ every bench.
 ## A 4-clock chop bench does not stand for the 16-clock chop
 To keep chop_dynamic short, its chopped runs were tried at a 4-clock half-period with both parts
 scaled by 4/16, on the reasoning that each is a charge an edge whatever the rate. Run at tt without
-mismatch (tree of 432a1bc with the merged model), the same deck chopped every 16 clocks read e =
+mismatch, in scratch runs of an uncommitted work tree (the chop-edge term merged, the 4-clock deck),
+the same deck chopped every 16 clocks read e =
 +0.80 uV and a static part of +1.17 uV, where the scaled 4-clock figures gave +1.92 and +0.28 uV:
 the charge that an edge leaves depends on how long the phase before it lasted, so the 4-clock bench
 overstated e by 2.4 times and understated the static part by 4. The bench chops at the product's 16
