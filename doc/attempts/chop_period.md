@@ -59,3 +59,30 @@ The model bench (inl, inl_stretch, inl_offset) and model_agree at any corner wit
 chop_dynamic rows at h = 16 (10 samples at tt, 3 at ss_cold and ff_hot, and without mismatch), the
 count rows and the flow with the 16-clock chop, the OTA's swing and the comparator's input range at
 ff_hot with 9 mV of offset at h = 16. inl_stretch is not shown met at any corner.
+
+## At each corner's own parameters
+
+The model bench then ran at tt, ss_cold and ff_hot (`signoff sim signoff/khulomb.toml model`, every
+leaf extracted, in scratch runs of an uncommitted work tree between commits 432a1bc and 37e2c8b whose
+chop_dynamic deck chopped every 4 clocks), and the same sweeps ran on each corner's parameter file
+with its own e (+7.67, +10.26 and +4.98 uV at 4 clocks) and eps (1.93e-5, 1.10e-5 and 3.70e-5).
+INL in ppm of 150 mV at 0 / +9 / -9 mV of OTA offset, model:
+
+| corner | h = 4 | h = 8 | h = 16 |
+|---|---|---|---|
+| tt | 21.4 / 25.7 / 27.5 | 22.8 / 26.3 / 27.3 | 28.1 / 27.1 / 28.3 |
+| ss_cold | 20.9 / 31.6 / 27.2 | 19.8 / 21.6 / 20.8 | 21.9 / 22.1 / 21.7 |
+| ff_hot | 44.9 / 44.5 / 37.9 | 34.6 / 35.6 / 35.8 | 26.4 / 29.2 / 29.5 |
+
+Only h = 16 keeps every figure under inl_stretch's 30 ppm; ff_hot, with the least gain (77.7 dB), is
+the corner that decides. The swing with 9 mV of OTA offset, the largest |v + c d| over 2^14 clocks at
+41 inputs, is 3.38 / 3.49 / 3.28 steps at h = 16 (79.0, 68.0 and 93.7 mV differential at the
+corners' steps of 23.37, 19.50 and 28.51 mV), against 3.08 / 3.27 / 2.97 steps at h = 4. At ff_hot
+that is +/-47 mV on each OTA output about its 0.59 V common mode and +/-94 mV between the
+comparator's inputs; no transistor run was made at that swing.
+
+These h = 16 figures take e measured at 4 clocks, a = 4 e / FS at each edge. chop_dynamic chopping at
+16 clocks later read e = +0.80 uV at tt without mismatch, where 4 e / 16 gives +1.92 uV
+(doc/failures.md), so the charge an edge at h = 16 is smaller than the sweep above assumed and
+its h = 16 column is pessimistic. The model bench now takes e from chop_dynamic at 16 clocks, and
+the final figures are those of the sign-off run.
