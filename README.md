@@ -298,8 +298,10 @@ make datasheet  # doc/datasheet.md and its curves, from the last signoff run of 
 
 Every target that runs Python first makes `build/venv` from `requirements.txt` (the pinned packages) and puts it
 first on PATH, so the benches' post scripts and the model run in it. `.ci/run` installs the Debian packages
-it uses, makes the venv, the controller image and the layout once, then runs `make` on one core beside
-`make test` on the others. It needs
+it uses, makes the venv, the controller image and the layout once, then runs `make` beside `make test`.
+signoff gets one job a core less one above 4 cores and one a core on 4 or fewer, and `make signoff`
+runs the leaf configurations one after another on one job beside signoff/khulomb.toml. `doc/ci_time.md`
+has where the time of a 128-clock count run goes and what was changed for it. It needs
 ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ihp-sg13g2 kit under
 `$PDK_ROOT`.
 
@@ -312,3 +314,6 @@ ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ih
 - `doc/powerup.md`: the power-up runs, with the commit they ran on.
 - `doc/layout.md`: every drawn leaf, its picture, arrangement and checks.
 - `doc/ota_layout.md`: the drawn OTA's rows, matching and checks.
+- `doc/ci_time.md`: the profile of a count run and the CI time.
+- `doc/attempts/`: the records of the attempts at rows that took more than one, and the choice of the
+  chop half-period (`chop_period.md`).
