@@ -23,10 +23,10 @@ vvdd VDD 0 {vdd}
 * references, through their source impedances, decoupled at the pins
 vrefp refp_src 0 0.30
 rrefp refp_src REFP 10
-crefp REFP 0 1p
+crefp REFP 0 100p
 vrefn refn_src 0 0
 rrefn refn_src REFN 10
-crefn REFN 0 1p
+crefn REFN 0 100p
 
 * 2 MHz clock, rising at 100 ns + k 500 ns
 vclock clock_src 0 pulse(0 {vdd} 99.5n 1n 1n 249n 500n)

@@ -522,3 +522,11 @@ overstated e by 2.4 times and understated the static part by 4. The bench chops 
 clocks, one chop period for each alignment, and keeps the held runs at 4 clocks a stretch; what it
 kept from the attempt is 1 pF at the reference pins in place of chgtol 1e-16 (about half the time,
 the null moved by 0.14 uV) and a 20 ns largest step (0.02 uV).
+
+## chop_dynamic stopped at refp with 1 pF of decoupling
+With 1 pF at each reference pin and 20 ns steps, the 16-clock deck stopped on "Timestep too small" at
+node refp in its first run, at a DAC edge: at tt without mismatch (6.85 us) and in sample 7 of ten
+at tt (8.35 us), while the other nine samples ran through. refp is 10 Ohm to the bench source, so 1 pF
+leaves a 10 ps node for the DAC's switching charge. Cut to its first 9 us, each failing run went
+through with 100 pF at the pins (35 to 40 s), with 5 ns steps (39 to 41 s) or with chgtol 1e-16 (71 s).
+The bench decouples its references with 100 pF, a 1 ns node, as a reference buffer's capacitor would.
