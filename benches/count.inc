@@ -21,7 +21,8 @@ save v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) 
 * the controller's bridges make ngspice lower trtol to 1 for the whole circuit. No analog code model is
 * in the loop, so 3 is taken: a quarter fewer steps, the same counts and v0, where 7 stopped at ss_cold
 set xtrtol=3
-* a 20 ns largest step between edges, where the 5 ns of the tran step gave a quarter of all timepoints
-tran 5n 142u 0 20n uic
+* the tran step caps the step at 5 ns. A 20 ns cap took a quarter fewer timepoints and up to 16% less
+* time, and stopped count_m135 at ss_cold ("timestep too small" at 59.5 us)
+tran 5n 142u uic
 wrdata count.txt v(VALID) v(M18) v(M17) v(M16) v(M15) v(M14) v(M13) v(M12) v(M11) v(M10) v(M9) v(M8) v(M7) v(M6) v(M5) v(M4) v(M3) v(M2) v(M1) v(M0) v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) v(xmod.CH)
 .endc

@@ -200,82 +200,64 @@ drift difference between the two alignments less the transistors'.
 
 ## Results
 
-Every row comes from the run of `.ci/run` on a clean clone of commit d608ce5 with an empty HOME
-(2026-12-24), at tt (1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V, -40 C, wcs passives, vcm 50 mV) and
-ff_hot (ff, 1.32 V, 85 C, bcs passives, vcm 0), with every leaf drawn and extracted. On that commit
-`signoff run` ended SIGNOFF FAIL on signoff/khulomb.toml for one reason only: every row was met, and
-chop_dynamic, still listed in signoff/pending from the runs with only the OTA drawn, had nothing left
-to fail under it; b74f940 removed that row and changed nothing else that CI runs; its own clean-clone CI run ended
-SIGNOFF PASS on all eight configurations, in 44 min 22 s. The other eight
-configurations (ota and the six leaves, each with DRC, LVS and its own row) ended SIGNOFF PASS.
-Source "extracted" means the bench held the extracted layout (capacitance only) of every leaf it
-uses, with the estimated loads between cells of ip/modulator.spice; signoff's notes name no cell as
-simulated from its SPICE netlist. The count rows, idd and the model run in the chopped mode, the
-product's; the DC and AC benches hold the chopper in one phase. Rows marked as project rows are the
-plan's budgets, the design review's repairs and the chopped mode's own rows. The datasheet,
-`doc/datasheet.md`, was generated from the same run by `make datasheet`.
+Every row below comes from one run of `.ci/run` on a clean clone of commit 1b9c492 with an empty HOME
+(2026-12-24), under `taskset -c 2-7` (6 cores), at tt (1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V,
+-40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V, 85 C, bcs passives, vcm 0), with every leaf
+drawn and extracted (capacitance only) and the estimated loads between cells of ip/modulator.spice.
+The count rows, idd and the model run in the chopped mode with the 16-clock chop; the DC and AC
+benches hold the chopper in one phase. On that commit signoff/khulomb.toml ended SIGNOFF FAIL: the
+rows in signoff/pending (chop_dynamic and chop_dynamic_extremes, offset_extremes' two ss_cold draws
+without an operating point) were not yet listed, and count_m135 stopped at ss_cold on "Timestep too
+small" with the count decks' 20 ns largest step, which the next commit took back to 5 ns. Every other
+row was met. The datasheet, `doc/datasheet.md`, has not been regenerated from this run.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | extracted |
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40 at ff_hot; ss_cold stopped (see above) | extracted |
 | count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | -0.07, every corner | extracted |
 | count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted |
-| integrator start state, v0_steps (design aim +/-2.5) | none | -1.68 / +0.10 / +1.68 | -2.03 at ff_hot | extracted |
-| supply current while converting (idd) | <= 300 uA | 122.8 uA | 187.1 uA at ff_hot | extracted |
-| OTA DC gain (ota_gain) | >= 60 dB | 81.7 dB | 77.7 dB at ff_hot | extracted |
-| OTA unity-gain frequency in the integrator (ota_ugf) | >= 12 MHz | 27.6 MHz | 21.8 MHz at ss_cold | extracted |
-| OTA phase margin in the integrator (ota_pm), CH high | >= 60 deg | 92.3 deg | 87.1 deg at ff_hot | extracted |
-| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 79.5 deg | 76.1 deg at ff_hot | extracted |
-| untrimmed input offset, plain mode, abs(mean) + 3 sigma (offset) | <= 9 mV | 6.75 mV (30 samples) | tt only | extracted |
-| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.83 mV at ff_hot, 6.66 mV at ss_cold (30 samples each) | extracted |
-| chopped offset, static residue, mean +/- 3 sigma (chop_offset, project row) | +/-100 uV | -80.7 to +87.8 uV (30 samples) | tt only | extracted |
-| chopper switching offset, mean +/- 3 sigma (chop_dynamic, project row) | +/-15 uV | 2.0 to 13.4 uV (3 samples: 9.0, 5.5, 8.6 uV) | tt only | extracted |
-| chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | 102.5 ps | 167.1 ps at ss_cold | extracted |
+| supply current while converting (idd) | <= 300 uA | 122.6 uA | tt only | extracted |
+| OTA DC gain (ota_gain) | >= 60 dB | | 77.3 dB at ff_hot | extracted |
+| OTA unity-gain frequency (ota_ugf) | >= 12 MHz | | 21.8 MHz at ss_cold | extracted |
+| OTA phase margin (ota_pm) | >= 60 deg | 92.3 deg | 87.3 deg at ff_hot | extracted |
+| CMFB loop phase margin (cmfb_pm) | >= 60 deg | 79.4 deg | 76.1 deg at ff_hot | extracted |
+| untrimmed input offset, plain mode (offset) | <= 9 mV | 6.65 mV (30 samples) | tt only | extracted |
+| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.74 mV at ff_hot; 6.27 mV at ss_cold over 28 of 30 draws (listed) | extracted |
 | bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0.013 us at ss_cold | extracted |
 | bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted |
-| bias current line sensitivity (bias_start line_pct_per_v, printed) | none | 32.8 %/V | 48.5 %/V at ss_cold | extracted |
-| least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 86.7 mV | 68.5 mV at ff_hot | extracted |
-| full scale from the front-end null (full_scale, project row) | 150.0 to 150.5 mV | 150.27 mV | 150.18 to 150.28 mV | extracted |
-| DAC gate on-resistance (dac_ron, project row) | <= 1 kOhm | 0.32 kOhm | 0.68 kOhm at ss_cold | extracted |
-| OTA input pair Vsd (pair_vsd, project row) | >= 200 mV | 331.6 mV | 250.5 mV at ff_hot | extracted |
-| comparator decision, 1 mV, worse of 0.55 and 0.60 V common mode (comparator_resolve, project row) | <= 50 ns | 2.13 ns | 4.04 ns at ss_cold | extracted |
-| comparator supply current (comparator_idd, project row) | <= 5 uA | 0.28 uA | 0.35 uA at ff_hot | extracted |
-| retime rise/fall half difference, worse of Y/YB and CH/CHB (retime_edges, project row) | <= 20 ps | 8.8 ps | 11.7 ps at ss_cold | extracted |
-| retime overlap, worse of Y/YB and CH/CHB (retime_overlap, project row) | <= 30 ps | 17.7 ps | 23.8 ps at ss_cold | extracted |
-| clock buffer skew (clkbuf_skew, project row) | <= 50 ps | 15.5 ps | 15.5 ps at tt | extracted |
-| clock buffer supply current (clkbuf_idd, project row) | <= 5 uA | 0.18 uA | 0.24 uA at ff_hot | extracted |
-| model against transistors, three runs (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
-| model's integrator state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.011 steps | tt only | model and extracted |
-| INL, 2^18 clocks, chopped (inl) | <= 100 ppm | 15.3 ppm | 21.1 ppm at ff_hot | model |
-| INL, stretch (inl_stretch) | <= 30 ppm | 15.3 ppm | 21.1 ppm at ff_hot | model |
-| INL with +9 and -9 mV of OTA offset, chopped (inl_offset, project row) | <= 100 ppm | 14.0 ppm | 20.1 ppm at ff_hot | model |
-| conversion noise, chopped, stretch (noise_stretch), .noise estimate | <= 10 ppm | 5.2 ppm | 5.5 ppm at ff_hot | model |
-| controller bench (logic_bench, logic_checks) | 0 failures, >= 100 windows | 0 failures, 3376 windows | no corner | RTL |
-| reset test (logic_reset) | 0 unknown outputs | 0 of 4544 samples | no corner | RTL |
-| stock flow (flow_*) | 0 violations, slack >= 0 | 0 violations | setup 245.7 / 248.1 ns, hold 0.360 / 0.121 ns at slow / fast | routed netlist |
+| least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 83.1 mV | 79.0 mV at ss_cold | extracted |
+| the same over 10 samples at ff_hot (ota_margin_samples, project row) | >= 50 mV | | 70.9 to 84.3 mV | extracted |
+| full scale (full_scale, project row) | 150.0 to 150.5 mV | | 150.18 to 150.28 mV | extracted |
+| model against transistors (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
+| model's state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.011 steps | tt only | model and extracted |
+| INL, 2^18 clocks, chopped, with the bit-linked charge (inl) | <= 100 ppm | 17.2 ppm | 20.6 at ss_cold, 22.4 ppm at ff_hot | model |
+| INL, stretch (inl_stretch) | <= 30 ppm | 17.2 ppm | 22.4 ppm at ff_hot | model |
+| INL with +9 and -9 mV of OTA offset (inl_offset, project row) | <= 100 ppm | 19.3 ppm | 31.6 ppm at ff_hot | model |
+| conversion noise, stretch (noise_stretch), .noise estimate | <= 10 ppm | 3.7 ppm | 5.2 ppm at ff_hot | model |
+| chopped offset, one window, static residue (chop_offset, project row) | +/-100 uV | -82.4 to +88.5 uV (30 samples) | tt only | extracted |
+| the same at the extremes (chop_offset_extremes, chop_offset_vcm0, stretch) | +/-100 uV | -94.2 to +101.1 uV at vcm 0 | -110.3 to +118.7 uV at ff_hot; -67.2 to +70.3 uV at ss_cold (28 of 30 draws) | extracted |
+| static part of the chopper's switching (chop_dynamic, project row) | +/-15 uV | -15.2 to +19.3 uV (10 samples), listed | ss_cold +17.1 uV (3 samples), listed | extracted |
+| bit-linked part e at the 16-clock chop (chop_dynamic e_uv, printed) | none | +0.55 to +0.80 uV | +1.76 to +2.09 uV at ss_cold, -0.83 to -0.94 uV at ff_hot | extracted |
+| the model's chop-edge term against the transistors (chop_edge_term, project row) | +/-1 uV | 0 to rounding | every corner | model and extracted |
+| chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | | 167.1 ps at ss_cold | extracted |
+| plain mode's count at +135 mV (count_plain_p135, project row) | +/-2 counts | +0.40 | tt only | extracted |
+| controller bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | 3377 windows, 0 failures; 0 unknown; setup 246.0 / 248.2 ns, hold 0.366 / 0.126 ns at slow / fast | no corner | RTL, routed netlist |
 
-Each drawn leaf alone, in the same run (signoff/<cell>.toml, DRC clean and LVS matched for each):
-full scale from the drawn passives 150.38 mV at every corner (frontend), bias current 5.00 uA (3.10 uA
-at ss_cold, bias), decision time for 1 mV 1.83 ns (3.48 ns at ss_cold, comparator), rise and fall half
-difference 6.7 ps (10.7 ps at ss_cold, retime), Ron 0.32 kOhm (0.68 kOhm at ss_cold, dac), skew 4.1 ps
-(clkbuf).
+One window's offset, what the chopped mode leaves outside its chopper, is the static residue of
+chop_offset: with 30 samples, |mean| + 3 sigma is 88 uV at tt with vcm 25 mV, 101 uV at tt with vcm 0
+(where Rin's and Rref's ratio errors meet the largest common-mode currents), 70 uV at ss_cold with
+vcm 50 mV and 119 uV at ff_hot with vcm 0. The specification's 100 uV therefore holds at tt with a
+common mode of 25 mV and at ss_cold, and not at vcm 0 or at ff_hot; polarity switching of the whole
+front end is the mode planned to cancel it over a pair of windows.
 
-The plain mode, printed beside the chopped one by the model bench in the same run: INL 15.3 / 15.9 /
-21.1 ppm at tt / ss_cold / ff_hot, 56,729 to 57,521 ppm with +/-9 mV of offset (the loop overloads
-past FS - abs(Vos)), and conversion noise 234 / 200 / 259 ppm, almost all the OTA's 1/f noise. The
-chopped mode removes both. The plain mode's count at +135 mV (count_plain_p135, project row) read +0.40
-(M = 122) at tt. The power-up runs are outside CI (`make powerup`). On f91c859, with the OTA drawn and
-the other leaves schematics, the four fixed-seed samples of powerup_edge (+149 mV from power-up,
-chopped, tt; OTA offsets 0.71 to 2.86 mV) each read +0.43 counts in their first window, within the
-+/-2 that the design review's C1 asks for, and powerup_count (+135 mV from power-up) read +0.40 at tt
-and ff_hot; its ss_cold run stopped on "Timestep too small" at trtol 3, and the power-up decks went
-back to trtol 1 (03dc1e3). Neither has run with every leaf extracted.
+The chop's half-period is 16 clocks, chosen with the loop model at each corner's parameters
+(doc/attempts/chop_period.md): with the bit-linked charge, only 16 clocks keeps the INL under 30 ppm
+at ff_hot (26.4 ppm, against 44.9 at 4 clocks, with e measured at 4 clocks). The state then swings
++/-3.3 steps with 9 mV of OTA offset, +/-94 mV differential at ff_hot (model; not run on transistors,
+listed in signoff/pending).
 
-The crossings between those corners are run outside CI by `make crossings` and recorded in
-`doc/crossings.md`. On commit f7e7f12, with no uncommitted change, `make -j 8 crossings` ran all eight
-in 31 minutes and every row was met at each, the input pair's Vsd at sf, 85 C, 1.08 V, vcm 0 at
-206.0 mV against its 200 mV budget, the least Vds - Vdsat 52.6 mV (ff_wcs), and the phase margin
-81.0 deg or more in the CH phase.
+The crossings (`make crossings`, `doc/crossings.md`) and the power-up runs (`make powerup`,
+`doc/powerup.md`) have not run on this tree; those pages hold the runs of d608ce5 and f91c859.
 
 ## Sign-off
 

@@ -530,3 +530,17 @@ at tt (8.35 us), while the other nine samples ran through. refp is 10 Ohm to the
 leaves a 10 ps node for the DAC's switching charge. Cut to its first 9 us, each failing run went
 through with 100 pF at the pins (35 to 40 s), with 5 ns steps (39 to 41 s) or with chgtol 1e-16 (71 s).
 The bench decouples its references with 100 pF, a 1 ns node, as a reference buffer's capacitor would.
+
+## count_m135 stopped at ss_cold with a 20 ns largest step
+The count decks took a 20 ns cap on the time step (tran 5n 142u 0 20n) after count_p135 and count_p40
+ran through at every corner with it, with the same counts and v0. In the run of .ci/run on a clean
+clone of 1b9c492, count_m135 at ss_cold stopped on "Timestep too small" at 59.5 us, a rising clock
+edge in the controller's blank. The decks went back to the 5 ns cap of the tran step and kept the
+shorter preamble (bias good at 12 us).
+
+## offset_extremes lost two ss_cold draws to the operating point
+In the same run, the draw of seed 2 at ss_cold gave no operating point in the servo fixture (dynamic
+gmin, true gmin and source stepping failed, then the transient op), in offset and in chop_offset
+alike, since the OTA's bias diodes went to 0.33u/1u; the posts refuse a transient operating point, so
+the row is not measured there. itl1 1000 and a nodeset of 0.56 V on the OTA's outputs did not help
+that draw (scratch runs). Not fixed; the row is listed in signoff/pending.
