@@ -83,13 +83,21 @@ On 2 cores `.ci/run` gave `signoff run` one job beside make's count, so one core
 that count ended. The test now takes every core when there are four or fewer, and one fewer than
 nproc above that.
 
-## Estimated CI time
+## Measured CI time
 
-Not yet made from measured runs alone. On one core a count run now takes about 8 minutes at every
-corner (about 9 before), so the fourteen count runs are about 112 core-minutes alone, against 126
-before; the rest of CI (prerequisites 170 s, pytest 50 s, leaf configurations about 4 minutes, the
-other benches, 590 s of faults on b74f940) is about 30 more. That is about 142 core-minutes if the
-runs do not slow each other, about 75 minutes on 2 cores. On 8 cores the clean-clone run of b74f940
-shows runs taking nearly twice their one-core time when nine run at once, so the 30 minutes are not
-reached by these changes: about 37 minutes is expected, with the faults and the leaf configurations
-one after another on top of two waves of count runs. .ci/run was not run whole.
+The estimate above (about 142 core-minutes) was made before the chopped mode's new rows: chop_dynamic
+at the 16-clock chop runs 19 times (10 samples at tt, 3 at ss_cold and ff_hot, one without mismatch
+at each corner), two runs of 17.4 us and two of 6.4 us each, about 3 to 5 minutes a sample, and
+the model bench runs it once more at each corner; chop_offset_extremes adds 90 draws of the DC fixture.
+
+- `.ci/run` on a clean clone of 1b9c492 under `taskset -c 2-7` (6 cores), beside the run below on
+  the other two cores: signoff/khulomb.toml's benches took 3047 s, and the planted faults ran one
+  after another after them (992 s); the run took 72 min 21 s in all. Every leaf configuration
+  ended SIGNOFF PASS, and all five faults of signoff/khulomb.toml were caught.
+- The same commit under `taskset -c 0,1`, at the same time: stopped by hand after 63 minutes, when
+  it had run the prerequisites, pytest, the first three count runs at every corner, model_agree's
+  runs, the model at two corners, offset's 30 draws, ota_ac and cmfb_ac, about half of its benches.
+  It would not have ended within CI's two hours.
+
+The count decks kept the shorter preamble but went back to the 5 ns step cap after count_m135
+stopped at ss_cold with 20 ns in the first of these runs (doc/failures.md).
