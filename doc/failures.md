@@ -539,7 +539,7 @@ edge in the controller's blank. The decks went back to the 5 ns cap of the tran 
 shorter preamble (bias good at 12 us).
 
 ## offset_extremes lost two ss_cold draws to the operating point
-In the same run, the draw of seed 2 at ss_cold gave no operating point in the servo fixture (dynamic
+In the same run, the draws of seeds 2 and 3 at ss_cold gave no operating point in the servo fixture (dynamic
 gmin, true gmin and source stepping failed, then the transient op), in offset and in chop_offset
 alike, since the OTA's bias diodes went to 0.33u/1u; the posts refuse a transient operating point, so
 the row is not measured there. itl1 1000 and a nodeset of 0.56 V on the OTA's outputs did not help
