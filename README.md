@@ -209,11 +209,11 @@ benches hold the chopper in one phase. On that commit signoff/khulomb.toml ended
 rows in signoff/pending (chop_dynamic and chop_dynamic_extremes, offset_extremes' two ss_cold draws
 without an operating point) were not yet listed, and count_m135 stopped at ss_cold on "Timestep too
 small" with the count decks' 20 ns largest step, which the next commit took back to 5 ns. Every other
-row was met. The datasheet, `doc/datasheet.md`, has not been regenerated from this run.
+row was met. The 8-core run of 2780b68, with those rows listed and the 5 ns cap, exited 0 after 61 min 38 s (SIGNOFF OPEN on khulomb, PASS on the seven leaves) with the same figures and count_m135 met at every corner. The datasheet, `doc/datasheet.md`, has not been regenerated from this run.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40 at ff_hot; ss_cold stopped (see above) | extracted |
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40 at every corner (ss_cold from the 8-core run of 2780b68, with the 5 ns cap) | extracted |
 | count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | -0.07, every corner | extracted |
 | count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted |
 | supply current while converting (idd) | <= 300 uA | 122.6 uA | tt only | extracted |
