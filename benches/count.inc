@@ -23,6 +23,16 @@ save v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) 
 set xtrtol=3
 * the tran step caps the step at 5 ns. A 20 ns cap took a quarter fewer timepoints and up to 16% less
 * time, and stopped count_m135 at ss_cold ("timestep too small" at 59.5 us)
+* the run stops 100 ns after the valid strobe, whose count the post reads 20 ns after it: 142 us is
+* for count_m135's arming, and the others strobe up to 14.5 us sooner
+stop when v(VALID) > 0.5
 tran 5n 142u uic
+let tstrobe = time[length(time) - 1]
+if tstrobe < 141.9e-6
+  delete all
+  let tlate = tstrobe + 100e-9
+  stop when time > $&tlate
+  resume
+end
 wrdata count.txt v(VALID) v(M18) v(M17) v(M16) v(M15) v(M14) v(M13) v(M12) v(M11) v(M10) v(M9) v(M8) v(M7) v(M6) v(M5) v(M4) v(M3) v(M2) v(M1) v(M0) v(xmod.OUTP) v(xmod.OUTN) v(sigp) v(sign) i(vsupply) v(BIT) v(CLK) v(CHOP) v(xmod.CH)
 .endc
