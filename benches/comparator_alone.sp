@@ -21,6 +21,10 @@ rinn innsrc inn 5k
 cinp inp 0 150f
 cinn inn 0 150f
 
+* the 1 mV regeneration needs a tighter step control than the default once steps may reach 2 ns,
+* as in comparator_tran
+.option reltol=1e-5 trtol=1
+
 xcmp vddcmp 0 ck inp inn q qb comparator
 
 * loads: the wire to the retime, as in the chain's bench, and the retime's master through its open input
@@ -34,11 +38,12 @@ cmqb qb 0 6f
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
-tran 0.05n 3000n
+* steps up to 2 ns between the clock edges; the step control takes some 12 ps at each edge
+tran 0.05n 3000n 0 2n
 wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 alterparam vicm=0.60
 reset
-tran 0.05n 3000n
+tran 0.05n 3000n 0 2n
 wrdata comparator_high.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 .endc
 .end
