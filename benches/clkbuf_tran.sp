@@ -36,7 +36,8 @@ cwyb yb 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ck) v(ckb) v(vddclk) i(vclk)
-tran 0.05n 1600n
+* steps up to 2 ns between the clock edges; the step control takes some 12 ps at each edge
+tran 0.05n 1600n 0 2n
 wrdata clkbuf.txt v(clk) v(ck) v(ckb) v(vddclk) i(vclk)
 .endc
 .end

@@ -54,11 +54,15 @@ rtn tn sum 400k
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
-tran 0.05n 3000n
+* steps up to 2 ns: nothing moves between the clock edges, where a 0.05 ns cap made most of the run.
+* reltol 1e-5 keeps the steps of the 1 mV regeneration near 15 ps; with 1e-4 they reach 105 ps and
+* resolve_ns fell by 28 ps
+option reltol=1e-5
+tran 0.05n 3000n 0 2n
 wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 alterparam vicm=0.60
 reset
-tran 0.05n 3000n
+tran 0.05n 3000n 0 2n
 wrdata comparator_high.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 .endc
 .end

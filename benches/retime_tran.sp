@@ -52,7 +52,8 @@ rtn tn sum 400k
 set wr_singlescale
 set wr_vecnames
 save v(ckb) v(d) v(y) v(yb) v(chop) v(ch) v(chb) v(vddret)
-tran 0.05n 2600n
+* steps up to 2 ns between the clock edges; the step control takes some 12 ps at each edge
+tran 0.05n 2600n 0 2n
 wrdata retime.txt v(ckb) v(d) v(y) v(yb) v(chop) v(ch) v(chb) v(vddret)
 .endc
 .end
