@@ -25,6 +25,10 @@ rinn innsrc inn 5k
 cinp inp 0 150f
 cinn inn 0 150f
 
+* the 1 mV regeneration needs a tighter step control than the default once steps may reach 2 ns:
+* with reltol 1e-4 and trtol 7 its steps reach 105 to 125 ps and resolve_ns falls by up to 60 ps
+.option reltol=1e-5 trtol=1
+
 * chain: clock buffer, comparator, retime, dac
 xclk vddclk 0 clk ck ckb clkbuf
 xcmp vddcmp 0 ck inp inn q qb comparator
@@ -54,10 +58,7 @@ rtn tn sum 400k
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
-* steps up to 2 ns: nothing moves between the clock edges, where a 0.05 ns cap made most of the run.
-* reltol 1e-5 keeps the steps of the 1 mV regeneration near 15 ps; with 1e-4 they reach 105 ps and
-* resolve_ns fell by 28 ps
-option reltol=1e-5
+* steps up to 2 ns between the clock edges; the step control takes some 12 ps at each edge
 tran 0.05n 3000n 0 2n
 wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 alterparam vicm=0.60
