@@ -18,10 +18,6 @@ vinp inpsrc 0 {vicm + 5m}
 vinn innsrc 0 {vicm - 5m}
 rinp inpsrc inp 5k
 rinn innsrc inn 5k
-* a tighter step control than the default once steps may reach 2 ns: with reltol 1e-4 and trtol 7
-* the skew at ss_cold moved from 14.8 to 18.5 ps, where tighter runs agree on 15.9 ps
-.option reltol=1e-5 trtol=1
-
 xclk vddclk 0 clk ck ckb clkbuf
 xcmp vddcmp 0 ck inp inn q qb comparator
 xret vddret 0 ckb q qb 0 y yb ch chb retime
@@ -35,6 +31,10 @@ cwq q 0 5f
 cwqb qb 0 5f
 cwy y 0 20f
 cwyb yb 0 20f
+
+* a tighter step control than the default once steps may reach 2 ns: with reltol 1e-4 and trtol 7
+* the skew at ss_cold moved from 14.8 to 18.5 ps, where tighter runs agree on 15.9 ps
+.option reltol=1e-5 trtol=1
 
 .control
 set wr_singlescale

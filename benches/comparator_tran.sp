@@ -25,10 +25,6 @@ rinn innsrc inn 5k
 cinp inp 0 150f
 cinn inn 0 150f
 
-* the 1 mV regeneration needs a tighter step control than the default once steps may reach 2 ns:
-* with reltol 1e-4 and trtol 7 its steps reach 105 to 125 ps and resolve_ns falls by up to 60 ps
-.option reltol=1e-5 trtol=1
-
 * chain: clock buffer, comparator, retime, dac
 xclk vddclk 0 clk ck ckb clkbuf
 xcmp vddcmp 0 ck inp inn q qb comparator
@@ -53,6 +49,10 @@ rrefn refnsrc refn 10
 vsum sum 0 0.067
 rtp tp sum 400k
 rtn tn sum 400k
+
+* the 1 mV regeneration needs a tighter step control than the default once steps may reach 2 ns:
+* with reltol 1e-4 and trtol 7 its steps reach 105 to 125 ps and resolve_ns falls by up to 60 ps
+.option reltol=1e-5 trtol=1
 
 .control
 set wr_singlescale
