@@ -51,14 +51,16 @@ rtp tp sum 400k
 rtn tn sum 400k
 
 * the 1 mV regeneration needs a tighter step control than the default once steps may reach 2 ns:
-* with reltol 1e-4 and trtol 7 its steps reach 105 to 125 ps and resolve_ns falls by up to 60 ps
+* with reltol 1e-4 and trtol 7 its steps reach 105 to 125 ps and resolve_ns fell by up to 60 ps in the
+* runs of 353237c
 .option reltol=1e-5 trtol=1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
-* steps up to 2 ns between the clock edges; the step control takes some 12 ps at each edge
+* steps up to 2 ns between the clock edges. The runs of 9b58771 at tt, ss_cold and ff_hot are within
+* 2 ps and 0.05% of runs at reltol 1e-6; the 0.05 ns cap on f0acfd6 was up to 23 ps and 1.2% off
 tran 0.05n 3000n 0 2n
 wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 alterparam vicm=0.60
