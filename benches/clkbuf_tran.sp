@@ -32,11 +32,18 @@ cwqb qb 0 5f
 cwy y 0 20f
 cwyb yb 0 20f
 
+* a tighter step control than the default once steps may reach 2 ns: with reltol 1e-4 and trtol 7
+* the skew at ss_cold moved from 14.8 to 18.5 ps, where tighter runs agree on 15.9 ps
+.option reltol=1e-5 trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ck) v(ckb) v(vddclk) i(vclk)
-tran 0.05n 1600n
+* steps up to 2 ns between the clock edges. The runs of 9b58771 at tt, ss_cold and ff_hot gave the
+* figures of runs at reltol 1e-6 within 0.02 ps and 0.05%; the 0.05 ns cap on f0acfd6 was up to
+* 1.1 ps and 1% off
+tran 0.05n 1600n 0 2n
 wrdata clkbuf.txt v(clk) v(ck) v(ckb) v(vddclk) i(vclk)
 .endc
 .end
