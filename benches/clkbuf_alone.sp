@@ -36,6 +36,9 @@ cwqb qb 0 5f
 cwy y 0 20f
 cwyb yb 0 20f
 
+* a tighter step control than the default once steps may reach 2 ns, as in clkbuf_tran
+.option reltol=1e-5 trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
