@@ -60,7 +60,7 @@ def effective(p, vin):
 def transfer(p, vin, window=WINDOW, chopped=True, stress=0.0):
     """(2M - N) / N for each input, noise-free, each window after its own settling from one start."""
     model = packet(p, chopped, stress)
-    return np.array([loop.mean_output(model, x, window, SETTLE) for x in effective(p, vin)])
+    return loop.mean_outputs(model, effective(p, vin), window, SETTLE)
 
 
 def line_fit(vin, output):
@@ -140,14 +140,21 @@ def noise_sequence(frequency_points, density_points, clocks, seed=NOISE_SEED, pe
     return np.fft.irfft(spectrum, n=clocks)
 
 
-def conversion_noise(p, vin=NOISE_INPUT, windows=NOISE_WINDOWS, window=WINDOW, seed=NOISE_SEED, chopped=True):
-    """Rms spread of back-to-back windows at one input, in ppm of full scale, quantization included.
-
-    The first stage's noise and the unchopped residue's are drawn from their own seeds.
-    """
+def noise_inputs(p, windows=NOISE_WINDOWS, window=WINDOW, seed=NOISE_SEED):
+    """The first stage's noise and the unchopped residue's, in steps a clock, each from its own seed."""
     clocks = SETTLE + windows * window
     ota = noise_sequence(p.noise_frequency, p.noise_chopped, clocks, seed) / p.full_scale
     residue = noise_sequence(p.noise_frequency, p.noise_residue, clocks, seed + 1) / p.full_scale
+    return ota, residue
+
+
+def conversion_noise(p, vin=NOISE_INPUT, windows=NOISE_WINDOWS, window=WINDOW, seed=NOISE_SEED, chopped=True,
+                     inputs=None):
+    """Rms spread of back-to-back windows at one input, in ppm of full scale, quantization included.
+
+    inputs, when given, are noise_inputs of the same windows and seed, drawn once for both modes.
+    """
+    ota, residue = noise_inputs(p, windows, window, seed) if inputs is None else inputs
     model = loop.Loop(packet(p, chopped), v=0.1)
     x = float(effective(p, vin))
     model.run(x, SETTLE, ota, residue, 0)
@@ -261,12 +268,13 @@ def figures(p, folder=None, log=print):
             write_curve(Path(folder) / f"model_inl_vos_{label}.txt", stress_vin, stress_deviation)
     results["inl_offset_ppm"] = worst
 
-    spread, outputs = conversion_noise(p)
+    inputs = noise_inputs(p)
+    spread, outputs = conversion_noise(p, inputs=inputs)
     results["noise_ppm"] = spread
     log(f"noise, chopped: {spread:.2f} ppm rms over {outputs.size} windows of {WINDOW} clocks at "
         f"{NOISE_INPUT * 1e3:.1f} mV, a .noise estimate (ngspice .noise, white and 1/f, seeds {NOISE_SEED} and "
         f"{NOISE_SEED + 1})")
-    plain_spread, _ = conversion_noise(p, chopped=False)
+    plain_spread, _ = conversion_noise(p, chopped=False, inputs=inputs)
     results["noise_plain_ppm"] = plain_spread
     log(f"noise, plain (printed): {plain_spread:.2f} ppm rms, same windows and seeds")
 

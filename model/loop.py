@@ -130,3 +130,75 @@ def mean_output(packet, x, clocks, settle=4096, v=0.1, previous=-1):
     loop.run(x, settle)
     ones = loop.run(x, clocks)
     return (2 * ones - clocks) / clocks
+
+
+LANES = 16                   # inputs run side by side in _free_runs
+
+
+@njit(cache=False, nogil=True)
+def _free_runs(inputs, eps, w1, w0, constant, transition, vos, d, leak, chopped, edge, half,
+               start, previous, settle, clocks):
+    """_run's loop with no noise, chops or decisions given, for many inputs from one start: the ones
+    of each in the clocks after settle.
+
+    Each input's v takes the same operations in the same order as in _run, so the counts are the same
+    to the bit; the inputs share the chop sequence, and running LANES of them side by side overlaps
+    their chains of dependent operations, which bound a single run.
+    """
+    def feedback(a, b):
+        return w1 * a + w0 * b + constant + transition * (1.0 - a * b)
+
+    fall_fall, fall_rise = feedback(-1.0, -1.0), feedback(-1.0, 1.0)
+    rise_fall, rise_rise = feedback(1.0, -1.0), feedback(1.0, 1.0)
+    decay = 1.0 - eps
+    ones = np.zeros(inputs.size, dtype=np.int64)
+    base = np.empty(LANES)
+    v = np.empty(LANES)
+    high = np.empty(LANES, dtype=np.bool_)
+    count = np.empty(LANES, dtype=np.int64)
+    for first in range(0, inputs.size, LANES):
+        lanes = min(LANES, inputs.size - first)
+        for j in range(LANES):
+            base[j] = (inputs[first + j] if j < lanes else 0.0) + leak
+            v[j] = start
+            high[j] = previous > 0.0
+            count[j] = 0
+        chop = 1.0
+        held = half
+        for n in range(settle + clocks):
+            if not chopped:
+                following = 1.0
+            elif held >= half:
+                following = -chop
+                held = 1
+            else:
+                following = chop
+                held += 1
+            offset = (chop + following) / 2 * vos
+            edge_high = edge * 1.0 * (1.0 - chop * following) / 2
+            edge_low = edge * -1.0 * (1.0 - chop * following) / 2
+            level = chop * d
+            counted = n >= settle
+            for j in range(LANES):
+                y = v[j] + level > 0.0
+                drive = base[j] + offset + (edge_high if high[j] else edge_low)
+                if high[j]:
+                    step = rise_rise if y else rise_fall
+                else:
+                    step = fall_rise if y else fall_fall
+                v[j] = decay * v[j] + drive - step
+                count[j] += y and counted
+                high[j] = y
+            chop = following
+        for j in range(lanes):
+            ones[first + j] = count[j]
+    return ones
+
+
+def mean_outputs(packet, inputs, clocks, settle=4096, v=0.1, previous=-1):
+    """mean_output of each input, the same values, in one pass."""
+    p = packet
+    ones = _free_runs(np.asarray(inputs, dtype=float).ravel(), p.eps, p.w1, p.w0, p.constant, p.transition,
+                      p.vos, p.d, p.leak, bool(p.chopped), p.edge, int(p.half), float(v), float(previous),
+                      int(settle), int(clocks))
+    return (2 * ones - clocks) / clocks

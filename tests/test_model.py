@@ -692,3 +692,39 @@ def test_bit_linked_charge_enters_at_chop_edges_only():
         # a decision sequence of ones: every packet takes one step out, x = 1 puts it back
         runner.run(1.0, 8, decisions=np.ones(8))
         assert runner.v == pytest.approx(0.01 * edges, abs=1e-12)
+
+
+@pytest.mark.parametrize("chopped", [True, False])
+def test_free_runs_count_as_one_loop_each(chopped):
+    # every term nonzero, a count of inputs that is no whole number of lanes, two window lengths
+    packet = loop.Packet(eps=2e-5, w1=0.53, w0=0.47, constant=3e-6, transition=-2e-6, vos=4e-4, d=0.05,
+                         leak=-1e-6, chopped=chopped, edge=8e-4, half=16)
+    inputs = np.random.default_rng(5).uniform(-0.99, 0.99, loop.LANES + 3)
+    for clocks, settle in ((2 ** 12, 4096), (3001, 17)):
+        together = loop.mean_outputs(packet, inputs, clocks, settle)
+        alone = np.array([loop.mean_output(packet, x, clocks, settle) for x in inputs])
+        assert np.array_equal(together, alone)
+    assert loop.mean_outputs(packet, np.zeros(0), 2 ** 12).size == 0
+
+
+def test_free_runs_follow_the_input_and_the_packet_sign():
+    inputs = np.array([0.3141, -0.2718, 0.1414])
+    assert loop.mean_outputs(loop.Packet(), inputs, 2 ** 12) == pytest.approx(inputs, abs=2 / 2 ** 12)
+    assert loop.mean_outputs(loop.Packet(), inputs[::-1], 2 ** 12) == pytest.approx(inputs[::-1], abs=2 / 2 ** 12)
+    # a chop-edge charge of one sign shifts the mean, of the other sign the other way
+    up = loop.mean_outputs(loop.Packet(edge=0.05, half=4), inputs, 2 ** 12)
+    down = loop.mean_outputs(loop.Packet(edge=-0.05, half=4), inputs, 2 ** 12)
+    assert np.array_equal(up, np.array([loop.mean_output(loop.Packet(edge=0.05, half=4), x, 2 ** 12) for x in inputs]))
+    assert np.all(np.abs(up - down) > 4e-3)
+
+
+def test_noise_inputs_drawn_once_give_the_same_spread():
+    p = params(eps=1e-5, noise_chopped=np.full(41, 20e-6), noise_residue=np.full(41, 5e-6))
+    inputs = figures.noise_inputs(p, windows=8, window=2 ** 12)
+    for chopped in (True, False):
+        shared, shared_outputs = figures.conversion_noise(p, windows=8, window=2 ** 12, chopped=chopped, inputs=inputs)
+        own, own_outputs = figures.conversion_noise(p, windows=8, window=2 ** 12, chopped=chopped)
+        assert shared == own
+        assert np.array_equal(shared_outputs, own_outputs)
+    with pytest.raises(ValueError):
+        figures.conversion_noise(p, windows=16, window=2 ** 12, inputs=inputs)
