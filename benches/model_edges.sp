@@ -58,8 +58,9 @@ cinbit BIT 0 5f
 set wr_singlescale
 set wr_vecnames
 save i(vxp) i(vxn) v(bit) v(clk)
-* 0.5 ns steps keep the packet fit residue near 1e-9 of a step; 56 clocks
-tran 0.5n 28.1u 0 0.5n
+* 56 clocks; the edges keep their breakpoints, and 1 ns largest steps between them left w1, transition
+* and constant within 4e-6 steps of a run with 0.5 ns steps (tt, the tree of f0acfd6) in 60% of the time
+tran 0.5n 28.1u 0 1n
 wrdata model_edges.txt i(vxp) i(vxn) v(bit) v(clk)
 .endc
 .end
