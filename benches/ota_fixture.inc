@@ -32,6 +32,16 @@ rservo servo_in servo 1g
 cservo servo 0 160u
 * newton starts the servo at its preset: from 0 V, the dc sweep's first point failed at one mismatch draw
 .nodeset v(servo)={0.15 * (2 * ylevel - 1)}
+* newton starts the ota and the bias near their operating point, midway between ss_cold and tt (nodes that
+* follow the supply from vdd): from 0 V the direct iteration left the cmfb and bias start-up nodes near 2 V
+* at ss_cold, and at two draws gmin and source stepping failed after it
+.nodeset v(IB)={vdd - 0.51} v(xbias.vp)={vdd - 0.50} v(xbias.vn)=0.38 v(xbias.res)=0.07 v(xbias.kick)=0.01
++ v(xbias.pull)=1.04 v(xbias.outcas)=0.37 v(xbias.casgate)=0.76 v(xbias.casfoot)=0.37
+.nodeset v(xota.nbias)=0.36 v(xota.ncas)=0.57 v(xota.vref)=0.56 v(xota.pcas)={vdd - 0.65} v(xota.tail)=0.61
++ v(xota.gatep)=0.075 v(xota.gaten)=0.075 v(xota.foldp)=0.24 v(xota.foldn)=0.24 v(xota.firstp)=0.52 v(xota.firstn)=0.52
++ v(xota.topp)=0.94 v(xota.topn)=0.94 v(xota.stagep)=0.52 v(xota.stagen)=0.52 v(xota.millerp)=0.55 v(xota.millern)=0.55
++ v(xota.cmtaila)={vdd - 0.91} v(xota.cmtailb)={vdd - 0.91} v(xota.cmref)={vdd - 0.41}
++ v(CMO)={vdd - 0.41} v(CMI)={vdd - 0.41} v(OTAP)=0.55 v(OTAN)=0.55 v(OUTP)=0.55 v(OUTN)=0.55
 
 * shunt input: vcm +/- half the servo's output, through 100 Ohm a pin
 bsigp sigp_set 0 v = {vcm} + v(servo) / 2
