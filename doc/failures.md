@@ -491,8 +491,10 @@ one draw, sample 7 with the 0.33u/1u diodes and sample 3 with the old 0.2u/0.5u 
 with the devices), after dynamic gmin, true gmin and source stepping failed; the post refuses the run.
 The same 10 draws from the schematic all converge. No row runs ota_ac with samples at ss_cold in CI
 (ota_margin_samples runs at ff_hot), but the crossings run that row's 10 samples at every crossing, so
-a cold crossing may show it as not measured. Not fixed: ota_fixture.inc is shared by ota_ac, cmfb_ac
-and offset, and a change to its start needs each of their rows run again.
+a cold crossing may show it as not measured. Fixed by the nodesets of the section below on the
+OTA's and the bias's nodes: ota_ac's 10 draws at ss_cold are all measured (ota_margin 74.3 to 86.7 mV),
+and ota_ac with its 10 samples, cmfb_ac and frontend_null ran at the eight crossings without a transient
+operating point (signoff sim on 08c5f13, extracted).
 
 ## chop_dynamic stopped without mismatch
 Without mismatch the deck stopped at 2.85 us in its first run ("Timestep too small" at node refp, at
@@ -543,4 +545,21 @@ In the same run, the draws of seeds 2 and 3 at ss_cold gave no operating point i
 gmin, true gmin and source stepping failed, then the transient op), in offset and in chop_offset
 alike, since the OTA's bias diodes went to 0.33u/1u; the posts refuse a transient operating point, so
 the row is not measured there. itl1 1000 and a nodeset of 0.56 V on the OTA's outputs did not help
-that draw (scratch runs). Not fixed; the row is listed in signoff/pending.
+that draw (scratch runs). Cause: from 0 V newton's direct iteration fails at every draw, at tt and ff_hot
+too; in a scratch run of draw 2 it stopped with the CMFB nodes (CMO, cmref) and the bias's start-up
+nodes (kick, pull) near 2 V against the 1.08 V supply and both outputs at the rail. The gmin and source
+stepping that follow converge at most draws, but which draws they lose moves with anything that changes
+newton's path: .options noopiter saved the op at draws 2 and 3 and lost the dc sweep's first point at
+draws 2, 3 and 7; itl2 200 saved draw 3 alone; a nodeset on CMO alone saved both at 0.65 V and only
+draw 3 at 0.70 V. At vcm 0, draw 25 of chop_offset converged through gmin stepping to a wrong point
+(full scale 149.35 mV in one phase, 150.19 mV in the other), which the post refused. Fix:
+ota_fixture.inc starts newton at the named nodes of the OTA and the bias, 35 nodesets midway between
+the ss_cold and tt operating points of draw 1, the nodes that follow the supply written from vdd. The
+OTA's nodes alone or the bias's alone left the direct iteration failing at some draws; with both it
+converges at once in every offset run at ss_cold and ff_hot, in 29 of the 30 at tt (one through gmin
+stepping) and in every chop_offset run at ss_cold (signoff sim on 08c5f13, extracted): offset_extremes
+reads -6.24 to +6.54 mV at ss_cold over all 30 draws and -6.37 to +6.74 mV at ff_hot; chop_offset at
+ss_cold -64.96 to +68.52 uV (30 of 30) and -88.84 to +94.03 uV at vcm 0. Draws that converged before
+moved by at most 0.25 uV in vos_mv (ss_cold draw 30) and 12 uV in ota_margin (ota_ac, ss_cold draw 8),
+where newton stops at the decks' reltol of 1e-4: with reltol 1e-6 the old and new starts give the same
+figures (offset draws 8 and 30, ota_ac draws 1 and 8, scratch runs).
