@@ -283,7 +283,8 @@ first on PATH, so the benches' post scripts and the model run in it. `.ci/run` i
 it uses, makes the venv, the controller image and the layout once, then runs `make` beside `make test`.
 signoff gets one job a core less one above 4 cores and one a core on 4 or fewer, and `make signoff`
 runs the leaf configurations one after another on one job beside signoff/khulomb.toml. `doc/ci_time.md`
-has where the time of a 128-clock count run goes and what was changed for it. It needs
+has where the time of a 128-clock count run goes and what was changed for it: the count decks stop
+just after the valid strobe, and the block transients take long steps between the clock edges. It needs
 ngspice with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, signoff and the ihp-sg13g2 kit under
 `$PDK_ROOT`.
 

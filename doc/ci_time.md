@@ -77,6 +77,31 @@ Note that the extremes took 8.6 and 9.1 minutes alone on one core with the deck 
 clean-clone CI run of b74f940 took 16.5 minutes for the same runs, nine ngspice runs at once on 8
 cores. Most of CI's count time is therefore contention between runs, not the runs' own steps.
 
+## The second round
+
+A finer look at count_p40 at tt (a 60 us slice on the netlists of 2780b68) found about 280 timepoints
+a clock: about 40 in each 1 ns clock ramp, where the clock buffer's stages switch with steps of 7 to
+10 ps, 35 more in the next nanosecond (the comparator's decision and the retime), and 93 at the 5 ns
+cap between the edges. The iteration limit changed nothing, since the rejected steps (a fifth) fail the
+truncation error, not Newton; xtrtol 5 and a 10 ns cap each saved about 16%, and together they stopped
+count_p135 at ss_cold and ff_hot on "Timestep too small" at a clock edge (doc/attempts/ci_time-2.md).
+The count decks keep their step control. What was changed instead:
+
+- The count decks stop 100 ns after the valid strobe (`stop when` in the control section) instead of
+  at 142 us, which only count_m135's arming needs: count_p40 ends 14.4 us sooner, the 135 mV runs 6 to
+  8 us. count_p40 and count_m135 at tt gave the same count, err_counts, v0_steps and idd.
+- The block transients (comparator_tran, retime_tran, clkbuf_tran, chop_edges) and the leaves' own
+  (comparator_alone, retime_alone, clkbuf_alone) held a 0.05 ns largest step over their whole run.
+  They now take up to 2 ns between the edges; the comparator's and the clock buffer's decks tighten
+  the step control (reltol 1e-5, trtol 1) so that the edges keep their accuracy. Every corner moved by
+  at most 23 ps in resolve_ns and 1.9 ps in the skews against runs at reltol 1e-6 that agree with the
+  new figures. Each run fell from 45 to 200 s of CPU to 4 to 26 s.
+- The loop model's numerics run 16 inputs side by side in one kernel and share their noise draws
+  between the chopped and plain figures, with byte-identical figures; its packet deck
+  (model_edges.sp) takes a 1 ns largest step instead of 0.5 ns, which moves the fitted packet
+  parameters by less than their standard error. The model bench fell from 457 to 517 s of CPU to 316 to
+  342 s a corner.
+
 ## CI's job count
 
 On 2 cores `.ci/run` gave `signoff run` one job beside make's count, so one core stood idle once

@@ -24,6 +24,13 @@ xtrtol 5 with the 10 ns cap was then run whole on the three decks that had stopp
 stopped on "Timestep too small" at ss_cold (31.5 us, a rising clock edge, step 1.25e-20 s) and at
 ff_hot (60.5 us); count_m135 at ss_cold was stopped by hand.
 
+Two bench changes were tried the same way. Clock edges of 0.2 ns instead of 1 ns in the same slice
+took a quarter of the timepoints until it stopped on "Timestep too small" at 19.5 us, a rising clock
+edge. In chop_dynamic, the decisions and the chop moved from 20 ns after each rising clock edge to
+2 ns after it, where the comparator's own decision falls, so that their steps join the edge's:
+samples 1 to 3 at tt took 310, 288 and 315 s against 312, 298 and 305 s, with e moved by up to
+0.03 uV. Neither was kept.
+
 ## Result
 
 Not kept. Every loosening of the step control tried so far (trtol 7, reltol 1e-3, chgtol, a 20 or
