@@ -27,7 +27,9 @@ vmtn TND TN 0
 * newton lost the operating point at ss_cold (cmfb_ac, 15 of 60 offset draws) and the transient op too at
 * some. Gain 10 leaves OUTP - OUTN under 2 mV for the 15 mV that the null can sit from its preset, and
 * moves the null by under 1 uV (0.153497 V at y = 1 with gain 10 and 100, ss_cold draw 2)
-bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 10 * (v(OUTP) - v(OUTN))
+* vod_set: the OUTP - OUTN that the servo holds; 0 for every bench but ota_swing, which alters it
+.param vod_set=0
+bservo servo_in 0 v = 0.15 * (2 * v(ysel) - 1) + 10 * (v(OUTP) - v(OUTN) - {vod_set})
 rservo servo_in servo 1g
 cservo servo 0 160u
 * newton starts the servo at its preset: from 0 V, the dc sweep's first point failed at one mismatch draw
