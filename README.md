@@ -253,8 +253,11 @@ front end is the mode planned to cancel it over a pair of windows.
 The chop's half-period is 16 clocks, chosen with the loop model at each corner's parameters
 (doc/attempts/chop_period.md): with the bit-linked charge, only 16 clocks keeps the INL under 30 ppm
 at ff_hot (26.4 ppm, against 44.9 at 4 clocks, with e measured at 4 clocks). The state then swings
-+/-3.3 steps with 9 mV of OTA offset, +/-94 mV differential at ff_hot (model; not run on transistors,
-listed in signoff/pending).
++/-3.3 steps with 9 mV of OTA offset, +/-94 mV differential at ff_hot (model). Bench ota_swing holds
+the OTA's outputs at +/-115 mV, the plan's larger estimate: its least DC gain is 77.2 dB at ff_hot and
+its least margin out of triode 63.5 mV at ss_cold, in the CMFB tail on the lower output (rows
+ota_swing_gain and ota_swing_margin, signoff sim on ad0366c, extracted). The comparator has not been
+run at that swing (listed in signoff/pending).
 
 The crossings (`make crossings`, `doc/crossings.md`) and the power-up runs (`make powerup`,
 `doc/powerup.md`) have not run on this tree; those pages hold the runs of d608ce5 and f91c859.

@@ -79,7 +79,10 @@ the corner that decides. The swing with 9 mV of OTA offset, the largest |v + c d
 41 inputs, is 3.38 / 3.49 / 3.28 steps at h = 16 (79.0, 68.0 and 93.7 mV differential at the
 corners' steps of 23.37, 19.50 and 28.51 mV), against 3.08 / 3.27 / 2.97 steps at h = 4. At ff_hot
 that is +/-47 mV on each OTA output about its 0.59 V common mode and +/-94 mV between the
-comparator's inputs; no transistor run was made at that swing.
+comparator's inputs; no transistor run was made at that swing. Bench ota_swing later held the
+OTA's outputs at +/-115 mV, above these figures at every corner: DC gain 81.6 / 85.1 / 77.2 dB and
+least margin out of triode 73.0 / 63.5 / 79.2 mV at tt / ss_cold / ff_hot, the same at either sign
+(signoff sim on commit ad0366c, every leaf extracted). The comparator was not run at that swing.
 
 These h = 16 figures take e measured at 4 clocks, a = 4 e / FS at each edge. chop_dynamic chopping at
 16 clocks later read e = +0.80 uV at tt without mismatch, where 4 e / 16 gives +1.92 uV
