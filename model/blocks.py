@@ -69,6 +69,22 @@ def prepare(deck, folder, header, netlist):
     return target
 
 
+def log_trouble(text):
+    """The first line of an ngspice log that voids the run, or None. An interruption counts unless the
+    deck's own stop condition asked for it on one of the lines just before (the count decks stop
+    after the valid strobe)."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            return line.strip()
+        if "simulation interrupted" in lowered:
+            asked = any("condition met: stop" in before.lower() for before in lines[max(0, k - 3):k])
+            if not asked:
+                return line.strip()
+    return None
+
+
 def run(deck, folder, header, netlist, minutes=20):
     """Run one deck in its own folder; a crash, an error line or a time-out fails the model."""
     folder = Path(folder)
@@ -84,10 +100,8 @@ def run(deck, folder, header, netlist, minutes=20):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationFailed(f"{deck}: ngspice exit {result.returncode}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
-            raise SimulationFailed(f"{deck}: {line.strip()} ({log})")
+    if trouble := log_trouble(text):
+        raise SimulationFailed(f"{deck}: {trouble} ({log})")
     try:
         check_log(log)
     except ValueError as error:

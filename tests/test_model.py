@@ -728,3 +728,13 @@ def test_noise_inputs_drawn_once_give_the_same_spread():
         assert np.array_equal(shared_outputs, own_outputs)
     with pytest.raises(ValueError):
         figures.conversion_noise(p, windows=16, window=2 ** 12, inputs=inputs)
+
+
+def test_log_accepts_only_the_decks_own_stop():
+    asked = "30: condition met: stop  when v(valid) > 0.5\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+    assert blocks.log_trouble(asked) is None
+    assert blocks.log_trouble("doAnalyses: pause requested\ntran simulation interrupted\n") == "tran simulation interrupted"
+    far = "30: condition met: stop  when v(valid) > 0.5\na\nb\nc\ntran simulation interrupted\n"
+    assert blocks.log_trouble(far) == "tran simulation interrupted"
+    assert blocks.log_trouble(asked + "Error: no such vector\n") == "Error: no such vector"
+    assert blocks.log_trouble("tran simulation(s) aborted\nfatal: trouble\n") == "fatal: trouble"
