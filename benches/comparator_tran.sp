@@ -1,9 +1,11 @@
-comparator resolve time at +1 mV and -1 mV, polarity, supply current at 2 MHz, at both ends of the ota's output common mode
+comparator resolve time at +1 mV and -1 mV, also right after +/-115 mV, polarity, supply current at 2 MHz, at both ends of the ota's output common mode
 
 .param vdd=1.2
 .param vcm=0.025
-* the ota's output common mode spans 0.55 to 0.60 V over the corners: the run is made at each end
-.param vicm=0.55
+* the ota's output common mode spans 0.55 to 0.60 V over the corners with its outputs balanced, and is
+* 0.5475 V at ss_cold with OUTP - OUTN at 115 mV (ota_swing on ad0366c, extracted): the run is made
+* at 0.54 V, below both, and at 0.60 V
+.param vicm=0.54
 
 * supplies, one a block so the comparator's current is read alone
 vclk vddclk 0 {vdd}
@@ -15,9 +17,12 @@ vdac vdddac 0 {vdd}
 vclock clock 0 pulse(0 {vdd} 99.5n 1n 1n 249n 500n)
 rclock clock clk 1k
 
-* input: -10 mV, then +1 mV and -1 mV in turn, changed while the comparator resets
+* input: -10 mV, then +1 mV and -1 mV in turn, with +115 mV before a -1 mV and -115 mV before a +1 mV,
+* the integrator's largest swing, so a memory of a large decision shows against the small one; each
+* decision moves the latch, as the supply current wants; changed while the comparator resets
 * 5 kOhm and 150 fF a side stand for the ota's output and its wire
-vdiff diff 0 pwl(0 -10m 499n -10m 500n 1m 999n 1m 1000n -1m 1499n -1m 1500n 1m 1999n 1m 2000n -1m 2499n -1m 2500n 1m)
+vdiff diff 0 pwl(0 -10m 499n -10m 500n 1m 999n 1m 1000n -1m 1499n -1m 1500n 115m 1999n 115m 2000n -1m
++ 2499n -1m 2500n 1m 2999n 1m 3000n -115m 3499n -115m 3500n 1m)
 einp inpsrc 0 vol='vicm + v(diff) / 2'
 einn innsrc 0 vol='vicm - v(diff) / 2'
 rinp inpsrc inp 5k
@@ -61,11 +66,11 @@ set wr_vecnames
 save v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 * steps up to 2 ns between the clock edges. The runs of 9b58771 at tt, ss_cold and ff_hot are within
 * 2 ps and 0.05% of runs at reltol 1e-6; the 0.05 ns cap on f0acfd6 was up to 23 ps and 1.2% off
-tran 0.05n 3000n 0 2n
+tran 0.05n 4000n 0 2n
 wrdata comparator_low.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 alterparam vicm=0.60
 reset
-tran 0.05n 3000n 0 2n
+tran 0.05n 4000n 0 2n
 wrdata comparator_high.txt v(ck) v(q) v(qb) v(diff) v(inpsrc) v(innsrc) v(vddcmp) i(vcmp)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Resolve time, decision polarity and supply current of the comparator bench, at both ends of the
-OTA's output common mode; the rows judge the worse of the two."""
+OTA's output common mode; the rows judge the worse of the two. The resolve time is that of the 1 mV
+inputs, among them those right after an input of the integrator's largest swing."""
 
 import sys
 
@@ -11,8 +12,12 @@ from measure.post import check_log, report
 
 SETTLED = 0.1        # Q and QB within 10% of the supply of their final levels
 SMALLEST_INPUT = 0.5e-3
+# the resolve time is taken from inputs up to this size, the bench's 1 mV
+SMALL_INPUT = 2e-3
+# an input of the integrator's largest swing, the bench's 115 mV
+LARGE_INPUT = 0.1
 # the bench's two runs: table, input common mode it must hold
-RUNS = {"low": ("comparator_low.txt", 0.55), "high": ("comparator_high.txt", 0.60)}
+RUNS = {"low": ("comparator_low.txt", 0.54), "high": ("comparator_high.txt", 0.60)}
 COMMON_MODE_TOLERANCE = 2e-3
 
 
@@ -53,7 +58,8 @@ def measure(table):
 
     # the first evaluation only sets the latch's starting state
     resolve = {1: [], 0: []}
-    previous = None
+    after_large = {1: [], 0: []}
+    previous = previous_input = None
     for start in rises:
         later = falls[falls > start]
         if later.size == 0:
@@ -66,17 +72,26 @@ def measure(table):
         got, settle = decision(time, ck, q, qb, vdd, start, stop)
         if got != wanted:
             raise BadRun(f"q = {got} for an input of {wanted_input * 1e3:+.3f} mV at {start:.4e} s: wrong polarity")
-        if previous is not None and got != previous:
+        if previous is not None and got != previous and abs(wanted_input) <= SMALL_INPUT:
             resolve[got].append(settle)
-        previous = got
-    for value, name in ((1, "positive"), (0, "negative")):
-        if not resolve[value]:
-            raise BadRun(f"no {name} decision that moved the latch")
+            if abs(previous_input) >= LARGE_INPUT:
+                after_large[got].append(settle)
+        previous, previous_input = got, wanted_input
+    for decisions, where in ((resolve, ""), (after_large, " right after a large input")):
+        for value, name in ((1, "positive"), (0, "negative")):
+            if not decisions[value]:
+                raise BadRun(f"no {name} small decision that moved the latch{where}")
 
-    # whole clock periods, leaving out the first
-    idd = -mean_over(time, current, rises[1], rises[-1])
+    # whole clock periods of a small input, leaving out the first: a 115 mV decision draws 6 to 16% less
+    periods = [(start, stop) for start, stop in zip(rises[1:-1], rises[2:])
+               if abs(float(np.interp(start, time, diff))) <= SMALL_INPUT]
+    if not periods:
+        raise BadRun("no whole clock period of a small input to take the supply current over")
+    charge = sum(mean_over(time, current, start, stop) * (stop - start) for start, stop in periods)
+    idd = -charge / sum(stop - start for start, stop in periods)
     return {
         "resolve_ns": max(max(resolve[1]), max(resolve[0])) * 1e9,
+        "resolve_after_large_ns": max(max(after_large[1]), max(after_large[0])) * 1e9,
         "idd_ua": idd * 1e6,
     }
 
@@ -91,15 +106,14 @@ def common_mode(table):
 
 
 def worst(by_run):
-    """The largest resolve time and the largest current of the runs, with each run's own."""
+    """The largest resolve times and the largest current of the runs, with each run's own."""
     if not by_run:
         raise BadRun("no run to judge")
-    figures = {
-        "resolve_ns": max(figures["resolve_ns"] for figures in by_run.values()),
-        "idd_ua": max(figures["idd_ua"] for figures in by_run.values()),
-    }
+    figures = {name: max(run[name] for run in by_run.values())
+               for name in ("resolve_ns", "resolve_after_large_ns", "idd_ua")}
     for name, run in by_run.items():
         figures[f"resolve_{name}_cm_ns"] = run["resolve_ns"]
+        figures[f"resolve_after_large_{name}_cm_ns"] = run["resolve_after_large_ns"]
         figures[f"idd_{name}_cm_ua"] = run["idd_ua"]
     return figures
 

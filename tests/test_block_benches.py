@@ -68,33 +68,54 @@ def test_log_must_exist_and_be_clean(tmp_path):
 
 # comparator
 
-def comparator_run(settle_plus=1.0e-9, settle_minus=2.0e-9, inputs=(-10e-3, 1e-3, -1e-3, 1e-3, -1e-3, 1e-3),
-                   flip=False, common_mode=0.55, current=2e-6):
+# the bench's inputs: -1 mV right after +115 mV and +1 mV right after -115 mV, each moving the latch
+SEQUENCE = (-10e-3, 1e-3, -1e-3, 115e-3, -1e-3, 1e-3, -115e-3, 1e-3)
+
+
+def comparator_run(settle_plus=1.0e-9, settle_minus=2.0e-9, inputs=SEQUENCE, flip=False, common_mode=0.54,
+                   current=2e-6, after_large=None, large_settle=None, flip_after_large=False, large_current=None):
+    """after_large: (positive, negative) settle times right after a 115 mV input; large_settle and
+    large_current: those of the 115 mV inputs themselves."""
     periods = len(inputs)
     rises = [100e-9 + k * PERIOD for k in range(periods)]
     falls = [350e-9 + k * PERIOD for k in range(periods)]
-    time = grid(periods * PERIOD, rises)
+    time = grid(periods * PERIOD, rises + falls)
     table = {"time": time, "v(ck)": square(time, rises, falls)}
     # the input changes while the comparator resets
     table["v(diff)"] = steps(time, [k * PERIOD - 1e-9 for k in range(periods)], inputs, inputs[0], 1e-9)
     table["v(inpsrc)"] = common_mode + table["v(diff)"] / 2
     table["v(innsrc)"] = common_mode - table["v(diff)"] / 2
     # q ramps over 0.2 ns, so it enters its 10% band 0.18 ns after the ramp starts
-    decisions = [int(value > 0) != flip for value in inputs]
-    moments = [rise + (settle_plus if value > 0 else settle_minus) for rise, value in zip(rises, inputs)]
+    late = [k > 0 and abs(inputs[k - 1]) > 0.1 for k in range(periods)]
+    decisions = [((value > 0) != flip) != (flip_after_large and after) for value, after in zip(inputs, late)]
+    settles = []
+    for value, after in zip(inputs, late):
+        plus, minus = after_large if after and after_large else (settle_plus, settle_minus)
+        settles.append(large_settle if large_settle and abs(value) > 0.1 else plus if value > 0 else minus)
+    moments = [rise + settle for rise, settle in zip(rises, settles)]
     table["v(q)"] = steps(time, moments, [VDD * bit for bit in decisions], VDD * (1 - decisions[0]), 0.2e-9)
     table["v(qb)"] = VDD - table["v(q)"]
     table["v(vddcmp)"] = np.full_like(time, VDD)
     # 2 uA while ck is high, nothing while it is low: 1 uA over whole periods
     high = ((time % PERIOD) >= 100e-9) & ((time % PERIOD) < 350e-9)
-    table["i(vcmp)"] = np.where(high, -current, 0.0)
+    period = np.minimum((time // PERIOD).astype(int), periods - 1)
+    drawn = np.where(np.abs(np.asarray(inputs)) > 0.1, large_current or current, current)[period]
+    table["i(vcmp)"] = np.where(high, -drawn, 0.0)
     return table
 
 
 def test_comparator_known_answer():
     figures = comparator.measure(comparator_run())
     assert figures["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_after_large_ns"] == pytest.approx(2.18, abs=2e-3)
     assert figures["idd_ua"] == pytest.approx(1.0, rel=2e-3)
+    # the supply current is that of the small inputs, whether the large ones draw more or less
+    for large_current in (6e-6, 0.5e-6):
+        assert comparator.measure(comparator_run(large_current=large_current))["idd_ua"] == pytest.approx(1.0, rel=2e-3)
+    assert comparator.measure(comparator_run(current=3e-6, large_current=2e-6))["idd_ua"] == pytest.approx(1.5, rel=2e-3)
+    quick = comparator.measure(comparator_run(after_large=(0.5e-9, 0.6e-9)))
+    assert quick["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert quick["resolve_after_large_ns"] == pytest.approx(0.78, abs=2e-3)
 
 
 def test_comparator_worst_in_both_orders():
@@ -102,9 +123,25 @@ def test_comparator_worst_in_both_orders():
     assert comparator.measure(comparator_run(2.0e-9, 1.0e-9))["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
 
 
+@pytest.mark.parametrize("after_large", [(3.0e-9, 1.5e-9), (1.5e-9, 3.0e-9)])
+def test_comparator_worst_after_large_in_both_orders(after_large):
+    figures = comparator.measure(comparator_run(after_large=after_large))
+    assert figures["resolve_ns"] == pytest.approx(3.18, abs=2e-3)
+    assert figures["resolve_after_large_ns"] == pytest.approx(3.18, abs=2e-3)
+
+
+def test_comparator_large_decisions_not_timed():
+    # +115 mV and -115 mV move the latch, and take 3.5 ns
+    figures = comparator.measure(comparator_run(large_settle=3.5e-9))
+    assert figures["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_after_large_ns"] == pytest.approx(2.18, abs=2e-3)
+
+
 def test_comparator_wrong_polarity_fails():
     with pytest.raises(edges.BadRun, match="polarity"):
         comparator.measure(comparator_run(flip=True))
+    with pytest.raises(edges.BadRun, match="polarity"):
+        comparator.measure(comparator_run(flip_after_large=True))
 
 
 def test_comparator_undecided_fails():
@@ -117,6 +154,15 @@ def test_comparator_undecided_fails():
 def test_comparator_needs_both_signs():
     with pytest.raises(edges.BadRun, match="negative"):
         comparator.measure(comparator_run(inputs=(-10e-3, 1e-3, 1e-3, 1e-3)))
+
+
+def test_comparator_needs_both_signs_after_a_large_input():
+    with pytest.raises(edges.BadRun, match="positive .* large"):
+        comparator.measure(comparator_run(inputs=(-10e-3, 1e-3, -1e-3, 1e-3, 115e-3, -1e-3)))
+    with pytest.raises(edges.BadRun, match="negative .* large"):
+        comparator.measure(comparator_run(inputs=(-10e-3, 1e-3, -1e-3, -115e-3, 1e-3)))
+    with pytest.raises(edges.BadRun, match="large"):
+        comparator.measure(comparator_run(inputs=(-10e-3, 1e-3, -1e-3, 1e-3, -1e-3, 1e-3)))
 
 
 def test_comparator_main_fails_without_data(tmp_path, monkeypatch):
@@ -145,12 +191,14 @@ def test_comparator_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert figures["resolve_ns"] == pytest.approx(2.18, abs=2e-3)
     assert figures["resolve_low_cm_ns"] == pytest.approx(2.18, abs=2e-3)
     assert figures["resolve_high_cm_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_after_large_ns"] == pytest.approx(2.18, abs=2e-3)
+    assert figures["resolve_after_large_low_cm_ns"] == pytest.approx(2.18, abs=2e-3)
 
 
 @pytest.mark.parametrize("slow", ["low", "high"])
 def test_comparator_worst_common_mode_in_both_orders(tmp_path, monkeypatch, capsys, slow):
     # one end resolves in 3 ns and draws 1.5 uA, the other in 1 ns and 1 uA
-    runs = {"low": 0.55, "high": 0.60}
+    runs = {"low": 0.54, "high": 0.60}
     tables = {name: comparator_run(*(3.0e-9, 3.0e-9) if name == slow else (1.0e-9, 1.0e-9), common_mode=level,
                                    current=3e-6 if name == slow else 2e-6)
               for name, level in runs.items()}
@@ -163,6 +211,8 @@ def test_comparator_worst_common_mode_in_both_orders(tmp_path, monkeypatch, caps
     assert figures["idd_ua"] == pytest.approx(1.5, rel=2e-3)
     assert figures[f"resolve_{slow}_cm_ns"] == pytest.approx(3.18, abs=2e-3)
     assert figures[f"resolve_{fast}_cm_ns"] == pytest.approx(1.18, abs=2e-3)
+    assert figures["resolve_after_large_ns"] == pytest.approx(3.18, abs=2e-3)
+    assert figures[f"resolve_after_large_{fast}_cm_ns"] == pytest.approx(1.18, abs=2e-3)
     assert figures[f"idd_{fast}_cm_ua"] == pytest.approx(1.0, rel=2e-3)
 
 
