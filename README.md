@@ -256,8 +256,11 @@ at ff_hot (26.4 ppm, against 44.9 at 4 clocks, with e measured at 4 clocks). The
 +/-3.3 steps with 9 mV of OTA offset, +/-94 mV differential at ff_hot (model). Bench ota_swing holds
 the OTA's outputs at +/-115 mV, the plan's larger estimate: its least DC gain is 77.2 dB at ff_hot and
 its least margin out of triode 63.5 mV at ss_cold, in the CMFB tail on the lower output (rows
-ota_swing_gain and ota_swing_margin, signoff sim on ad0366c, extracted). The comparator has not been
-run at that swing (listed in signoff/pending).
+ota_swing_gain and ota_swing_margin, signoff sim on ad0366c, extracted). Bench comparator_tran
+decides -1 mV right after +115 mV and +1 mV right after -115 mV, at input common modes of 0.54 V (below
+the 0.5475 V of that swing at ss_cold) and 0.60 V: every decision has the right polarity, and the worst
+1 mV decision takes 2.18 / 4.13 / 1.54 ns at tt / ss_cold / ff_hot, and one right after a large input
+is at most 4 ps slower than the same polarity after 1 mV (signoff sim on c25ed31, extracted).
 
 The crossings (`make crossings`, `doc/crossings.md`) and the power-up runs (`make powerup`,
 `doc/powerup.md`) have not run on this tree; those pages hold the runs of d608ce5 and f91c859.

@@ -276,8 +276,10 @@ the two samples run by hand. This is the slow recovery of the power-up review ca
 that chopping from reset release prevents.
 
 ## The comparator bench ran below the OTA's output common mode
-The comparator bench ran only at 0.55 V, below the OTA's 0.56 to 0.59 V. It now runs at 0.55 and
-0.60 V in one deck and reports the worse of the two to the comparator rows.
+The comparator bench ran only at 0.55 V, below the OTA's 0.56 to 0.59 V. It then ran at 0.55 and
+0.60 V in one deck and reported the worse of the two to the comparator rows. With the 16-clock chop
+the OTA's output common mode falls to 0.5475 V at ss_cold at the integrator's largest swing (ota_swing
+on ad0366c), below 0.55 V, so the lower run is now at 0.54 V.
 
 ## The output chopper cost 11 deg of phase margin with bcs passives
 After the OTA was chopped, the extracted OTA gave 58.1 deg at the crossing of ss transistors with

@@ -82,7 +82,9 @@ that is +/-47 mV on each OTA output about its 0.59 V common mode and +/-94 mV be
 comparator's inputs; no transistor run was made at that swing. Bench ota_swing later held the
 OTA's outputs at +/-115 mV, above these figures at every corner: DC gain 81.6 / 85.1 / 77.2 dB and
 least margin out of triode 73.0 / 63.5 / 79.2 mV at tt / ss_cold / ff_hot, the same at either sign
-(signoff sim on commit ad0366c, every leaf extracted). The comparator was not run at that swing.
+(signoff sim on commit ad0366c, every leaf extracted). The comparator was not run at that swing then;
+comparator_tran later decided 1 mV right after +/-115 mV at 0.54 and 0.60 V, with the right polarity,
+in at most 4.13 ns at ss_cold (signoff sim on commit c25ed31, every leaf extracted).
 
 These h = 16 figures take e measured at 4 clocks, a = 4 e / FS at each edge. chop_dynamic chopping at
 16 clocks later read e = +0.80 uV at tt without mismatch, where 4 e / 16 gives +1.92 uV
