@@ -60,8 +60,11 @@ layout: $(LEAVES:%=build/layout/%.gds)
 # one leaf at a time, even under -j: the scripts share the pcell cache in build/layout/pcells
 .NOTPARALLEL: layout
 
+# the kit's pcell library writes and then deletes a fixed file in the temporary folder, so two trees
+# drawing at once (a planted fault's copy, another checkout) would race: each tree draws in its own
 build/layout/%.gds: layout/%.py layout/pcell.py | $(VENV_STAMP)
-	$(PYTHON) layout/$*.py $@
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) layout/$*.py $@
 
 # the datasheet's pictures of the layouts, generated and committed
 doc/%_layout.png: build/layout/%.gds layout/render.py
