@@ -59,12 +59,14 @@ def row_figures(spec, values):
         wheres = sorted({where for where, _, _ in found})
         return min(numbers), typical, max(numbers), "; ".join(wheres) + " (typ is the mean)"
     numbers = {where: value for where, value, _ in found}
-    if "tt" not in numbers:
+    # a row held at other corners only has no typical figure
+    elsewhere = spec.get("corners") and "tt" not in spec["corners"]
+    if "tt" not in numbers and not elsewhere:
         raise BadRun(f"row {spec['name']}: no value at tt")
     least = min(numbers, key=numbers.get)
     greatest = max(numbers, key=numbers.get)
-    where = ", ".join(numbers) if len(numbers) > 1 else "tt only"
-    return numbers[least], numbers["tt"], numbers[greatest], where
+    where = ", ".join(numbers) if len(numbers) > 1 else ("tt only" if "tt" in numbers else least)
+    return numbers[least], numbers.get("tt"), numbers[greatest], where
 
 
 def rows_table(specs, values, status, key, pending, benches, run):
@@ -80,7 +82,7 @@ def rows_table(specs, values, status, key, pending, benches, run):
         if name in values:
             least, typical, greatest, where = row_figures(spec, values)
             source = bench_source(run, bench)
-            figures = [number(least), number(typical), number(greatest)]
+            figures = [number(least), "" if typical is None else number(typical), number(greatest)]
         elif name in pending or spec.get("stretch"):
             if bench in benches and name not in pending:
                 raise BadRun(f"row {name}: bench {bench} is configured but the run has no value")
@@ -232,7 +234,7 @@ def render(args):
     text += ["## Transfer and linear range", "",
              f"Full scale is set by the reference, Rin and Rref with the DAC gate in series: FS = (REFP - REFN) Rin / "
              f"(Rref + Ron). The front-end null gives FS of {full_scale:.2f} mV or more at every corner (row full_scale).", "",
-             "In the chopped mode, the product's, the OTA's first stage is chopped at an eighth of the clock, so its "
+             "In the chopped mode, the product's, the OTA's first stage is chopped every 16 clocks (a chop period of 32 clocks, 62.5 kHz at 2 MHz), so its "
              "offset and 1/f noise average out over each chop period and the whole +/-150 mV range converts. What "
              "stays is the static residue outside the chopper (row chop_offset), the static part of the chopper's "
              "own switching (row chop_dynamic), and a bit-linked charge: at each chop edge the summing nodes "

@@ -269,3 +269,13 @@ def test_count_plot_says_chopped_or_plain(tmp_path):
 def test_count_plot_without_ch_fails(tmp_path):
     with pytest.raises(wrdata.BadData):
         plots.count_transient(count_run(tmp_path, True, with_ch=False), tmp_path / "c.png")
+
+
+def test_row_held_away_from_typical_has_no_typical():
+    values = {"m": [("ff_hot sample 1", 70.9, "mV"), ("ff_hot sample 2", 84.3, "mV")]}
+    least, typical, greatest, _ = row_figures(spec("m", "bench.m", corners=["ff_hot"]), values)
+    assert (least, typical, greatest) == (70.9, None, 84.3)
+    values = {"m": [("ff_hot sample 2", 84.3, "mV"), ("ff_hot sample 1", 70.9, "mV")]}
+    assert row_figures(spec("m", "bench.m", corners=["ff_hot"]), values)[:3] == (70.9, None, 84.3)
+    with pytest.raises(BadRun):
+        row_figures(spec("m", "bench.m", corners=["tt", "ff_hot"]), {"m": [("ff_hot", 1.0, "mV")]})

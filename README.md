@@ -200,20 +200,21 @@ drift difference between the two alignments less the transistors'.
 
 ## Results
 
-Every row below comes from one run of `.ci/run` on a clean clone of commit 1b9c492 with an empty HOME
-(2026-12-24), under `taskset -c 2-7` (6 cores), at tt (1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V,
+Every row below comes from one run of `.ci/run` on a clean clone of commit 2f429b1 with an empty HOME
+(2026-12-25), under `taskset -c 0,1` (2 cores), at tt (1.2 V, 27 C, vcm 25 mV), ss_cold (ss, 1.08 V,
 -40 C, wcs passives, vcm 50 mV) and ff_hot (ff, 1.32 V, 85 C, bcs passives, vcm 0), with every leaf
 drawn and extracted (capacitance only) and the estimated loads between cells of ip/modulator.spice.
 The count rows, idd and the model run in the chopped mode with the 16-clock chop; the DC and AC
-benches hold the chopper in one phase. On that commit signoff/khulomb.toml ended SIGNOFF FAIL: the
-rows in signoff/pending (chop_dynamic and chop_dynamic_extremes, offset_extremes' two ss_cold draws
-without an operating point) were not yet listed, and count_m135 stopped at ss_cold on "Timestep too
-small" with the count decks' 20 ns largest step, which the next commit took back to 5 ns. Every other
-row was met. The 8-core run of 2780b68, with those rows listed and the 5 ns cap, exited 0 after 61 min 38 s (SIGNOFF OPEN on khulomb, PASS on the seven leaves) with the same figures and count_m135 met at every corner. The datasheet, `doc/datasheet.md`, has not been regenerated from this run.
+benches hold the chopper in one phase. signoff/khulomb.toml ended SIGNOFF OPEN (46 of 48 items; the
+two misses are chop_dynamic and chop_dynamic_extremes, listed in signoff/pending; five of five planted
+faults caught) and every leaf configuration SIGNOFF PASS. The run itself exited 2, because its first
+`make layout` lost the kit's temporary file to another checkout drawing at the same moment
+(doc/failures.md; mended on faec643), and took 106 min 16 s. `doc/datasheet.md` and its curves are
+generated from this run. The comparator figures further down come from later runs of its changed deck.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40 at every corner (ss_cold from the 8-core run of 2780b68, with the 5 ns cap) | extracted |
+| count error at -135 mV, 128 clocks (count_m135) | +/-2 counts | -0.40 (M = 6) | -0.40, every corner | extracted |
 | count error at +40 mV, 128 clocks (count_p40) | +/-2 counts | -0.07 (M = 81) | -0.07, every corner | extracted |
 | count error at +135 mV, 128 clocks (count_p135) | +/-2 counts | +0.40 (M = 122) | +0.40, every corner | extracted |
 | supply current while converting (idd) | <= 300 uA | 122.6 uA | tt only | extracted |
@@ -222,22 +223,24 @@ row was met. The 8-core run of 2780b68, with those rows listed and the 5 ns cap,
 | OTA phase margin (ota_pm) | >= 60 deg | 92.3 deg | 87.3 deg at ff_hot | extracted |
 | CMFB loop phase margin (cmfb_pm) | >= 60 deg | 79.4 deg | 76.1 deg at ff_hot | extracted |
 | untrimmed input offset, plain mode (offset) | <= 9 mV | 6.65 mV (30 samples) | tt only | extracted |
-| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.74 mV at ff_hot; 6.27 mV at ss_cold over 28 of 30 draws (listed) | extracted |
+| offset at the extremes (offset_extremes, project row) | <= 9 mV | | 6.74 mV at ff_hot; 6.54 mV at ss_cold | extracted |
 | bias settling after a 10 us ramp (bias_settle) | <= 20 us | 0 us after the ramp's end | 0.013 us at ss_cold | extracted |
 | bias current after start-up (bias_start) | >= 1 uA | 5.00 uA | 3.10 uA at ss_cold | extracted |
 | least Vds - Vdsat in the OTA (ota_margin, project row) | >= 50 mV | 83.1 mV | 79.0 mV at ss_cold | extracted |
 | the same over 10 samples at ff_hot (ota_margin_samples, project row) | >= 50 mV | | 70.9 to 84.3 mV | extracted |
+| OTA gain with OUTP - OUTN held at +/-115 mV (ota_swing_gain, project row) | >= 60 dB | 81.6 dB | 77.2 dB at ff_hot | extracted |
+| least Vds - Vdsat at that swing (ota_swing_margin, project row) | >= 50 mV | 73.0 mV | 63.5 mV at ss_cold | extracted |
 | full scale (full_scale, project row) | 150.0 to 150.5 mV | | 150.18 to 150.28 mV | extracted |
 | model against transistors (model_m135, model_p40, model_p135) | +/-1 count | 0 / 0 / 0 | tt only | model and extracted |
 | model's state against the transistors' (model_track, project row) | <= 0.1 steps rms | 0.011 steps | tt only | model and extracted |
-| INL, 2^18 clocks, chopped, with the bit-linked charge (inl) | <= 100 ppm | 17.2 ppm | 20.6 at ss_cold, 22.4 ppm at ff_hot | model |
-| INL, stretch (inl_stretch) | <= 30 ppm | 17.2 ppm | 22.4 ppm at ff_hot | model |
-| INL with +9 and -9 mV of OTA offset (inl_offset, project row) | <= 100 ppm | 19.3 ppm | 31.6 ppm at ff_hot | model |
-| conversion noise, stretch (noise_stretch), .noise estimate | <= 10 ppm | 3.7 ppm | 5.2 ppm at ff_hot | model |
+| INL, 2^18 clocks, chopped, with the bit-linked charge (inl) | <= 100 ppm | 17.9 ppm | 22.2 at ss_cold, 23.2 ppm at ff_hot | model |
+| INL, stretch (inl_stretch) | <= 30 ppm | 17.9 ppm | 23.2 ppm at ff_hot | model |
+| INL with +9 and -9 mV of OTA offset (inl_offset, project row) | <= 100 ppm | 19.5 ppm | 32.1 ppm at ff_hot | model |
+| conversion noise, stretch (noise_stretch), .noise estimate | <= 10 ppm | 3.7 ppm | 5.7 ppm at ff_hot | model |
 | chopped offset, one window, static residue (chop_offset, project row) | +/-100 uV | -82.4 to +88.5 uV (30 samples) | tt only | extracted |
-| the same at the extremes (chop_offset_extremes, chop_offset_vcm0, stretch) | +/-100 uV | -94.2 to +101.1 uV at vcm 0 | -110.3 to +118.7 uV at ff_hot; -67.2 to +70.3 uV at ss_cold (28 of 30 draws) | extracted |
+| the same at the extremes (chop_offset_extremes, chop_offset_vcm0, stretch) | +/-100 uV | -94.2 to +101.1 uV at vcm 0 | -110.3 to +118.7 uV at ff_hot; -65.0 to +68.5 uV at ss_cold | extracted |
 | static part of the chopper's switching (chop_dynamic, project row) | +/-15 uV | -15.2 to +19.3 uV (10 samples), listed | ss_cold +17.1 uV (3 samples), listed | extracted |
-| bit-linked part e at the 16-clock chop (chop_dynamic e_uv, printed) | none | +0.55 to +0.80 uV | +1.76 to +2.09 uV at ss_cold, -0.83 to -0.94 uV at ff_hot | extracted |
+| bit-linked part e at the 16-clock chop (chop_dynamic e_uv, printed) | none | +0.55 to +0.80 uV | +1.76 to +2.09 uV at ss_cold, -0.81 to -0.95 uV at ff_hot | extracted |
 | the model's chop-edge term against the transistors (chop_edge_term, project row) | +/-1 uV | 0 to rounding | every corner | model and extracted |
 | chop edge against the DAC edge (chop_edges, project row) | <= 1000 ps | | 167.1 ps at ss_cold | extracted |
 | plain mode's count at +135 mV (count_plain_p135, project row) | +/-2 counts | +0.40 | tt only | extracted |
@@ -245,7 +248,7 @@ row was met. The 8-core run of 2780b68, with those rows listed and the 5 ns cap,
 
 One window's offset, what the chopped mode leaves outside its chopper, is the static residue of
 chop_offset: with 30 samples, |mean| + 3 sigma is 88 uV at tt with vcm 25 mV, 101 uV at tt with vcm 0
-(where Rin's and Rref's ratio errors meet the largest common-mode currents), 70 uV at ss_cold with
+(where Rin's and Rref's ratio errors meet the largest common-mode currents), 69 uV at ss_cold with
 vcm 50 mV and 119 uV at ff_hot with vcm 0. The specification's 100 uV therefore holds at tt with a
 common mode of 25 mV and at ss_cold, and not at vcm 0 or at ff_hot; polarity switching of the whole
 front end is the mode planned to cancel it over a pair of windows.

@@ -110,19 +110,15 @@ nproc above that.
 
 ## Measured CI time
 
-The estimate above (about 142 core-minutes) was made before the chopped mode's new rows: chop_dynamic
-at the 16-clock chop runs 19 times (10 samples at tt, 3 at ss_cold and ff_hot, one without mismatch
-at each corner), two runs of 17.4 us and two of 6.4 us each, about 3 to 5 minutes a sample, and
-the model bench runs it once more at each corner; chop_offset_extremes adds 90 draws of the DC fixture.
+Each run is `.ci/run` on a clean clone with an empty HOME (doc/attempts/ci_time-1.md to -3.md):
 
-- `.ci/run` on a clean clone of 1b9c492 under `taskset -c 2-7` (6 cores), beside the run below on
-  the other two cores: signoff/khulomb.toml's benches took 3047 s, and the planted faults ran one
-  after another after them (992 s); the run took 72 min 21 s in all. Every leaf configuration
-  ended SIGNOFF PASS, and all five faults of signoff/khulomb.toml were caught.
-- The same commit under `taskset -c 0,1`, at the same time: stopped by hand after 63 minutes, when
-  it had run the prerequisites, pytest, the first three count runs at every corner, model_agree's
-  runs, the model at two corners, offset's 30 draws, ota_ac and cmfb_ac, about half of its benches.
-  It would not have ended within CI's two hours.
+| commit | cores | time | what ended |
+|---|---|---|---|
+| 1b9c492 | 6 (`taskset -c 2-7`) | 72 min 21 s | benches 3047 s, faults 992 s |
+| 1b9c492 | 2 (`taskset -c 0,1`) | stopped after 63 min, about half done | |
+| 2780b68 | 8, other runs at its start | 61 min 38 s | |
+| db9d6a0 | 8 | 43 min 32 s | benches 1693 s, faults 684 s; model_agree refused its count runs' stop (mended on 2f429b1) |
+| 2f429b1 | 2 (`taskset -c 0,1`) | 106 min 16 s | benches 5405 s, faults 784 s; exit 2 from the layout race (mended on faec643) |
 
-The count decks kept the shorter preamble but went back to the 5 ns step cap after count_m135
-stopped at ss_cold with 20 ns in the first of these runs (doc/failures.md).
+The budget is not met on either machine. The count runs and chop_dynamic's 19 runs, which the rows
+fix, hold most of the time (doc/attempts/ci_time-3.md).

@@ -34,9 +34,9 @@ extracted from its layout and the other cells are schematics.
 | C3 dead zones locked to the chop | model bench, dense points at every p/q with q <= 8 | widest dead zone 14.4 / 17.4 / 33.3 ppm, 40.8 ppm at ff_hot with 9 mV of offset; chopped INL within 21.2 ppm (f7e7f12) |
 | C4 switch currents and headroom | row ota_margin at every corner; ota_ac at the crossings | as R10; no chopper carries DC current |
 | C5 ovr_o inside the range | logic_tb at 4095 and 4096 equal bits (planted ctrl_still_1024 caught) | 0 failures over 3376 windows |
-| R18 bit-linked chop charge | chop_dynamic's two alignments (the bit before each chop edge fixed at 0 and at 1: the bit-linked part e and the static part), 10 samples at tt and 3 at ss_cold and ff_hot and without mismatch; the model's a y[n-1] term at each chop edge with e from the corner's run; rows inl, inl_stretch, inl_offset, model_track; a test that a planted e moves the model's INL | e at the 16-clock chop +0.55 to +0.80 uV at tt (10 samples), +1.76 to +2.09 uV at ss_cold and -0.83 to -0.94 uV at ff_hot (3 each); with the term the model's INL is 17.2 / 20.6 / 22.4 ppm at tt / ss_cold / ff_hot (inl_stretch met at every corner), inl_offset 31.6 ppm at worst, model_track 0.011 steps (.ci/run on a clean clone of 1b9c492, 6 cores, every leaf extracted); the chop half-period went from 4 to 16 clocks for it (doc/attempts/chop_period.md: 44.9 ppm at ff_hot with 4 clocks); tests/test_model.py plants e and checks the INL against a plain loop; the static part misses its 15 uV (19.3 uV at tt over 10 samples, 17.1 uV at ss_cold over 3), listed |
-| R19 one-window chopped offset at vcm 0 and ff_hot | rows chop_offset_extremes (30 samples at ss_cold and ff_hot, and at tt with vcm 0), printed beside chop_offset | |mean| + 3 sigma over 30 samples: 88.5 uV at tt with vcm 25 mV (chop_offset, met), 101.1 uV at tt with vcm 0, 118.7 uV at ff_hot, 70.3 uV at ss_cold over 28 of 30 draws (.ci/run on a clean clone of 1b9c492, 6 cores, every leaf extracted); stretch rows, printed; polarity switching not built yet |
+| R18 bit-linked chop charge | chop_dynamic's two alignments (the bit before each chop edge fixed at 0 and at 1: the bit-linked part e and the static part), 10 samples at tt and 3 at ss_cold and ff_hot and without mismatch; the model's a y[n-1] term at each chop edge with e from the corner's run; rows inl, inl_stretch, inl_offset, model_track; a test that a planted e moves the model's INL | e at the 16-clock chop +0.55 to +0.80 uV at tt (10 samples), +1.76 to +2.09 uV at ss_cold and -0.83 to -0.94 uV at ff_hot (3 each); with the term the model's INL is 17.9 / 22.2 / 23.2 ppm at tt / ss_cold / ff_hot (inl_stretch met at every corner), inl_offset 32.1 ppm at worst, model_track 0.011 steps (.ci/run on a clean clone of 2f429b1, 2 cores, every leaf extracted; the model's packet deck takes 1 ns steps since 52f5e16); the chop half-period went from 4 to 16 clocks for it (doc/attempts/chop_period.md: 44.9 ppm at ff_hot with 4 clocks); tests/test_model.py plants e and checks the INL against a plain loop; the static part misses its 15 uV (19.3 uV at tt over 10 samples, 17.1 uV at ss_cold over 3), listed |
+| R19 one-window chopped offset at vcm 0 and ff_hot | rows chop_offset_extremes (30 samples at ss_cold and ff_hot, and at tt with vcm 0), printed beside chop_offset | |mean| + 3 sigma over 30 samples: 88.5 uV at tt with vcm 25 mV (chop_offset, met), 101.1 uV at tt with vcm 0, 118.7 uV at ff_hot, 68.5 uV at ss_cold over all 30 draws since the servo fixture's nodesets (.ci/run on a clean clone of 2f429b1, 2 cores, every leaf extracted; 88.5, 101.1 and 118.7 uV unchanged); stretch rows, printed; polarity switching not built yet |
 | R20 OTA headroom with mismatch | row ota_margin_samples (ota_ac margin_mv, every one of 10 samples at ff_hot); ota_margin without mismatch at every corner; ota_ac with the row's 10 samples at the ff_wcs crossing; xncas and xvref at 0.33u/1u | ff_hot: 70.9 to 84.3 mV over 10 samples, 81.9 mV without mismatch (47.5 to 82.5 mV with the 0.2u/0.5u diodes on 152dfc8); tt 83.1 mV, ss_cold 79.0 mV without mismatch; ff_wcs crossing 58.3 to 71.5 mV over 10 samples, 68.7 mV without (32.6 to 62.4 mV in the review); every leaf extracted, `signoff sim` of ota_ac on commit 972096e; signoff/ota.toml SIGNOFF PASS on 972096e |
 | R21 records that do not hold | doc/crossings.md, which now lists the cells that each run took from its layout (crossings/render.py reads each cells.spice whole; on d608ce5 crossings/crossings.toml included signoff/khulomb.toml, whose library gave the bias its layout, but the page read only each file's first 50 lines, and the bias stands later, at line 338 of ota_ac's; those run folders were not read again); chop_dynamic without mismatch; ip/ota.spice's output chopper comment (4u/8u gates, about 12 kOhm at ss_cold); the datasheet's words for the bit-linked charge; count_p135's plot, which shows CH and says whether its run was chopped | ip/ota.spice's comment and the datasheet generator's words changed on 972096e and after; chop_dynamic runs without mismatch at every corner with no "Timestep too small" after the references took 100 pF (.ci/run on a clean clone of 1b9c492, 6 cores, every leaf extracted); `make crossings` ran on the committed tree 2f429b1 with every leaf taken from its layout (doc/crossings.md lists the seven cells of every run): count_p135 read +0.40 counts at all eight crossings, ss_bcs included, which had stopped on d608ce5; the one miss is ota_margin_samples at sf_hot, 49.83 mV in one of 10 samples (xcaspn), listed in signoff/pending; the comparator's deck changed after that run (fea03ee); the datasheet and the count_p135 plot are regenerated from the 2-core run of 2f429b1 |
 | R22 a real OTA offset in the chopped loop | `make powerup` with every leaf extracted, recorded in doc/powerup.md (powerup/render.py names the cells each run took from its layout); model_track with an offset sample if CI's budget allows | not run: `make powerup` has not run with every leaf extracted (listed as review_c1 in signoff/pending); no CI run holds an OTA offset in the chopped loop |
-| P4 CI on 2 cores | two clean-clone runs of .ci/run, on 8 cores and under `taskset -c 0,1`; ci_time in signoff/pending until both are within 30 and 90 minutes | not met: .ci/run on a clean clone of 1b9c492 took 72 min 21 s under `taskset -c 2-7` (6 cores) and was stopped after 63 minutes under `taskset -c 0,1` with about half its benches run (figures in signoff/pending, ci_time) |
+| P4 CI on 2 cores | two clean-clone runs of .ci/run, on 8 cores and under `taskset -c 0,1`; ci_time in signoff/pending until both are within 30 and 90 minutes | not met after three recorded attempts: .ci/run on a clean clone of db9d6a0 took 43 min 32 s on 8 cores and on 2f429b1 106 min 16 s under `taskset -c 0,1` (doc/ci_time.md, doc/attempts/ci_time-3.md); both are under CI's two hours, where the 2-core run of 1b9c492 was not; listed in signoff/pending (ci_time) |
