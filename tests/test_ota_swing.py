@@ -6,26 +6,13 @@ import pytest
 
 from measure import ota_swing
 from measure.wrdata import BadData
+from tests.test_ota_post import write as table
 
 CASES = Path(__file__).parent / "cases"
 RENUMBERED = CASES / "ota_renumbered.spice"
 SHOWN = CASES / "ota_renumbered_show.log"
 FILES = ["swing_pos_op.txt", "swing_neg_op.txt", "swing_pos_gain.txt", "swing_neg_gain.txt",
          "swing_pos_show.txt", "swing_neg_show.txt", "run.log", "run.sp", "cells.spice"]
-
-
-def table(path, scale_name, scale, vectors, complex_data):
-    names, columns = [scale_name], [np.asarray(scale, dtype=float)]
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if complex_data:
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values.real)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def shown_with(device, margin):
