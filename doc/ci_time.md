@@ -119,6 +119,7 @@ Each run is `.ci/run` on a clean clone with an empty HOME (doc/attempts/ci_time-
 | 2780b68 | 8, other runs at its start | 61 min 38 s | |
 | db9d6a0 | 8 | 43 min 32 s | benches 1693 s, faults 684 s; model_agree refused its count runs' stop (mended on 2f429b1) |
 | 2f429b1 | 2 (`taskset -c 0,1`) | 106 min 16 s | benches 5405 s, faults 784 s; exit 2 from the layout race (mended on faec643) |
+| faec643 | 8 | 41 min 48 s | benches 1647 s, faults 608 s; exit 0, SIGNOFF OPEN on khulomb (the two listed chop_dynamic rows), PASS on the seven leaves |
 
 The budget is not met on either machine. The count runs and chop_dynamic's 19 runs, which the rows
 fix, hold most of the time (doc/attempts/ci_time-3.md).

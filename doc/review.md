@@ -39,4 +39,4 @@ extracted from its layout and the other cells are schematics.
 | R20 OTA headroom with mismatch | row ota_margin_samples (ota_ac margin_mv, every one of 10 samples at ff_hot); ota_margin without mismatch at every corner; ota_ac with the row's 10 samples at the ff_wcs crossing; xncas and xvref at 0.33u/1u | ff_hot: 70.9 to 84.3 mV over 10 samples, 81.9 mV without mismatch (47.5 to 82.5 mV with the 0.2u/0.5u diodes on 152dfc8); tt 83.1 mV, ss_cold 79.0 mV without mismatch; ff_wcs crossing 58.3 to 71.5 mV over 10 samples, 68.7 mV without (32.6 to 62.4 mV in the review); every leaf extracted, `signoff sim` of ota_ac on commit 972096e; signoff/ota.toml SIGNOFF PASS on 972096e |
 | R21 records that do not hold | doc/crossings.md, which now lists the cells that each run took from its layout (crossings/render.py reads each cells.spice whole; on d608ce5 crossings/crossings.toml included signoff/khulomb.toml, whose library gave the bias its layout, but the page read only each file's first 50 lines, and the bias stands later, at line 338 of ota_ac's; those run folders were not read again); chop_dynamic without mismatch; ip/ota.spice's output chopper comment (4u/8u gates, about 12 kOhm at ss_cold); the datasheet's words for the bit-linked charge; count_p135's plot, which shows CH and says whether its run was chopped | ip/ota.spice's comment and the datasheet generator's words changed on 972096e and after; chop_dynamic runs without mismatch at every corner with no "Timestep too small" after the references took 100 pF (.ci/run on a clean clone of 1b9c492, 6 cores, every leaf extracted); `make crossings` ran on the committed tree 2f429b1 with every leaf taken from its layout (doc/crossings.md lists the seven cells of every run): count_p135 read +0.40 counts at all eight crossings, ss_bcs included, which had stopped on d608ce5; the one miss is ota_margin_samples at sf_hot, 49.83 mV in one of 10 samples (xcaspn), listed in signoff/pending; the comparator's deck changed after that run (fea03ee); the datasheet and the count_p135 plot are regenerated from the 2-core run of 2f429b1 |
 | R22 a real OTA offset in the chopped loop | `make powerup` with every leaf extracted, recorded in doc/powerup.md (powerup/render.py names the cells each run took from its layout); model_track with an offset sample if CI's budget allows | not run: `make powerup` has not run with every leaf extracted (listed as review_c1 in signoff/pending); no CI run holds an OTA offset in the chopped loop |
-| P4 CI on 2 cores | two clean-clone runs of .ci/run, on 8 cores and under `taskset -c 0,1`; ci_time in signoff/pending until both are within 30 and 90 minutes | not met after three recorded attempts: .ci/run on a clean clone of db9d6a0 took 43 min 32 s on 8 cores and on 2f429b1 106 min 16 s under `taskset -c 0,1` (doc/ci_time.md, doc/attempts/ci_time-3.md); both are under CI's two hours, where the 2-core run of 1b9c492 was not; listed in signoff/pending (ci_time) |
+| P4 CI on 2 cores | two clean-clone runs of .ci/run, on 8 cores and under `taskset -c 0,1`; ci_time in signoff/pending until both are within 30 and 90 minutes | not met after three recorded attempts: .ci/run on a clean clone of faec643 exited 0 after 41 min 48 s on 8 cores and on 2f429b1 106 min 16 s under `taskset -c 0,1` (doc/ci_time.md, doc/attempts/ci_time-3.md); both are under CI's two hours, where the 2-core run of 1b9c492 was not; listed in signoff/pending (ci_time) |

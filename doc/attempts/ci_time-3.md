@@ -46,7 +46,11 @@ run exited 2 because its first `make layout` lost the kit's temporary file to an
 on the other cores at the same time (doc/failures.md, mended on faec643). Other work (the crossings
 and three block designs) ran on cores 2 to 7 during it, so memory and cache were shared.
 
-Missed: 43.5 minutes on 8 cores against 30, 106 minutes on 2 against 90. Both are under CI's hard
+`.ci/run` on a clean clone of faec643 with all 8 cores, nothing else running, exited 0 after 2508 s
+(41 min 48 s): benches 1647 s, faults 608 s, SIGNOFF OPEN on khulomb with the two listed chop_dynamic
+rows and SIGNOFF PASS on every leaf.
+
+Missed: 41.8 minutes on 8 cores against 30, 106 minutes on 2 against 90. Both are under CI's hard
 limit of two hours, where the 2-core run of 1b9c492 was not.
 
 ## Analysis
