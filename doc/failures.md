@@ -568,8 +568,8 @@ figures (offset draws 8 and 30, ota_ac draws 1 and 8, scratch runs).
 
 ## The layout build raced another tree's on the kit's temporary file
 The clean-clone run of .ci/run on 2f429b1 under `taskset -c 0,1` exited 2 although every configuration
-ended PASS or OPEN: its first `make layout` stopped in layout/ota.py with "No such file or directory:
-/tmp/bondpad_code_pre.py". The kit's pcell library writes each preprocessed pcell module to a fixed
+ended PASS or OPEN: its first `make layout` stopped in layout/ota.py with "No such file or directory" for
+bondpad_code_pre.py in the temporary folder. The kit's pcell library writes each preprocessed pcell module to a fixed
 name in the temporary folder and deletes it once loaded, and another checkout on the machine was
 drawing its leaves at the same moment. A planted fault's copy, which runs `make layout` beside the
 other faults, can meet the same race. The Makefile now draws each tree's leaves with TMPDIR in its own
