@@ -574,3 +574,17 @@ name in the temporary folder and deletes it once loaded, and another checkout on
 drawing its leaves at the same moment. A planted fault's copy, which runs `make layout` beside the
 other faults, can meet the same race. The Makefile now draws each tree's leaves with TMPDIR in its own
 build/layout/tmp.
+
+## model_agree refused the count decks' own stop
+Once the count decks stopped 100 ns after the valid strobe, their logs said "tran simulation
+interrupted", and the model's runner, which voids a run on any interruption, refused model_agree's
+three count runs in the clean-clone run of db9d6a0 (SIGNOFF FAIL, the four model_agree rows not
+measured). The runner now takes an interruption only when the deck's own stop condition is met on one
+of the three lines before it (model/blocks.py, log_trouble, with tests); any other interruption, an
+error, a fatal line or too small a timestep still fails the run. model_agree then met its rows at tt
+(0, 0, 0 counts, 0.011 steps rms; signoff sim on 2f429b1).
+
+## A control-section option was lost at reset
+comparator_tran's tighter step control (reltol 1e-5, trtol 1) first stood in the control section.
+ngspice dropped it at the `reset` between the deck's two runs, so the second run went back to reltol
+1e-4 unseen. The option is now a netlist `.option`, which holds for both runs.
