@@ -8,6 +8,7 @@ from pathlib import Path
 from datasheet import plots
 from datasheet.run import (SOURCES, BadRun, bench_source, commit_state, committed_pending, load_config,
                            printed_figures, read_report, read_values, spec_status)
+from model.figures import NOISE_INPUT
 
 TITLE = "khulomb"
 PINS = [
@@ -27,6 +28,9 @@ CONDITIONS = [
     ("clock CLK", "2", "MHz"),
     ("reference REFP - REFN, with REFN at VSS", "0.30", "V"),
 ]
+# the model takes its conversion noise at one input, clear of the dead zones
+NOISE_AT = f"at {NOISE_INPUT * 1e3:g} mV"
+NOISE_FIGURES = ("model.noise_ppm", "model.noise_plain_ppm")
 PLOTS = {
     "ota_loop": ("ota_ac", "Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain"),
     "bias_start": ("bias_start", "Bias current through and after a 10 us supply ramp"),
@@ -45,6 +49,21 @@ def limit_text(spec):
 
 def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def row_label(spec):
+    """The row's words; a row of the model's noise names the input that the noise is taken at."""
+    about = spec.get("about", spec["name"])
+    if spec["figure"] in NOISE_FIGURES:
+        named = "conversion noise" in about
+        about = about.replace("conversion noise", f"conversion noise {NOISE_AT}", 1) if named else f"{about}, {NOISE_AT}"
+    return about
+
+
+def stretch_status(word):
+    """A stretch row's status from signoff's word: met, missed or measured, from a note or from table.md."""
+    word = word.removesuffix(" (stretch)")
+    return ("not met" + word[len("missed"):] if word.startswith("missed") else word) + " (stretch, gates nothing)"
 
 
 def row_figures(spec, values):
@@ -76,7 +95,7 @@ def rows_table(specs, values, status, key, pending, benches, run):
     for spec in specs:
         name = spec["name"]
         bench = spec["figure"].split(".")[0]
-        label = f"{spec.get('about', name)} ({name}{', project row' if spec['origin'] == 'project' else ''})"
+        label = f"{row_label(spec)} ({name}{', project row' if spec['origin'] == 'project' else ''})"
         unit = spec.get("unit", "")
         word = status.get(spec[key])
         if name in values:
@@ -94,12 +113,14 @@ def rows_table(specs, values, status, key, pending, benches, run):
         if name in pending:
             shown = "open"
             opened.append(f"- {name}: {pending[name]}")
-        elif word is not None and (word == "pass" or word.startswith("met")):
-            shown = "met"
-        elif spec.get("stretch"):
-            shown = "not met (stretch, gates nothing)" if name in values else "not measured (stretch)"
+        elif spec.get("stretch") and name not in values:
+            shown = "not measured (stretch)"
         elif word is None:
             raise BadRun(f"row {name}: signoff gives it no status in this run")
+        elif spec.get("stretch"):
+            shown = stretch_status(word)
+        elif word == "pass" or word.startswith("met"):
+            shown = "met"
         else:
             shown = "not met" if word == "fail" else word
         lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(figures)
@@ -120,7 +141,7 @@ def controller_ports(readme):
 MODES = [
     ("INL over +/-150 mV, 2^18 clocks", "inl_ppm", "inl_plain_ppm", "ppm"),
     ("INL with +9 and -9 mV of OTA offset, the worse", "inl_offset_ppm", "inl_plain_offset_ppm", "ppm"),
-    ("conversion noise, rms of 2^18-clock windows (.noise estimate)", "noise_ppm", "noise_plain_ppm", "ppm"),
+    (f"conversion noise {NOISE_AT}, rms of 2^18-clock windows (.noise estimate)", "noise_ppm", "noise_plain_ppm", "ppm"),
 ]
 
 
@@ -251,6 +272,8 @@ def render(args):
              "The two modes side by side, from the same run. The model's figures are at each corner's block "
              "parameters.", ""]
     text += modes_table(args.run, [corner["name"] for corner in config["corner"]], values) + [""]
+    text += [f"The noise is taken {NOISE_AT}, clear of the dead zones. Near zero input, where the "
+             "bit pattern locks to the chop, the bit-linked charge makes the spread of windows larger.", ""]
 
     text += ["## Results", "",
              "Each row of the specification and the project's own rows, over the corners that the row holds. "

@@ -114,13 +114,25 @@ def read_report(run):
     return report
 
 
+# signoff judges a stretch row in a note of its spec check, not in an item
+STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): ")
+
+
 def spec_status(report, run):
-    """signoff's word on each row: {row: status} from report.json, else by the row's words in table.md."""
+    """signoff's word on each row: {row: status} from report.json, else by the row's words in table.md.
+
+    From report.json a binding row's word is its item's (pass, fail), a stretch row's its note's (met, missed).
+    """
     if report is not None:
         spec = report["checks"].get("spec")
         if spec is None:
             raise BadRun(f"{run}/report.json: no spec check")
-        return {item["name"]: item["status"] for item in spec["items"]}, "name"
+        status = {item["name"]: item["status"] for item in spec["items"]}
+        for note in spec.get("notes", []):
+            match = STRETCH_NOTE.match(note)
+            if match:
+                status[match.group(1)] = match.group(2)
+        return status, "name"
     path = Path(run) / "spec" / "table.md"
     if not path.is_file():
         raise BadRun(f"{path}: no table")

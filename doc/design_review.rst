@@ -127,7 +127,7 @@ were made: an operating point at ss_cold listing every OTA and bias device, and 
      - Area alone would need about 75 times the area, so the fix is the chopped integrator. Within the
        present structure the sinks' and top sources' gm stay below the pair's where the headroom of R10
        allows. The model's noise figure comes from .noise with 1/f and says so.
-     - the model bench's noise_ppm (noise_stretch, printed unmet)
+     - the model bench's noise_ppm at 18.5 mV (noise_stretch, a stretch row)
    * - R10
      - At ss_cold the CMFB tails, the fold sinks and the CMO diode's copies sat at or in triode, and
        the fold drains at 134 mV.

@@ -7,7 +7,7 @@ import pytest
 from datasheet import plots
 from datasheet.__main__ import controller_ports, modes_table, row_figures, rows_table
 from datasheet.run import (BadRun, bench_source, committed_pending, git, printed_figures, read_pending, read_report,
-                           read_values)
+                           read_values, spec_status)
 from measure import count, loop, wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -91,6 +91,49 @@ def test_rows_open_missing_and_met(tmp_path):
     # and a configured bench that left no value fails even when the row is a stretch
     with pytest.raises(BadRun, match="bench model is configured"):
         rows_table([spec("inl", "model.inl_ppm", max=30, stretch=True)], values, {}, "name", {}, {"model"}, run)
+
+
+def stretch_report(*notes):
+    """A report.json as signoff writes it: binding rows as items, stretch rows judged in notes."""
+    return {"verdict": "OPEN", "inputs": {}, "checks": {"spec": {
+        "status": "fail", "items": [{"name": "inl", "status": "pass", "text": "17.88 ppm (<= 100) at tt"}],
+        "figures": {}, "notes": ["only typical passives", *notes]}}}
+
+
+def test_stretch_rows_on_each_side_of_the_limit():
+    values = {"inl_stretch": [("tt", 29.9, "ppm"), ("ff_hot", 23.2, "ppm")],
+              "noise_stretch": [("tt", 3.7, "ppm"), ("ff_hot", 10.1, "ppm")]}
+    specs = [spec("inl_stretch", "model.inl_ppm", max=30, stretch=True),
+             spec("noise_stretch", "model.noise_ppm", max=10, stretch=True)]
+    report = stretch_report("stretch row inl_stretch, met: 29.9 ppm (<= 30) at tt; 2 values from 23.2 to 29.9",
+                            "stretch row noise_stretch, missed: 10.1 ppm (<= 10) at ff_hot; 2 values from 3.7 to 10.1, "
+                            "1 outside")
+    status, key = spec_status(report, "run")
+    assert status == {"inl": "pass", "inl_stretch": "met", "noise_stretch": "missed"}
+    lines, _ = rows_table(specs, values, status, key, {}, {"model"}, "run")
+    assert lines[2].endswith("| model | met (stretch, gates nothing) |")
+    assert lines[3].endswith("| model | not met (stretch, gates nothing) |")
+    # the other sides of the limits, with the words of the table that signoff sim leaves
+    values = {"inl_stretch": [("tt", 17.9, "ppm"), ("ff_hot", 30.1, "ppm")],
+              "noise_stretch": [("tt", 3.7, "ppm"), ("ff_hot", 9.9, "ppm")]}
+    table = {"inl_stretch": "missed (stretch)", "noise_stretch": "met (stretch)"}
+    lines, _ = rows_table([dict(row, about=row["name"]) for row in specs], values, table, "about", {}, {"model"}, "run")
+    assert lines[2].endswith("| not met (stretch, gates nothing) |")
+    assert lines[3].endswith("| met (stretch, gates nothing) |")
+    # a stretch row with figures that signoff does not judge fails
+    status, _ = spec_status(stretch_report("stretch row inl_stretch, missed: 30.1 ppm (<= 30) at ff_hot"), "run")
+    with pytest.raises(BadRun, match="row noise_stretch: signoff gives it no status"):
+        rows_table(specs, values, status, key, {}, {"model"}, "run")
+
+
+def test_noise_rows_name_their_input():
+    values = {"noise_stretch": [("tt", 3.7, "ppm")], "noise_plain": [("tt", 233.6, "ppm")]}
+    specs = [spec("noise_stretch", "model.noise_ppm", max=10, stretch=True,
+                  about="conversion noise over a 2^18-clock window, rms"),
+             spec("noise_plain", "model.noise_plain_ppm", max=300, about="plain noise")]
+    lines, _ = rows_table(specs, values, {"noise_stretch": "met", "noise_plain": "pass"}, "name", {}, {"model"}, "run")
+    assert lines[2].startswith("| conversion noise at 18.5 mV over a 2^18-clock window, rms (noise_stretch, project row) |")
+    assert lines[3].startswith("| plain noise, at 18.5 mV (noise_plain, project row) |")
 
 
 def test_pending_without_reason(tmp_path):
@@ -238,6 +281,7 @@ def test_modes_table_takes_the_worse_plain_offset_in_both_orders(tmp_path):
     offset_line = next(line for line in lines if line.startswith("| INL with"))
     assert "| 12.1 / 12.1 | 60000 / 70000 |" in offset_line
     assert lines[3].startswith("| INL over") and "| 13.1 / 13.1 | 13.2 / 13.2 |" in lines[3]
+    assert lines[5].startswith("| conversion noise at 18.5 mV, rms") and "| 5.4 / 5.4 | 139.6 / 139.6 |" in lines[5]
 
 
 def count_run(tmp_path, chopped, with_ch=True):

@@ -177,13 +177,14 @@ spaced inputs plus dense points eps/4 apart across +/-eps around every effective
 q <= 8 (each zone's width is in its log), noise_ppm (the spread of 64 fixed-seed
 windows) and inl_offset_ppm, the INL over +/-150 mV with +9 and with -9 mV of OTA offset. The plain
 mode's INL, noise and INL with offset are printed beside them (inl_plain_ppm, noise_plain_ppm,
-inl_plain_vos_*). The bench `model_agree` runs the three 128-clock count decks again at tt and the
-model from each run's input, start state and chop sequence, and prints the model's count less the
-transistors'. It also drives the model with each run's own decisions and chop phases and prints
-track_rms_steps, the rms of the model's integrator state less the transistors' (OUTN - OUTP)/s at
-each comparator edge. A packet weight of 0.9 gives 0.28 steps and a 2% full-scale error 1.1 steps on
-the recorded runs (tests/test_model.py), against the row's 0.1. `make model-tt` runs the model alone
-at tt.
+inl_plain_vos_*). The noise is taken at 18.5 mV, clear of the dead zones. Near zero input, where the
+bit pattern locks to the chop, the bit-linked charge makes the spread of windows larger. The bench
+`model_agree` runs the three 128-clock count decks again at tt and the model from each run's input,
+start state and chop sequence, and prints the model's count less the transistors'. It also drives
+the model with each run's own decisions and chop phases and prints track_rms_steps, the rms of the
+model's integrator state less the transistors' (OUTN - OUTP)/s at each comparator edge. A packet
+weight of 0.9 gives 0.28 steps and a 2% full-scale error 1.1 steps on the recorded runs
+(tests/test_model.py), against the row's 0.1. `make model-tt` runs the model alone at tt.
 
 The bench `chop_dynamic` measures what the chopper's switching adds. It is a transient of the whole
 modulator's cells with the comparator's decisions and the chop given by sources, the DAC alternating
@@ -237,7 +238,7 @@ generated from this run. The comparator figures further down come from later run
 | INL, 2^18 clocks, chopped, with the bit-linked charge (inl) | <= 100 ppm | 17.9 ppm | 22.2 at ss_cold, 23.2 ppm at ff_hot | model |
 | INL, stretch (inl_stretch) | <= 30 ppm | 17.9 ppm | 23.2 ppm at ff_hot | model |
 | INL with +9 and -9 mV of OTA offset (inl_offset, project row) | <= 100 ppm | 19.5 ppm | 32.1 ppm at ff_hot | model |
-| conversion noise, stretch (noise_stretch), .noise estimate | <= 10 ppm | 3.7 ppm | 5.7 ppm at ff_hot | model |
+| conversion noise at 18.5 mV, stretch (noise_stretch), .noise estimate | <= 10 ppm | 3.7 ppm | 5.7 ppm at ff_hot | model |
 | chopped offset, one window, static residue (chop_offset, project row) | +/-100 uV | -82.4 to +88.5 uV (30 samples) | tt only | extracted |
 | the same at the extremes (chop_offset_extremes, chop_offset_vcm0, stretch) | +/-100 uV | -94.2 to +101.1 uV at vcm 0 | -110.3 to +118.7 uV at ff_hot; -65.0 to +68.5 uV at ss_cold | extracted |
 | static part of the chopper's switching (chop_dynamic, project row) | +/-15 uV | -15.2 to +19.3 uV (10 samples), listed | ss_cold +17.1 uV (3 samples), listed | extracted |

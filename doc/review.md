@@ -17,7 +17,7 @@ extracted from its layout and the other cells are schematics.
 | R6 switch resistance and full scale | dac_ron at every corner; full_scale at every corner | Ron 0.68 kOhm at ss_cold; full scale 150.18 to 150.28 mV, every leaf extracted (CI run of d608ce5); the drawn front end alone 150.38 mV at every corner (signoff/frontend.toml, same run) |
 | R7 power-up overload | count benches (v0_steps); tests/test_ctrl_arming.py; count_powerup (row powerup_count) | v0_steps within +/-2.03 in all nine count runs, every leaf extracted (CI run of d608ce5); first window at +135 mV from power-up +0.40 counts at tt and ff_hot (make powerup on f91c859, other leaves schematics; its ss_cold run stopped at trtol 3, not rerun) |
 | R8 offset margin | offset, 30 fixed-seed samples at tt; offset_extremes at ss_cold and ff_hot | abs(mean) + 3 sigma = 6.79 mV at tt, 6.62 mV at ss_cold, 6.93 mV at ff_hot (plain mode, 16u/0.5u pair, tree of f7e7f12) |
-| R9 OTA 1/f noise | the model bench's noise_ppm (.noise estimate), chopped, with the plain mode's beside it | chopped 5.1 / 5.9 / 5.4 ppm at ss_cold / tt / ff_hot, meeting the 10 ppm stretch row; plain 200 / 233 / 259 ppm (f7e7f12) |
+| R9 OTA 1/f noise | the model bench's noise_ppm (.noise estimate), chopped, with the plain mode's beside it | chopped 5.1 / 5.9 / 5.4 ppm at ss_cold / tt / ff_hot, taken at 18.5 mV, meeting the 10 ppm stretch row; plain 200 / 233 / 259 ppm (f7e7f12) |
 | R10 OTA devices out of triode | ota_ac margin_mv (row ota_margin) at every corner; ota_ac at the eight crossings | least Vds - Vdsat 86.7 mV at tt, 80.7 mV at ss_cold, 68.5 mV at ff_hot; 52.6 mV or more at the crossings (f7e7f12) |
 | R11 bias spread | bias_start ibias_ua and settle_from_start_us at every corner and crossing | 3.10 / 5.00 / 7.53 uA at ss_cold / tt / ff_hot (extracted OTA as the load); settled 9.6 to 9.7 us after the ramp's start (f7e7f12); the output copy is cascoded |
 | R12 full scale against offset | the model's chopped INL with +9 and -9 mV of offset (row inl_offset) | 14.0 / 14.1 / 20.2 ppm at ss_cold / tt / ff_hot; the plain mode's 56,729 to 57,521 ppm printed beside it (f7e7f12); full_scale_headroom has left signoff/pending |
