@@ -210,9 +210,10 @@ benches hold the chopper in one phase. signoff/khulomb.toml ended SIGNOFF OPEN (
 two misses are chop_dynamic and chop_dynamic_extremes, listed in signoff/pending; five of five planted
 faults caught) and every leaf configuration SIGNOFF PASS. The run itself exited 2, because its first
 `make layout` lost the kit's temporary file to another checkout drawing at the same moment
-(doc/failures.md; mended on faec643), and took 106 min 16 s. The 8-core run of faec643 exited 0 after
-41 min 48 s with the same verdicts and the same two listed rows. `doc/datasheet.md` and its curves are
-generated from this run. The comparator figures further down come from later runs of its changed deck.
+(doc/failures.md; mended on faec643), and took 106 min 16 s. The 8-core runs of faec643 and 37c3188
+exited 0 after 41 min 48 s and 87 min 33 s with the same verdicts and the same two listed rows.
+`doc/datasheet.md` and its curves are generated from the run of 37c3188, whose figures are this run's
+but for the comparator's two rows, which come from its changed deck, as do those further down.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # khulomb datasheet
 
-Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e; edit the generator, not this page.
+Generated with its curves by `make datasheet` (datasheet/) from the sign-off run of signoff/khulomb.toml on commit 37c3188f1565; edit the generator, not this page.
 
 khulomb is the current-sense front end of a battery fuel-gauge channel on IHP SG13G2. It converts a low-side shunt voltage of +/-150 mV, at a common mode of 0 to 50 mV, into a bit stream and an up/down count. The circuit is a clock-synchronized charge-balance modulator, a first-order continuous-time delta-sigma loop. Each feedback packet is the reference current held for exactly one clock period, switched by a flip-flop on the falling clock edge, so neither an RC one-shot nor the comparator's delay sets the packet. After N clocks with M ones, (2M - N)/N = Vin / FS, with FS = 150 mV.
 
@@ -112,8 +112,8 @@ Each row of the specification and the project's own rows, over the corners that 
 | worst hold slack, fast corner, 5% derate (flow_hold_fast) | >= 0 | 0.126 | 0.126 | 0.126 | ns | tt only | routed netlist | met |
 | on-resistance of the worst conducting DAC gate; Rref is drawn 1 kOhm short of 2 Rin (dac_ron, project row) | <= 1 | 0.2403 | 0.3209 | 0.6813 | kOhm | tt, ss_cold, ff_hot | extracted | met |
 | source-drain voltage of the OTA input pair at the operating point (pair_vsd, project row) | >= 200 | 228.8 | 335.1 | 425.6 | mV | tt, ss_cold, ff_hot | extracted | met |
-| comparator decision time for a 1 mV input, worst polarity (comparator_resolve, project row) | <= 50 | 1.517 | 2.148 | 4.037 | ns | tt, ss_cold, ff_hot | extracted | met |
-| comparator mean supply current at 2 MHz (comparator_idd, project row) | <= 5 | 0.2418 | 0.2821 | 0.3562 | uA | tt, ss_cold, ff_hot | extracted | met |
+| comparator decision time for a 1 mV input, worst polarity (comparator_resolve, project row) | <= 50 | 1.539 | 2.183 | 4.129 | ns | tt, ss_cold, ff_hot | extracted | met |
+| comparator mean supply current at 2 MHz (comparator_idd, project row) | <= 5 | 0.242 | 0.2822 | 0.3563 | uA | tt, ss_cold, ff_hot | extracted | met |
 | half the difference of rise and fall delay at the DAC gates (retime_edges, project row) | <= 20 | 8.711 | 8.711 | 11.9 | ps | tt, ss_cold, ff_hot | extracted | met |
 | overlap of Y and YB at the DAC gates (retime_overlap, project row) | <= 30 | 17.63 | 17.63 | 23.95 | ps | tt, ss_cold, ff_hot | extracted | met |
 | skew between CK and CKB (clkbuf_skew, project row) | <= 50 | 10.69 | 14.37 | 15.91 | ps | tt, ss_cold, ff_hot | extracted | met |
@@ -135,7 +135,7 @@ Each row of the specification and the project's own rows, over the corners that 
 | largest distance from an edge of CH or CHB to the DAC's edge of the same load; the chop must move on the DAC's edge, 250 ns before the comparator samples (chop_edges, project row) | <= 1000 | 72.21 | 102.5 | 167 | ps | tt, ss_cold, ff_hot | extracted | met |
 | count error at +135 mV, 128 clocks, in the plain mode (chopper held), typical (count_plain_p135, project row) | -2 to 2 | 0.4 | 0.4 | 0.4 | counts | tt only | extracted | met |
 
-The drawn OTA alone (the sign-off run of signoff/ota.toml on commit 2f429b19c63e):
+The drawn OTA alone (the sign-off run of signoff/ota.toml on commit 37c3188f1565):
 
 | row | limit | min | typ | max | unit | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -154,23 +154,23 @@ Open rows, as signoff/pending gives them:
 
 ![Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain](ota_loop.png)
 
-Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e).
+Integrator loop gain at the OTA's outputs (two-injection), with the OTA's DC gain (bench ota_ac, the sign-off run of signoff/khulomb.toml on commit 37c3188f1565).
 
 ![Bias current through and after a 10 us supply ramp](bias_start.png)
 
-Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e).
+Bias current through and after a 10 us supply ramp (bench bias_start, the sign-off run of signoff/khulomb.toml on commit 37c3188f1565).
 
 ![Integrator output and BIT at +135 mV, with the counted window](count_p135.png)
 
-Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e).
+Integrator output and BIT at +135 mV, with the counted window (bench count_p135, the sign-off run of signoff/khulomb.toml on commit 37c3188f1565).
 
 ![INL against input, model](inl.png)
 
-INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e).
+INL against input, model (bench model, the sign-off run of signoff/khulomb.toml on commit 37c3188f1565).
 
 ![Input-referred noise density used by the model (.noise estimate)](noise.png)
 
-Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit 2f429b19c63e).
+Input-referred noise density used by the model (.noise estimate) (bench model, the sign-off run of signoff/khulomb.toml on commit 37c3188f1565).
 
 ![OTA layout](ota_layout.png)
 
@@ -178,23 +178,21 @@ The drawn OTA with its common-mode feedback (doc/ota_layout.md).
 
 ## Run
 
-signoff run of signoff/khulomb.toml ended SIGNOFF OPEN, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit 2f429b19c63ef3eef942e8fc3cf03c4f7a2ccae3.
+signoff run of signoff/khulomb.toml ended SIGNOFF OPEN, and that of signoff/ota.toml SIGNOFF PASS. Every committed input of the run is as in commit 37c3188f1565bd3158554b70f538091fce3f3670.
 
 
 Planted faults in that run:
 
 - dac_gate_phase: pass, caught by spec:dac_ron: 75.6361 kOhm (at most 1) at ss_cold; 3 values from 56.848 to 75.636, 3 outside
 - window_gap: pass, caught by spec:logic_bench: 543732 failures (at most 0) at tt
-- chop_edge_sign: pass, caught by spec:chop_edge_term: -3.87943 uV (at least -1, at most 1) at ss_cold; 3 values from -3.8794 to 1.6184, 3 outside
 - chop_phase: pass, caught by spec:chop_edges: 250166 ps (at most 1000) at ss_cold; 3 values from 2.5004e+05 to 2.5017e+05, 3 outside
+- chop_edge_sign: pass, caught by spec:chop_edge_term: -3.87943 uV (at least -1, at most 1) at ss_cold; 3 values from -3.8794 to 1.6184, 3 outside
 - dac_pmos_width: pass, caught by spec:inl: 111.16 ppm (at most 100) at ss_cold; 3 values from 64.801 to 111.16, 1 outside
 
 
 Other open items in signoff/pending:
 
-- ci_time: not met: .ci/run on a clean clone of 2780b68 with 8 cores exited 0 after 61 min 38 s (SIGNOFF OPEN on khulomb, PASS on the seven leaves), started while other runs still used some cores; .ci/run on a clean clone of 1b9c492 took 72 min 21 s under taskset -c 2-7 (6 cores, nproc 6; signoff/khulomb.toml's benches 3047 s, its five planted faults 992 s after them), beside a second clean clone under taskset -c 0,1 that was stopped after 63 minutes with about half its benches run, so it would not have ended within CI's two hours; the cost is the fourteen count runs (about 8 to 9 minutes each on one core), chop_dynamic's 19 runs at the 16-clock chop and the faults run one after another (doc/ci_time.md), against <= 30 minutes on 8 cores and <= 90 on 2
-- crossing_ss_bcs: count_p135 at the ss_bcs crossing (ss, 1.08 V, -40 C, bcs passives) stopped on "Timestep too small" at 6.099 us with the count decks' trtol 3 (make crossings on d608ce5, doc/crossings.md); the same deck with trtol 1 read +0.40 counts in a scratch copy; the count decks keep 3, on which every corner of CI runs through (doc/failures.md)
+- ci_time: not met after three recorded attempts (doc/attempts/ci_time-1.md to -3.md): .ci/run on a clean clone of faec643 with 8 cores exited 0 after 41 min 48 s (benches 1647 s, faults 608 s) and on a clean clone of 2f429b1 under taskset -c 0,1 106 min 16 s (benches 5405 s, faults 784 s), against <= 30 and <= 90 minutes; both now end within CI's two hours. The nine count runs and chop_dynamic's 19 runs, which the rows fix, hold about three quarters of the benches' time, and every loosening of the whole-modulator runs' step control tried stopped a corner at the controller's bridges (doc/ci_time.md)
 - layout_bias_units: the bias resistor (xres, one rppd 179 um long) is drawn as one strip between two dummy strips, not split into interleaved units as the drawn-core plan asks; its value and the row bias_start are met at every corner (CI run of d608ce5), but no matching of units is drawn
 - review_c1: C1 is shown by row powerup_edge (make powerup, outside CI) on f91c859, with the OTA drawn and the other leaves schematics: all four fixed-seed samples read +0.43 counts in their first window (OTA offsets 0.71 to 2.86 mV), against +/-2; the run has not been repeated with every leaf extracted nor with the 16-clock chop; make powerup now names the extracted cells in doc/powerup.md, which still holds no run of this tree
-- review_r21_crossings: make crossings has not run on a committed tree since the OTA's bias diodes (972096e) and the 16-clock chop changed; doc/crossings.md still holds the run of d608ce5; one crossing bench ran on 972096e: ota_ac at ff_wcs, margin 58.3 to 71.5 mV over 10 samples, extracted
-- swing_h16_comparator: the comparator at the integrator's largest swing is not run: comparator_tran decides +/-1 mV after -10 mV at input common modes of 0.55 and 0.60 V, while bench ota_swing, with OUTP - OUTN held at +/-115 mV, puts the comparator's inputs at 0.490 and 0.605 V about a 0.5475 V common mode at ss_cold (0.5547 V with the outputs balanced, bench cmfb_ac) and at 0.536 and 0.651 V at ff_hot (signoff sim on ad0366c, extracted); no run decides after a 115 mV input, nor at the ss_cold common mode of the swing; the OTA's side is met (rows ota_swing_gain and ota_swing_margin, same runs)
+- crossing_sf_hot_margin: at the sf_hot crossing (sf, 1.08 V, 85 C, vcm 0) the OTA's least Vds - Vdsat reads 49.83 mV in the sixth of 10 fixed-seed samples (ota_ac), against the 50 mV that row ota_margin_samples asks at ff_hot; the nine others read up to 94.7 mV and every CI corner meets it (make crossings on 2f429b1, doc/crossings.md); the device is the PMOS cascode xcaspn (xota.x21), 50 mV with xcaspp at 54 mV next; not resized yet
